@@ -1,0 +1,68 @@
+# -----------------------------------------------------------------------------
+# ring_bench.py    oscillator testbench netlist shared by the ring benches
+# -----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLER_LOAD = ROOT / "benches" / "sampler_load.sp"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+INCLUDES = (SAMPLER_LOAD, KIT_CELLS)
+
+
+def driver(source, out, supply="vdd"):
+    """Two kit inverters between a source node and a block pin."""
+    return (f"X{out}_1  {source} 0 0 {supply} {supply} {out}_mid sky130_fd_sc_hd__inv_2\n"
+            f"X{out}_2  {out}_mid 0 0 {supply} {supply} {out} sky130_fd_sc_hd__inv_2\n")
+
+
+def oscillator(vctrl, band, bias_enable, ring_enable, v2i_enable="en_bias"):
+    """Bias, V-to-I and ring with eight loaded phase buffers.
+
+    The ring and the V-to-I run from their own supply, vring, so that their
+    power can be read apart from the buffers'. VCTRL is the tuning source's
+    value, BAND the code, and the enables are source specifications for the
+    nodes that the kit inverters buffer. With BIAS_ENABLE None the bias
+    takes the ring's enable. The V-to-I follows the bias enable (en_bias)
+    unless V2I_ENABLE names the ring's (en).
+    """
+    lines = [
+        "* supplies",
+        "Vdd    vdd    0  {vdd}",
+        "Vring  vddr   0  {vdd}",
+        f"Vctrl  vctrl  0  {vctrl}",
+        "",
+        "* enables and band code",
+        f"Ven    en_src    0  {ring_enable}",
+    ]
+    if bias_enable is not None:
+        lines.append(f"Vbias  bias_src  0  {bias_enable}")
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines.append(f"Vb{bit}    b{bit}_src    0  {level}")
+    text = "\n".join(lines) + "\n"
+    text += driver("en_src", "en")
+    if bias_enable is not None:
+        text += driver("bias_src", "en_bias")
+    bias_pin = "en" if bias_enable is None else "en_bias"
+    for bit in range(3):
+        text += driver(f"b{bit}_src", f"b{bit}")
+    text += f"""
+* bias with diode loads for the currents that other blocks take
+Xbias  vdd 0 {bias_pin} ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+XLP    ib_pump  ib_pump  vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA    ib_amp   ib_amp   vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLF    ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* oscillator
+Xv2i   vddr 0 {v2i_enable} vctrl ib_v2i vbp vbn  v2i
+Xring  vddr 0 en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7  ring
+
+* phase buffers, each with a sampler load and a prescaler dummy
+"""
+    for k in range(8):
+        text += (f"Xbuf{k}  vdd 0 p{k} out{k}  phase_buffer\n"
+                 f"Xsam{k}  vdd 0 out{k}  sampler_load\n"
+                 f"Xdum{k}  vdd 0 out{k}  clock_dummy\n")
+    return text

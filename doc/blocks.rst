@@ -1,0 +1,118 @@
+=====================================
+alfa-lanes blocks and ports
+=====================================
+
+1 Block table
+=============
+
+Every analog block is one hand-written subcircuit in ``spice/``, on
+sky130_fd_pr devices. Junction areas follow the drawn diffusion
+(``ad = as = 0.29 * w``, ``pd = ps = 2 * (w + 0.29)`` for a single finger),
+and wire loads are estimated as plain capacitors named ``Cw*`` until the block
+is drawn. ``spice/pll_core.sp`` places the blocks and is included by the
+decks. The next table lists the leaf blocks in port order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Block
+     - Ports (in order)
+     - Function
+   * - bias
+     - vdd vss en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi
+     - Beta multiplier on res_high_po with start-up; current sinks; tune taps
+   * - v2i
+     - vdd vss en vctrl ib_v2i vbp vbn
+     - Tuning current from vctrl plus the quiet fixed share; ring gate biases
+   * - ring
+     - vdd vss en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7
+     - Four pseudo-differential current-starved stages, 3-bit MIM bank a node
+   * - phase_buffer
+     - vdd vss in out
+     - Non-inverting clock buffer into one lane-sampler load
+   * - clock_dummy
+     - vdd vss clk
+     - The prescaler's clock-pin load, on buffers 1 to 7
+   * - prescaler
+     - vdd vss clk mc out
+     - TSPC divide by 4 (mc low) or 5 (mc high)
+   * - program_counter
+     - vdd vss clk p0 p1 p2 load fdiv
+     - Counts P prescaler cycles, then pulses load and fdiv
+   * - swallow_counter
+     - vdd vss clk s0 s1 load mc
+     - Holds mc high for S prescaler cycles after load
+   * - pfd
+     - vdd vss en ref fdiv up upb dn dnb
+     - Two resettable flip-flops, reset NAND with a sized delay
+   * - charge_pump
+     - vdd vss en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl
+     - Icp = (4 + code) x Iu, replica amplifier holds up equal to down
+   * - loop_filter
+     - vctrl vss
+     - R1 in series with C1, C2 in shunt
+   * - tune_force
+     - vdd vss force sel0 sel1 ib_force vtap_lo vtap_mid vtap_hi vctrl
+     - Buffers the selected tap and ties vctrl to it while force is high
+
+2 Interfaces
+============
+
+All enables and codes are static CMOS levels (0 or vdd). Each bias output is
+a current sink in the bias block, and the block that uses it has a
+diode-connected pfet from vdd at its port. The currents are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Current
+     - Used by
+   * - ib_pump
+     - 2 uA
+     - charge_pump unit current Iu
+   * - ib_amp
+     - 10 uA
+     - charge_pump replica amplifier
+   * - ib_v2i
+     - 20 uA
+     - v2i reference for the fixed share
+   * - ib_force
+     - 10 uA
+     - tune_force tap buffer
+
+The taps are high-impedance outputs of a res_high_po ladder. The mid tap sits
+near vdd/2, and the low and high taps lie one ladder step below and above it,
+set by a copy of Iu, so the step is about 0.3 V at the typical corner. Only
+the buffer in tune_force loads them. The band code counts up with frequency
+(band 0 is the slowest band, band 7 the fastest). The pump code c2..c0 sets
+Icp = (4 + code) x Iu. The ring's complementary pairs are (p0, p4), (p1, p5),
+(p2, p6) and (p3, p7), and p0 to p7 lie 45 degrees apart in that order.
+
+3 Changes from the plan
+=======================
+
+The next table lists the ports that differ from the plan, with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Change
+     - Reason
+   * - bias drops ib_div
+     - The TSPC divider is dynamic logic and takes no bias current.
+   * - bias gains ib_force, tune_force gains ib_force
+     - The taps are buffered by an amplifier in tune_force. A ladder of
+       150 kOhm steps driving C1 directly through R1 needs about 4.8 us to
+       settle, longer than the trim allows.
+   * - charge_pump and pfd gain en
+     - With en low both pump currents are off and the PFD is held in reset,
+       so the pump does not fight the forced tuning voltage during the gain
+       trim.
+   * - clock_dummy added
+     - Buffers 1 to 7 carry the prescaler's clock-pin load, so all eight
+       ring nodes see the same load.

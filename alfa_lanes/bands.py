@@ -35,7 +35,7 @@ def overlap_pct(low, high, low_next, high_next):
     width = max(high - low, high_next - low_next)
     if width <= 0:
         raise ValueError("both bands have zero width")
-    return (high - low_next) / width * 100
+    return (min(high, high_next) - max(low, low_next)) / width * 100
 
 
 def gain(f_low, f_high, v_low, v_high):

@@ -151,3 +151,43 @@ written, and the next table gives what was done.
        above 800 MHz at the high tap, with count margin, at every corner.
      - ring_bands rows band_low_at_tap and band_high_at_tap. Calibration at
        N = 12 and 16 in each corner's model is not built yet (pending).
+
+3 Runs at the crossings
+=======================
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow: slow devices at -40 C and 1.71 V (ss_cold), and
+fast devices at 125 C and 1.71 V (ff_hot_low). Resistors and capacitors follow
+the device corner. The next table gives what those runs printed. None of them
+gates CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+   * - pump_match
+     - worst mismatch 0.40 %, Icp 6.2 to 17.3 uA
+     - worst mismatch 0.55 %, Icp 12.9 to 36.1 uA
+   * - pfd_reset
+     - reset pulse 283 ps
+     - reset pulse 215 ps
+   * - tap_settle
+     - settling 0.045 to 0.104 us, tap error 0.23 to 0.27 mV
+     - settling 0.027 to 0.064 us, tap error 0.04 to 0.05 mV
+   * - bias (operating point)
+     - ib_pump 1.45 uA, tap step 0.228 V, taps 0.626 to 1.083 V
+     - ib_pump 2.71 uA, tap step 0.361 V, taps 0.493 to 1.215 V
+   * - divider (divider alone, 1.87 GHz clock)
+     - no miscount for N = 12 to 16
+     - no miscount for N = 12 to 16
+   * - ring_start
+     - RING_START_COLD
+     - RING_START_HOT
+
+The ss_cold pump current is 22 % below its tt value, because the bias
+current follows the beta multiplier. The gain trim absorbs it, since the tap
+step scales with the same current. The ss_cold reset pulse leaves 17 ps below
+the 300 ps limit of the pfd_reset row.

@@ -32,11 +32,6 @@ POWER_CLOCK   = 800e6
 POWER_PERIODS = 2
 MAX_STEP      = "25p"
 
-# The divider's static gates sit still for most of each clock cycle, and device
-# bypass skips re-evaluating them, which takes a fifth off the count run. The
-# ring run keeps full evaluation.
-BYPASS        = ".options bypass=1\n"
-
 # Power-up state of the divider, far from its count: the program counter at 1
 # must run down through 0 and 7, and the prescaler starts outside both cycles.
 POWER_UP_STATE = {
@@ -188,7 +183,6 @@ def count_run(frequency):
         body += driven(f"code_{name}", name, code_source(values, starts))
     body += divider("clock", "vdd")
     body += initial_state(POWER_UP_STATE)
-    body += BYPASS
     body += transient(stop, ["v(clock)", "v(fdiv)"], "count")
     spice.run("count", body, includes=[KIT_CELLS, SAMPLER_LOAD])
 
@@ -225,7 +219,6 @@ def power_run():
         body += driven(f"code_{name}", name, level(bit))
     body += divider("clock", "divider_supply")
     body += initial_state(LOADED_STATE)
-    body += BYPASS
     body += transient(stop, ["v(fdiv)", "i(Vdivider)"], "power")
     spice.run("power", body, includes=[KIT_CELLS, SAMPLER_LOAD])
 

@@ -100,11 +100,11 @@ def ring_frequency(band, vctrl):
     name = f"ring_b{band}_{vctrl * 1000:.0f}mv"
     body = core_bench(band, 0, 16, bench.step(0, 1, RING_RELEASE), bench.level(0), bench.level(0))
     body += f"\nVtune vctrl 0 dc {vctrl:.6f}\n"
-    body += control(f"tran 5p 30n 0 {MAX_STEP}", ["v(out0)"], f"{name}.txt")
+    body += control(f"tran 5p 20n 0 {MAX_STEP}", ["v(out0)"], f"{name}.txt")
     spice.run(name, body, includes=[CORE])
     wave = spice.read_wrdata(Path(spice.corner()[2]) / f"{name}.txt", ["v(out0)"])
     edges = measure.crossings(wave["time"], wave["v(out0)"], vdd() / 2)
-    return measure.frequency_hz(edges[edges > 8e-9])
+    return measure.frequency_hz(edges[edges > 6e-9])
 
 
 def vdd():

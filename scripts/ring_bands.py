@@ -82,8 +82,8 @@ def main():
     grid = frequency[:24].reshape(8, 3)
     low, mid, high = grid[:, 0], grid[:, 1], grid[:, 2]
 
-    spice.figure("f_low_mhz", low[0])
-    spice.figure("f_high_mhz", high[7])
+    spice.figure("f_low_mhz", min(low))
+    spice.figure("f_high_mhz", max(high))
     for k in range(7):
         spice.figure("overlap_pct", bands.overlap_pct(low[k], high[k], low[k + 1], high[k + 1]))
     for k in range(8):

@@ -14,7 +14,7 @@ from alfa_lanes.ring_bench import INCLUDES, oscillator
 
 BAND = 3
 VCTRL = 0.9
-STOP_US = 1.2
+STOP_US = 0.6
 LAST_CYCLES = 20
 SETTLE_TOLERANCE = 0.01
 FREQUENCY_MATCH = 0.02
@@ -29,14 +29,14 @@ def reference_frequency(run_dir):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25p 12n 0 25p
+tran 25p 16n 0 25p
 wrdata reference.txt v(p0) v(vddr)
 .endc
 """
     spice.run("ring_start_reference", body, includes=INCLUDES)
     wave = spice.read_wrdata(run_dir / "reference.txt", names=["time", "v(p0)", "v(vddr)"])
     edges = measure.crossings(wave["time"], wave["v(p0)"], np.mean(wave["v(vddr)"]) / 2)
-    return measure.frequency_hz(edges[edges > 4e-9])
+    return measure.frequency_hz(edges[edges > 7e-9])
 
 
 def start_from_rest(run_dir):

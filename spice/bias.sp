@@ -2,7 +2,9 @@
 * bias.sp    beta-multiplier bias, current sinks and tune taps
 *------------------------------------------------------------------------------
 
-* one tap step, 11 segments of the loop filter's R1 segment
+* One tap step is eleven segments of the loop filter's R1 segment, 141 kOhm
+* at tt. Iu is set in weak inversion and rises with temperature, so the step
+* is kept near 0.28 V at tt to hold the low tap above 0.45 V at ss, 125 C.
 .subckt bias_tap_step a b sub
 XR1  a   n1  sub  sky130_fd_pr__res_high_po_0p35  l=12.3
 XR2  n1  n2  sub  sky130_fd_pr__res_high_po_0p35  l=12.3

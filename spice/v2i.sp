@@ -19,13 +19,11 @@ XRF2   vdd    sfix2  vss    sky130_fd_pr__res_high_po_0p35  l=18
 XMF2   fix    ib_v2i sfix2       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XRF3   vdd    sfix3  vss    sky130_fd_pr__res_high_po_0p35  l=18
 XMF3   fix    ib_v2i sfix3       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XRF4   vdd    sfix4  vss    sky130_fd_pr__res_high_po_0p35  l=18
-XMF4   fix    ib_v2i sfix4       vdd   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMFE   vbn    enb    fix         vdd   sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * tuning current
 XMT    tune   vctrl  stune       vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XRT    stune  btune  vss    sky130_fd_pr__res_high_po_0p35  l=4.5
+XRT    stune  btune  vss    sky130_fd_pr__res_high_po_0p35  l=3.8
 XMTE   btune  en     vss         vss   sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMTD   tune   tune   vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35  ad=3.48   as=3.48   pd=24.58  ps=24.58
 XMTC   vbn    tune   vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35  ad=3.48   as=3.48   pd=24.58  ps=24.58

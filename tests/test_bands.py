@@ -54,7 +54,6 @@ def test_gain_over_window():
 # bands out of order
 # -----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="overlap_pct takes the next band to lie above; a band below gives (high - low_next) / width, 182 % for a true 9 %")
 def test_overlap_with_next_band_below():
     try:
         value = overlap_pct(700.0, 900.0, 500.0, 720.0)
@@ -63,7 +62,6 @@ def test_overlap_with_next_band_below():
     assert value == pytest.approx(true_overlap_pct(700.0, 900.0, 500.0, 720.0), rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="overlap_pct takes the next band to end above; a band nested inside gives 83 % for a true 50 %")
 def test_overlap_with_nested_band():
     try:
         value = overlap_pct(600.0, 900.0, 650.0, 800.0)

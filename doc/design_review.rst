@@ -158,8 +158,10 @@ written, and the next table gives what was done.
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow: slow devices at -40 C and 1.71 V (ss_cold), and
 fast devices at 125 C and 1.71 V (ff_hot_low). Resistors and capacitors follow
-the device corner. The next table gives what those runs printed. None of them
-gates CI.
+the device corner. The ring_start runs went through signoff sim with --at
+(temp and vdd set on the ss and ff corners), the others through ngspice with
+the same model files. The next table gives what those runs printed. None of
+them gates CI.
 
 .. list-table::
    :header-rows: 1
@@ -184,8 +186,8 @@ gates CI.
      - no miscount for N = 12 to 16
      - no miscount for N = 12 to 16
    * - ring_start
-     - RING_START_COLD
-     - RING_START_HOT
+     - starts in the differential mode, 12.2 ns to full swing, frequency within 1 % in 0.30 us
+     - starts in the differential mode, 5.7 ns to full swing, frequency within 1 % in 0.19 us
 
 The ss_cold pump current is 22 % below its tt value, because the bias
 current follows the beta multiplier. The gain trim absorbs it, since the tap

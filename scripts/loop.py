@@ -26,7 +26,7 @@ PHASE_ERROR      = 2e-9
 RING_RELEASE     = 1e-9
 PRE_RUN          = 100e-9
 FIRST_EDGE_AFTER = 60e-9
-LOOP_TIME        = 2.5e-6
+LOOP_TIME        = 1.8e-6
 MAX_STEP         = 25e-12
 LOCK_CYCLES      = 20
 SPUR_CYCLES      = 40
@@ -176,9 +176,10 @@ def figures(wave, n_div, pump_enable, supply=None):
     late = np.flatnonzero((abs(errors) > 50e-12) & (reference > pump_enable))
     settle = (reference[late[-1] + 1] if late.size else pump_enable) - pump_enable
 
+    # whole reference cycles of oscillator edges, from the first after the window opens
     window = reference[-SPUR_CYCLES - 1:]
-    spur_edges = vco[(vco >= window[0]) & (vco <= window[-1])]
-    spur_edges = spur_edges[:SPUR_CYCLES * n_div + 1]
+    first = np.searchsorted(vco, window[0])
+    spur_edges = vco[first:first + SPUR_CYCLES * n_div + 1]
     spur = reference_spur_dbc(spur_edges, n_div)
     vctrl = wave["v(vctrl)"][time >= reference[-LOCK_CYCLES - 1]].mean()
     return report, settle, spur, vctrl, (window[0], window[-1])

@@ -19,7 +19,52 @@ kit's devices.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, run by
+`signoff sim signoff/pll.toml BENCH --corner CORNER` on the blocks as
+committed (block benches on 2026-12-20). No figure here comes from a model or
+an extracted layout yet. The next table gives the rows of the specification.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest band, bottom (MHz) | at most 600 | 341 | 328 | 361 | ring_bands |
+| Highest band, top (MHz) | at least 800 | 1099 | 922 | 1354 | ring_bands |
+| Band overlap, worst pair (%) | at least 10 | 82.4 | 73.1 | 88.0 | ring_bands |
+| Reference spur (dBc) | at most -32 | -70.3 | | | loop |
+| Power at 800 MHz, buffers loaded (mW) | at most 14 (stretch 10) | 6.78 | | | loop |
+| Lock on transistors, N = 16 | locked | locked | | | loop |
+
+The loop figures at tt come from one run of the loop bench (band 6 and pump
+code chosen by the calibration rules, vctrl 0.913 V at lock, phase error
+settled within 50 ps 0.75 us after the pump was enabled, static phase offset
+36 ps). That run simulated 2.5 us. The committed bench stops at 1.8 us, and
+the figures above are taken from the first 1.8 us of that run as the bench
+takes them. The whole transistor loop took about 62 minutes of CPU for 2.5 us
+at tt, over the 30 minutes that the specification allows a corner, so its
+two-run scheme is due. The ss and ff loop runs have no figure yet: ff runs
+about three times slower than tt and stops at the bench's time limit.
+
+The next table gives the project's own rows from the design review.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Band span, narrowest | at least 1.45 | 1.91 | 1.58 | 2.38 | ring_bands |
+| Band step, widest | at most 1.15 | 1.093 | 1.112 | 1.079 | ring_bands |
+| Lowest band at the low tap (MHz) | at most 588 | 398 | 336 | 504 | ring_bands |
+| Highest band at the high tap (MHz) | at least 816 | 1021 | 885 | 1226 | ring_bands |
+| Ring starts differential | 1 | 1 | 1 | 1 | ring_start |
+| Ring frequency settled from power-up (us) | at most 1 | 0.27 | 0.23 | 0.26 | ring_start |
+| Divider miscounts, N = 12 to 16 | 0 | 0 | 0 | 0 | divider |
+| Divider clock, 1.1 x ring top (MHz) | | 1209 | 1026 | 1502 | divider |
+| Pump up/down mismatch, worst (%) | at most 5 | 0.42 | 0.38 | 0.43 | pump_match |
+| PFD reset pulse (ps) | 150 to 300 | 217 | 283 | 170 | pfd_reset |
+| Tap settling, worst step (us) | at most 0.5 | 0.076 | 0.094 | 0.067 | tap_settle |
+| vctrl against tap, pump disabled (mV) | at most 10 | 0.005 | 0.082 | 0.004 | tap_settle |
+
+The oscillator gain near 800 MHz is 536 MHz/V at tt, well above the 330 MHz/V
+that the loop was planned around. The gain trim takes it up by choosing a
+lower pump code. The rows of the specification that need the loop model, the
+phases bench, the logic or its flow are not built yet and stand in
+signoff/pending.
 
 ## 2 Use
 

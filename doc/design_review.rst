@@ -94,7 +94,10 @@ covers it now. An entry whose test does not exist yet says so.
      - The transistor loop takes 13 to 28 minutes, near the CI budget.
      - Runs start near lock and simulate a few microseconds. The tt run is
        timed first.
-     - The loop bench prints its CPU time (cpu_min).
+     - The loop bench prints its CPU time (cpu_min). At tt the whole
+       transistor loop took about 62 minutes of CPU for 2.5 us, so the
+       bench now stops at 1.8 us and the two-run scheme is due. It is not
+       built yet, and the ss and ff runs stop at the bench's time limit.
    * - DR11
      - low
      - Loaded buffers take 4.0 to 4.3 mW, and minimum-size buffer inputs give

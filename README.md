@@ -43,6 +43,14 @@ at tt, over the 30 minutes that the specification allows a corner, so its
 two-run scheme is due. The ss and ff loop runs have no figure yet: ff runs
 about three times slower than tt and stops at the bench's time limit.
 
+The lock transient of that run is shown below (schematic, tt, drawn by
+scripts/plot_lock.py from the run's waveform). The phase error holds near
+-1.5 ns for about 0.25 us after the pump is enabled before the loop pulls in,
+so the pump's start from en_pump is slower than its bias would suggest. This
+is an open point for the pump.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
 The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Bench |

@@ -171,10 +171,16 @@ def figures(wave, n_div, pump_enable, supply=None):
     vco = measure.crossings(time, wave["v(out0)"], level)
     report = lock_report(reference, fdiv, vco, n_div, calibration.REFERENCE_HZ, cycles=LOCK_CYCLES)
 
-    # settling: last reference edge whose phase error exceeds 50 ps
+    # settling: the edge after the last one whose phase error exceeds 50 ps,
+    # or None while the error is still outside at the end of the run
     errors = np.array([fdiv[np.argmin(abs(fdiv - edge))] - edge for edge in reference])
     late = np.flatnonzero((abs(errors) > 50e-12) & (reference > pump_enable))
-    settle = (reference[late[-1] + 1] if late.size else pump_enable) - pump_enable
+    if late.size == 0:
+        settle = 0.0
+    elif late[-1] + 1 < reference.size:
+        settle = reference[late[-1] + 1] - pump_enable
+    else:
+        settle = None
 
     # whole reference cycles of oscillator edges, from the first after the window opens
     window = reference[-SPUR_CYCLES - 1:]
@@ -198,7 +204,7 @@ def transistor_loop(n_div):
     spice.figure("locked", int(report.locked))
     spice.figure("spur_dbc", spur)
     spice.figure("power_mw", power)
-    spice.figure("settle_us", settle * 1e6)
+    settled(settle)
     spice.figure("vctrl_lock_v", vctrl_lock)
     spice.figure("phase_offset_ps", report.static_phase_offset_s * 1e12)
     spice.figure("frequency_error_ppm", report.frequency_error * 1e6)
@@ -225,8 +231,15 @@ def behavioural_loop(n_div, workdir):
     report, settle, spur, vctrl_lock, _ = figures(wave, n_div, 0.0, supply=1.8)
     spice.figure("locked", int(report.locked))
     spice.figure("spur_dbc", spur)
-    spice.figure("settle_us", settle * 1e6)
+    settled(settle)
     spice.figure("vctrl_lock_v", vctrl_lock)
+
+
+def settled(settle):
+    if settle is None:
+        print("# phase error still above 50 ps at the end of the run", flush=True)
+    else:
+        spice.figure("settle_us", settle * 1e6)
 
 
 def main():

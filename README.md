@@ -19,35 +19,38 @@ kit's devices.
 
 ## 1 Results
 
-Every figure below is from the schematic with estimated wire loads, run by
-`signoff sim signoff/pll.toml BENCH --corner CORNER` on the blocks as
-committed (block benches on 2026-12-20). No figure here comes from a model or
-an extracted layout yet. The next table gives the rows of the specification.
+Every figure below is from the schematic with estimated wire loads, printed by
+the CI run of `signoff run signoff/pll.toml` of 2026-12-20 in a clean clone
+(the same benches as `signoff sim signoff/pll.toml BENCH --corner CORNER`). No
+figure here comes from a model or an extracted layout yet. The next table
+gives the rows of the specification that have a bench.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest band, bottom (MHz) | at most 600 | 341 | 328 | 361 | ring_bands |
 | Highest band, top (MHz) | at least 800 | 1099 | 922 | 1354 | ring_bands |
 | Band overlap, worst pair (%) | at least 10 | 82.4 | 73.1 | 88.0 | ring_bands |
-| Reference spur (dBc) | at most -32 | -70.3 | | | loop |
+| Lock on transistors, N = 16 | locked | locked | not yet | no figure | loop |
+| Reference spur (dBc) | at most -32 | -70.3 | -59.6 (unsettled) | no figure | loop |
 | Power at 800 MHz, buffers loaded (mW) | at most 14 (stretch 10) | 6.78 | | | loop |
-| Lock on transistors, N = 16 | locked | locked | | | loop |
 
-The loop figures at tt come from one run of the loop bench (band 6 and pump
-code chosen by the calibration rules, vctrl 0.913 V at lock, phase error
-settled within 50 ps 0.75 us after the pump was enabled, static phase offset
-36 ps). That run simulated 2.5 us. The committed bench stops at 1.8 us, and
-the figures above are taken from the first 1.8 us of that run as the bench
-takes them. The whole transistor loop took about 62 minutes of CPU for 2.5 us
-at tt, over the 30 minutes that the specification allows a corner, so its
-two-run scheme is due. The ss and ff loop runs have no figure yet: ff runs
-about three times slower than tt and stops at the bench's time limit.
+At tt the calibration rules picked band 6 and pump code 0. The loop settled
+within 50 ps 0.75 us after the pump was enabled, with vctrl at 0.914 V, a
+static phase offset of -40 ps and a frequency error of -7 ppm. The bench took
+56 minutes of CPU there (cpu_min), over the 30 minutes that the specification
+allows a corner, so its two-run scheme is due. At ss (band 7, code 1) the loop
+was still pulling in when the 1.8 us run ended, 260 ps and -138 ppm away. In
+that CI run the bench stopped with an error on the unsettled run, so the ss
+figures were taken afterwards from its waveform by the bench's own measurement
+code, as now committed. The ff run, about three times slower than tt, stops at
+the bench's time limit.
 
-The lock transient of that run is shown below (schematic, tt, drawn by
-scripts/plot_lock.py from the run's waveform). The phase error holds near
--1.5 ns for about 0.25 us after the pump is enabled before the loop pulls in,
-so the pump's start from en_pump is slower than its bias would suggest. This
-is an open point for the pump.
+The lock transient of an earlier 2.5 us run of the same bench at tt, on the
+same blocks, is shown below (schematic, drawn by scripts/plot_lock.py from the
+run's waveform). The phase error holds near -1.5 ns for about 0.25 us after
+the pump is enabled before the loop pulls in, so the pump's start from
+en_pump is slower than its bias would suggest. This is an open point for the
+pump.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -62,7 +65,7 @@ The next table gives the project's own rows from the design review.
 | Ring starts differential | 1 | 1 | 1 | 1 | ring_start |
 | Ring frequency settled from power-up (us) | at most 1 | 0.27 | 0.23 | 0.26 | ring_start |
 | Divider miscounts, N = 12 to 16 | 0 | 0 | 0 | 0 | divider |
-| Divider clock, 1.1 x ring top (MHz) | | 1209 | 1026 | 1502 | divider |
+| Divider clock, 1.1 x ring top (MHz) | | 1209 | 1015 | 1490 | divider |
 | Pump up/down mismatch, worst (%) | at most 5 | 0.42 | 0.38 | 0.43 | pump_match |
 | PFD reset pulse (ps) | 150 to 300 | 217 | 283 | 170 | pfd_reset |
 | Tap settling, worst step (us) | at most 0.5 | 0.076 | 0.094 | 0.067 | tap_settle |

@@ -18,13 +18,21 @@ class LockReport:
     static_phase_offset_s: float
 
 
-def paired_phase_errors(ref_edges, fdiv_edges, f_ref):
+def nearest_phase_errors(ref_edges, fdiv_edges):
     """fdiv minus reference time for the nearest fdiv edge to each reference edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)
+    if fdiv_edges.size < 2:
+        raise ValueError("pairing needs two or more fdiv edges")
     nearest = np.clip(np.searchsorted(fdiv_edges, ref_edges), 1, fdiv_edges.size - 1)
     before = fdiv_edges[nearest - 1] - ref_edges
     after = fdiv_edges[nearest] - ref_edges
-    error = np.where(np.abs(before) <= np.abs(after), before, after)
+    return np.where(np.abs(before) <= np.abs(after), before, after)
 
+
+def paired_phase_errors(ref_edges, fdiv_edges, f_ref):
+    """Nearest-edge phase errors, each within half a reference period."""
+    error = nearest_phase_errors(ref_edges, fdiv_edges)
     if np.any(np.abs(error) >= 0.5 / f_ref):
         raise ValueError("a reference edge has no fdiv edge within half a reference period")
     return error

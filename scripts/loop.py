@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alfa_lanes import bench, calibration, measure, spice
-from alfa_lanes.lock import lock_report
+from alfa_lanes.lock import lock_report, nearest_phase_errors
 from alfa_lanes.power import average_power_mw
 from alfa_lanes.spur import reference_spur_dbc
 
@@ -173,7 +173,7 @@ def figures(wave, n_div, pump_enable, supply=None):
 
     # settling: the edge after the last one whose phase error exceeds 50 ps,
     # or None while the error is still outside at the end of the run
-    errors = np.array([fdiv[np.argmin(abs(fdiv - edge))] - edge for edge in reference])
+    errors = nearest_phase_errors(reference, fdiv)
     late = np.flatnonzero((abs(errors) > 50e-12) & (reference > pump_enable))
     if late.size == 0:
         settle = 0.0

@@ -10,18 +10,17 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alfa_lanes import measure, spice
+from alfa_lanes.lock import nearest_phase_errors
 
 
 def phase_errors(wave, level):
     reference = measure.crossings(wave["time"], wave["v(ref)"], level)
     fdiv = measure.crossings(wave["time"], wave["v(fdiv)"], level)
-    nearest = np.array([fdiv[np.argmin(abs(fdiv - edge))] for edge in reference])
-    return reference, nearest - reference
+    return reference, nearest_phase_errors(reference, fdiv)
 
 
 def main():

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from alfa_lanes.lock import lock_report
+from alfa_lanes.lock import lock_report, nearest_phase_errors
 
 F_REF  = 50e6
 N_DIV  = 16
@@ -150,3 +150,15 @@ def test_bad_arguments_raise(arguments):
     settings = dict(n_div=N_DIV, f_ref=F_REF) | arguments
     with pytest.raises(ValueError):
         lock_report(*edge_trains(), **settings)
+
+
+def test_nearest_phase_errors_pick_the_nearer_edge_on_either_side():
+    reference = np.array([100e-9, 120e-9, 140e-9])
+    fdiv = np.array([99.96e-9, 120.03e-9, 139.5e-9, 140.2e-9])
+    errors = nearest_phase_errors(reference, fdiv)
+    assert errors == pytest.approx([-40e-12, 30e-12, 200e-12], abs=1e-15)
+
+
+def test_nearest_phase_errors_need_two_fdiv_edges():
+    with pytest.raises(ValueError):
+        nearest_phase_errors([100e-9], [100e-9])

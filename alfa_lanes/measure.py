@@ -6,6 +6,8 @@ import numpy as np
 
 
 def finite_number(value, name):
+    if isinstance(value, bool):
+        raise ValueError(f"{name} must be a number, not a flag")
     value = float(value)
     if not np.isfinite(value):
         raise ValueError(f"{name} must be a finite number")
@@ -17,6 +19,12 @@ def positive_number(value, name):
     if value <= 0:
         raise ValueError(f"{name} must be positive")
     return value
+
+
+def divide_ratio(n_div):
+    if isinstance(n_div, (bool, str)) or not np.isfinite(n_div) or int(n_div) != n_div or n_div < 2:
+        raise ValueError("n_div must be an integer of 2 or more")
+    return int(n_div)
 
 
 def rising_times(times, name, minimum=2):
@@ -42,16 +50,26 @@ def waveform(time, value):
     return time, value
 
 
-def crossings(time, value, level, rising=True):
-    """Times at which VALUE crosses LEVEL, by linear interpolation."""
+def crossings(time, value, level, rising=True, minimum=1):
+    """Times at which VALUE crosses LEVEL, by linear interpolation.
+
+    Fewer than MINIMUM crossings raise, so a signal that never switches
+    cannot pass as one with no edges to check. Pass minimum=0 where an
+    empty result is a valid answer.
+    """
     time, value = waveform(time, value)
     level = finite_number(level, "level")
+    if isinstance(minimum, bool) or int(minimum) != minimum or minimum < 0:
+        raise ValueError("minimum must be a count of 0 or more")
 
     above = value >= level
     if rising:
         index = np.flatnonzero(~above[:-1] & above[1:])
     else:
         index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size < minimum:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"{index.size} {direction} crossings of {level:g}, {int(minimum)} or more needed")
 
     share = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + share * (time[index + 1] - time[index])
@@ -63,12 +81,19 @@ def frequency_hz(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def settling_time(time, value, final, tolerance, start=0.0):
-    """Time from START after which VALUE stays within TOLERANCE of FINAL."""
+def settling_time(time, value, final, tolerance, start=0.0, hold=0.0):
+    """Time from START after which VALUE stays within TOLERANCE of FINAL.
+
+    The waveform must then stay inside for HOLD seconds or more before it
+    ends, since a last sample that has just entered the band shows nothing.
+    """
     time, value = waveform(time, value)
     final = finite_number(final, "final")
     tolerance = positive_number(tolerance, "tolerance")
     start = finite_number(start, "start")
+    hold = finite_number(hold, "hold")
+    if hold < 0:
+        raise ValueError("hold must not be negative")
     if not time[0] <= start < time[-1]:
         raise ValueError("start lies outside the waveform")
 
@@ -79,11 +104,16 @@ def settling_time(time, value, final, tolerance, start=0.0):
 
     outside = np.flatnonzero(after & (error > tolerance))
     if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == time.size - 1:
-        raise ValueError("the waveform has not settled by its end")
+        entry = start
+    else:
+        last = outside[-1]
+        if last == time.size - 1:
+            raise ValueError("the waveform has not settled by its end")
 
-    # last entry into the band, interpolated
-    share = (error[last] - tolerance) / (error[last] - error[last + 1])
-    return time[last] + share * (time[last + 1] - time[last]) - start
+        # last entry into the band, interpolated
+        share = (error[last] - tolerance) / (error[last] - error[last + 1])
+        entry = time[last] + share * (time[last + 1] - time[last])
+
+    if time[-1] - entry < hold:
+        raise ValueError(f"the waveform is inside the band for only {time[-1] - entry:.3g} s before its end")
+    return entry - start

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from alfa_lanes.measure import crossings, frequency_hz, settling_time
+from alfa_lanes.measure import crossings, divide_ratio, finite_number, frequency_hz, settling_time
 
 FREQUENCY = 1e9
 PHASE     = 0.3
@@ -49,9 +49,29 @@ def test_crossing_level_off_centre():
     np.testing.assert_allclose(crossings(time, value, level), expected, rtol=0, atol=0.5e-12)
 
 
-def test_no_crossing_gives_empty():
+def test_no_crossing_raises():
     time = np.linspace(0, 1e-9, 11)
-    assert crossings(time, np.zeros_like(time), 0.9).size == 0
+    with pytest.raises(ValueError, match="0 rising crossings"):
+        crossings(time, np.zeros_like(time), 0.9)
+    with pytest.raises(ValueError, match="0 falling crossings"):
+        crossings(*sine(), 2.0, rising=False)
+
+
+def test_no_crossing_allowed_gives_empty():
+    time = np.linspace(0, 1e-9, 11)
+    assert crossings(time, np.zeros_like(time), 0.9, minimum=0).size == 0
+
+
+def test_too_few_crossings_raise():
+    assert crossings(*sine(), 0.9, minimum=5).size == 5
+    with pytest.raises(ValueError, match="5 rising crossings"):
+        crossings(*sine(), 0.9, minimum=6)
+
+
+@pytest.mark.parametrize("minimum", [-1, 1.5, True, np.nan])
+def test_bad_minimum_raises(minimum):
+    with pytest.raises(ValueError):
+        crossings(*sine(), 0.9, minimum=minimum)
 
 
 @pytest.mark.parametrize("time, value, level", [
@@ -134,6 +154,23 @@ def test_settled_from_start_gives_zero():
     assert settling_time(time, np.full_like(time, 0.9), 0.9, 1e-3) == 0.0
 
 
+def test_settling_needs_the_hold_time():
+    time, value = exponential()
+    settled = settling_time(time, value, 1.2, 1e-3, start=1e-9)
+    inside = time[-1] - 1e-9 - settled
+
+    assert settling_time(time, value, 1.2, 1e-3, start=1e-9, hold=0.9 * inside) == settled
+    with pytest.raises(ValueError, match="inside the band"):
+        settling_time(time, value, 1.2, 1e-3, start=1e-9, hold=1.1 * inside)
+
+
+def test_entry_at_the_last_sample_fails_a_hold():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.where(time < 9.5e-9, 1.0, 0.0)
+    with pytest.raises(ValueError, match="inside the band"):
+        settling_time(time, value, 0.0, 0.1, hold=1e-9)
+
+
 @pytest.mark.parametrize("start, tolerance, final", [
     (-1e-9, 1e-3, 1.2),
     (50e-9, 1e-3, 1.2),
@@ -141,11 +178,19 @@ def test_settled_from_start_gives_zero():
     (0.0, -1e-3, 1.2),
     (0.0, np.nan, 1.2),
     (0.0, 1e-3, np.nan),
+    (True, 1e-3, 1.2),
 ])
 def test_settling_bad_arguments_raise(start, tolerance, final):
     time, value = exponential()
     with pytest.raises(ValueError):
         settling_time(time, value, final, tolerance, start=start)
+
+
+@pytest.mark.parametrize("hold", [-1e-9, np.nan])
+def test_settling_bad_hold_raises(hold):
+    time, value = exponential()
+    with pytest.raises(ValueError):
+        settling_time(time, value, 1.2, 1e-3, hold=hold)
 
 
 def test_unsettled_waveform_raises():
@@ -161,3 +206,24 @@ def test_settling_garbled_waveform_raises():
         settling_time(time, value, 1.2, 1e-3)
     with pytest.raises(ValueError):
         settling_time(time[::-1], value, 1.2, 1e-3)
+
+
+# -----------------------------------------------------------------------------
+# argument checks
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n_div", [2, 16, 16.0, np.int64(12)])
+def test_divide_ratio(n_div):
+    assert divide_ratio(n_div) == int(n_div)
+
+
+@pytest.mark.parametrize("n_div", [1, 0, -16, 16.5, np.nan, np.inf, True, "16"])
+def test_bad_divide_ratio_raises(n_div):
+    with pytest.raises(ValueError):
+        divide_ratio(n_div)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, True, "x"])
+def test_finite_number_refuses(value):
+    with pytest.raises(ValueError):
+        finite_number(value, "value")

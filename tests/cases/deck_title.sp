@@ -1,0 +1,5 @@
+.param ndiv = 99
+*------------------------------------------------------------------------------
+
+.param tref = 20n
+.end

@@ -110,12 +110,18 @@ def pump_code(count_low, count_high, product=TRIM_PRODUCT):
 def calibrate(search_count, trim_counts):
     """Band search, then gain trim; one move of band if the target is not bracketed.
 
+    A count difference of zero or less raises TrimError before any band move.
+
     TRIM_COUNTS(band) returns the 128-cycle counts at the low and high taps.
     """
     def counts(band):
         low, high = trim_counts(band)
-        return (count_value(low, f"low-tap count of band {band}"),
-                count_value(high, f"high-tap count of band {band}"))
+        low = count_value(low, f"low-tap count of band {band}")
+        high = count_value(high, f"high-tap count of band {band}")
+        # A dead or inverted gain is no matter of band, so it stops at once.
+        if high <= low:
+            raise TrimError(f"count difference {high - low} in band {band}")
+        return low, high
 
     searched = band_search(search_count)
     band = searched

@@ -288,6 +288,23 @@ def test_trim_error_after_a_bracketed_trim(counts):
         calibrate(Recorder(SEARCH), trims(b3=counts))
 
 
+@pytest.mark.parametrize("counts", [(100, 100), (140, 140), (130, 110), (120, 110)])
+def test_dead_or_inverted_gain_raises_trim_error_before_a_band_move(counts):
+    trim = trims(b3=counts, b2=(105, 135), b4=(120, 150))
+
+    with pytest.raises(TrimError):
+        calibrate(Recorder(SEARCH), trim)
+    assert trim.asked == [3]
+
+
+def test_dead_gain_in_the_moved_band_raises_trim_error():
+    trim = trims(b3=(100, 125), b4=(126, 126))
+
+    with pytest.raises(TrimError):
+        calibrate(Recorder(SEARCH), trim)
+    assert trim.asked == [3, 4]
+
+
 def test_trim_error_after_a_band_move():
     with pytest.raises(TrimError):
         calibrate(Recorder(SEARCH), trims(b3=(100, 125), b4=(120, 137)))

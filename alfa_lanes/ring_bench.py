@@ -7,8 +7,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLER_LOAD = ROOT / "benches" / "sampler_load.sp"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-INCLUDES = (SAMPLER_LOAD, KIT_CELLS)
+BAND_CELLS = ("bias", "v2i", "ring", "phase_buffer", "clock_dummy", "sky130_fd_sc_hd__inv_2")
+
+
+def kit_cells():
+    """The kit's standard-cell netlist, for decks whose bench does not list the inverter as a cell."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def __getattr__(name):
+    # Read at use, so that importing the module needs no kit.
+    if name == "KIT_CELLS":
+        return kit_cells()
+    if name == "INCLUDES":
+        return (SAMPLER_LOAD, kit_cells())
+    raise AttributeError(name)
 
 
 def driver(source, out, supply="vdd"):
@@ -65,4 +81,26 @@ Xring  vddr 0 en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7  ring
         text += (f"Xbuf{k}  vdd 0 p{k} out{k}  phase_buffer\n"
                  f"Xsam{k}  vdd 0 out{k}  sampler_load\n"
                  f"Xdum{k}  vdd 0 out{k}  clock_dummy\n")
+    return text
+
+
+def steps(levels, starts, edge=100e-12):
+    """PWL text for a source that holds each level from its start time."""
+    points = [f"0 {levels[0]:.6g}"]
+    for previous, level, start in zip(levels, levels[1:], starts[1:]):
+        points += [f"{start:.6g} {previous:.6g}", f"{start + edge:.6g} {level:.6g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def band_sweep(vctrl, bands, starts, vdd, enable_at):
+    """Oscillator with the band code stepped through BANDS at STARTS, vctrl held.
+
+    The ring is enabled at ENABLE_AT with the bias and V-to-I already
+    settled from the operating point.
+    """
+    text = oscillator(vctrl, bands[0], "{vdd}", f"pulse(0 {{vdd}} {enable_at:.4g} 100p 100p 1 2)")
+    for bit in range(3):
+        first = "{vdd}" if bands[0] >> bit & 1 else "0"
+        stepped = steps([vdd if band >> bit & 1 else 0.0 for band in bands], starts)
+        text = text.replace(f"Vb{bit}    b{bit}_src    0  {first}", f"Vb{bit}    b{bit}_src    0  {stepped}")
     return text

@@ -10,14 +10,42 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from alfa_lanes import bands, measure, spice
-from alfa_lanes.ring_bench import INCLUDES, oscillator
+from alfa_lanes import bands, calibration, measure, phases, power, spice
+from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, oscillator
 
-WINDOW = (0.45, 0.9, 1.35)
-STOP_NS = 16
-SETTLED_NS = 7
-TARGET_MHZ = 800
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
 
+# The mid tap stands for the middle of the window (vdd/2, near 0.9 V).
+WINDOW          = (0.45, 1.35)
+TAPS            = ("vtap_lo", "vtap_mid", "vtap_hi")
+BAND_ORDER      = (7, 6, 5, 4, 3, 2, 1, 0)
+TARGETS         = {12: 12 * calibration.REFERENCE_HZ, 16: 16 * calibration.REFERENCE_HZ}
+GAIN_N          = 16
+
+# The ring is enabled from the settled bias. Its header gates take about 35
+# cycles to recover from the rail switches' kick at enable, so the first band
+# is read only after START_PERIODS of its slowest expected period.
+ENABLE_AT       = 0.5e-9
+START_PERIODS   = 40
+SETTLE_PERIODS  = 1
+PERIODS         = 2
+DWELL_PERIODS   = 4.2
+STEPS_A_PERIOD  = 50
+
+# Bounds that size the first run, at 1.35 V, before any band is known. Each
+# later run, lower in vctrl, takes its step from the fastest band of the run
+# before and its dwell from the same band there, opened by SPAN_BOUND.
+FIRST_FLOOR_HZ  = 450e6
+BAND_FLOOR_STEP = 1.06
+CEILING_HZ      = 2.2e9
+SPAN_BOUND      = 1.9
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
 
 def operating_point():
     """Supply and trim taps from the bias block's operating point."""
@@ -28,9 +56,9 @@ op
 print v(vdd) v(vtap_lo) v(vtap_mid) v(vtap_hi)
 .endc
 """
-    log = spice.run("ring_bands_op", body, includes=INCLUDES)
+    log = spice.run("ring_bands_op", body, includes=[SAMPLER_LOAD])
     values = {}
-    for name in ("vdd", "vtap_lo", "vtap_mid", "vtap_hi"):
+    for name in ("vdd", *TAPS):
         hit = re.search(rf"^v\({name}\)\s*=\s*(\S+)", log, re.MULTILINE)
         if not hit:
             raise spice.SimulationError(f"operating point gave no v({name})")
@@ -38,50 +66,109 @@ print v(vdd) v(vtap_lo) v(vtap_mid) v(vtap_hi)
     return values
 
 
-def sweep(points, vdd):
-    """One transient a point, all in one simulator run."""
-    steps = []
-    for index, (band, vctrl) in enumerate(points):
-        for bit in range(3):
-            steps.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
-        steps += [f"alter vctrl dc={vctrl}",
-                  f"tran 25p {STOP_NS}n 0 25p",
-                  f"wrdata point{index}.txt v(p0) v(vddr) i(vring)",
-                  "destroy all"]
-    body = oscillator(0.9, 0, "{vdd}", "pulse(0 {vdd} 1n 100p 100p 1 2)") + """
-.options method=trap
+def plan(floors):
+    """Start of each band's window, its reading start, and the run's end, for lower bounds on the frequencies."""
+    settled = ENABLE_AT + START_PERIODS / floors[BAND_ORDER[0]]
+    starts, time = [0.0], settled + DWELL_PERIODS / floors[BAND_ORDER[0]]
+    for band in BAND_ORDER[1:]:
+        starts.append(time)
+        time += DWELL_PERIODS / floors[band]
+    return starts, settled, time
+
+
+def point_run(index, vctrl, vdd, floors, fastest):
+    """Every band at one vctrl, stepped down from band 7; frequency, antiphase and power of each."""
+    starts, settled, stop = plan(floors)
+    step = 1 / (STEPS_A_PERIOD * fastest)
+    name = f"ring_bands_{index}"
+    body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, ENABLE_AT) + f"""
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-""" + "\n".join(steps) + "\n.endc\n"
-    spice.run("ring_bands", body, includes=INCLUDES)
-
-
-def frequency_and_power(path):
-    """p0's frequency after the start-up, and the ring's supply power over the same cycles."""
-    wave = spice.read_wrdata(path, names=["time", "v(p0)", "v(vddr)", "i(vring)"])
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {name}.txt v(p0) v(p4) v(vddr) i(vring)
+.endc
+"""
+    spice.run(name, body, includes=[SAMPLER_LOAD])
+    wave = spice.read_wrdata(Path(spice.corner()[2]) / f"{name}.txt",
+                             names=["time", "v(p0)", "v(p4)", "v(vddr)", "i(vring)"])
     time, supply = wave["time"], wave["v(vddr)"]
-    edges = measure.crossings(time, wave["v(p0)"], np.mean(supply) / 2)
-    edges = edges[edges > SETTLED_NS * 1e-9]
-    if edges.size < 3:
-        raise spice.SimulationError(f"{path}: p0 does not oscillate")
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    power = -np.trapezoid(wave["i(vring)"][inside] * supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return measure.frequency_hz(edges) / 1e6, power * 1e3
+    p0 = measure.crossings(time, wave["v(p0)"], vdd / 2)
+    p4 = measure.crossings(time, wave["v(p4)"], vdd / 2)
 
+    results = {}
+    windows = [settled, *starts[1:]]
+    for band, begin, end in zip(BAND_ORDER, windows, [*starts[1:], stop]):
+        try:
+            frequency = bands.settled_frequency(p0, begin, end, SETTLE_PERIODS, PERIODS)
+            edges = p0[(p0 >= begin) & (p0 < end)][SETTLE_PERIODS:]
+            antiphase = phases.antiphase_error(edges[:-1], p4[p4 < end], 1 / frequency)
+        except ValueError as failure:
+            raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {failure}") from None
+        watts = power.average_power_mw(time, wave["i(vring)"], supply, edges[0], edges[-1])
+        results[band] = (frequency, antiphase, watts)
+
+    if results[BAND_ORDER[0]][0] > fastest:
+        raise spice.SimulationError(f"band 7 at {vctrl:.3f} V runs above the {fastest / 1e6:.0f} MHz "
+                                    "that set the time step")
+    return results
+
+
+def sweep(points, vdd):
+    """One run a vctrl point, from the highest down, each sized by the one before."""
+    results, previous = {}, None
+    for index, vctrl in enumerate(points):
+        if previous is None:
+            floors = {band: FIRST_FLOOR_HZ * BAND_FLOOR_STEP ** band for band in BAND_ORDER}
+            fastest = CEILING_HZ
+        else:
+            opening = 1 + (SPAN_BOUND - 1) * (previous - vctrl) / (WINDOW[-1] - WINDOW[0])
+            floors = {band: results[previous][band][0] / opening for band in BAND_ORDER}
+            fastest = results[previous][BAND_ORDER[0]][0]
+        results[vctrl] = point_run(index, vctrl, vdd, floors, fastest)
+        previous = vctrl
+    return results
+
+
+# -----------------------------------------------------------------------------
+# Calibration rules
+# -----------------------------------------------------------------------------
+
+def trimmed_band(frequency, n_div):
+    """Band that the search and the trim's one move settle on, and its trim counts."""
+    def counts(band):
+        return tuple(calibration.window_count(frequency[tap][band], n_div, calibration.TRIM_CYCLES)
+                     for tap in ("vtap_lo", "vtap_hi"))
+
+    band = calibration.band_search(
+        lambda band: calibration.window_count(frequency["vtap_mid"][band], n_div, calibration.SEARCH_CYCLES))
+    low, high = counts(band)
+    if not low <= calibration.TRIM_CYCLES <= high:
+        moved = band + (1 if high < calibration.TRIM_CYCLES else -1)
+        if 0 <= moved < calibration.BANDS:
+            band = moved
+            low, high = counts(band)
+    return band, low, high
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 
 def main():
-    header, _, run_dir = spice.corner()
+    spice.corner()
     taps = operating_point()
-    points = [(band, vctrl) for band in range(8) for vctrl in WINDOW]
-    points += [(0, taps["vtap_lo"]), (7, taps["vtap_hi"])]
-    sweep(points, taps["vdd"])
-    results = [frequency_and_power(run_dir / f"point{index}.txt") for index in range(len(points))]
-    frequency = np.array([f for f, _ in results])
-    grid = frequency[:24].reshape(8, 3)
-    low, mid, high = grid[:, 0], grid[:, 1], grid[:, 2]
+    vdd = taps["vdd"]
+    named = {**{f"{v:g}": v for v in WINDOW}, **{tap: taps[tap] for tap in TAPS}}
+    points = sorted(set(named.values()), reverse=True)
+    results = sweep(points, vdd)
 
+    frequency = {name: [results[v][band][0] / 1e6 for band in range(8)] for name, v in named.items()}
+    low, high = frequency["0.45"], frequency["1.35"]
+
+    # range, overlap, span and step
     spice.figure("f_low_mhz", min(low))
     spice.figure("f_high_mhz", max(high))
     for k in range(7):
@@ -89,21 +176,42 @@ def main():
     for k in range(8):
         spice.figure("span", bands.span(low[k], high[k]))
     for k in range(7):
-        spice.figure("step", bands.step(mid[k], mid[k + 1]))
-    for k in range(8):
-        spice.figure("gain_mhz_per_v", bands.gain(low[k], high[k], WINDOW[0], WINDOW[-1]))
-    for name, column in (("band_low_mhz", low), ("band_mid_mhz", mid), ("band_high_mhz", high)):
-        for value in column:
-            spice.figure(name, value)
-    spice.figure("f_low_tap_mhz", frequency[24])
-    spice.figure("f_high_tap_mhz", frequency[25])
-    for name in ("vtap_lo", "vtap_mid", "vtap_hi"):
-        spice.figure(f"{name}_v", taps[name])
-    # the band search holds vctrl at the mid tap, so power is read there
-    nearest = 3 * int(np.argmin(np.abs(mid - TARGET_MHZ))) + 1
-    spice.figure("ring_power_mw", results[nearest][1])
-    print(f"# power taken at band {points[nearest][0]}, vctrl {points[nearest][1]} V, "
-          f"{frequency[nearest]:.1f} MHz; simulator CPU {spice.cpu_seconds():.0f} s", file=sys.stderr)
+        spice.figure("step", bands.step(frequency["vtap_mid"][k], frequency["vtap_mid"][k + 1]))
+    spice.figure("f_low_tap_mhz", frequency["vtap_lo"][0])
+    spice.figure("f_high_tap_mhz", frequency["vtap_hi"][7])
+
+    # each band at every point
+    for name, label in (("0.45", "band_low_mhz"), ("vtap_lo", "band_lo_tap_mhz"), ("vtap_mid", "band_mid_mhz"),
+                        ("vtap_hi", "band_hi_tap_mhz"), ("1.35", "band_high_mhz")):
+        for value in frequency[name]:
+            spice.figure(label, value)
+    for tap in TAPS:
+        spice.figure(f"{tap}_v", taps[tap])
+
+    # trim counts by the calibration rules
+    hertz = {name: [f * 1e6 for f in column] for name, column in frequency.items()}
+    for n_div in TARGETS:
+        band, count_low, count_high = trimmed_band(hertz, n_div)
+        spice.figure(f"lock_band_n{n_div}", band, digits=1)
+        spice.figure(f"trim_difference_n{n_div}", count_high - count_low)
+
+    # gain and power at the lock point
+    band = trimmed_band(hertz, GAIN_N)[0]
+    voltages = np.array(points[::-1])
+    curve = np.array([results[v][band][0] for v in voltages])
+    try:
+        vctrl, slope = bands.lock_point(voltages, curve, TARGETS[GAIN_N])
+    except ValueError as failure:
+        raise spice.SimulationError(f"band {band}: {failure}") from None
+    watts = np.interp(vctrl, voltages, [results[v][band][2] for v in voltages])
+    spice.figure("gain_mhz_per_v", slope / 1e6)
+    spice.figure("vctrl_lock_v", vctrl)
+    spice.figure("ring_power_mw", watts)
+
+    # p4 against p0 over every window
+    spice.figure("antiphase_pct", 100 * max(r[1] for point in results.values() for r in point.values()))
+    spice.figure("cpu_min", spice.cpu_seconds() / 60)
+    print(f"# lock at band {band}, {vctrl:.3f} V; ring and V-to-I power read there", file=sys.stderr)
 
 
 if __name__ == "__main__":

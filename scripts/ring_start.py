@@ -9,69 +9,87 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from alfa_lanes import measure, spice
-from alfa_lanes.ring_bench import INCLUDES, oscillator
+from alfa_lanes import bands, measure, phases, spice
+from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
 
-BAND = 3
-VCTRL = 0.9
-STOP_US = 0.6
-LAST_CYCLES = 20
-SETTLE_TOLERANCE = 0.01
-FREQUENCY_MATCH = 0.02
-ANTIPHASE_LIMIT = 0.1
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+BAND              = 3
+VCTRL             = 0.9
+STEPS_A_PERIOD    = 50
+TOLERANCE         = 0.01
+ANTIPHASE_LIMIT   = 0.1
+LAST_CYCLES       = 20
+
+# The reference run starts from the settled bias, so only the ring's own
+# start is left. CEILING_HZ bounds band 3 at 0.9 V at every corner and sets
+# its step, and the bound is checked against the result.
+REFERENCE_STOP    = 110e-9
+REFERENCE_PERIODS = 12
+REFERENCE_SPREAD  = 0.002
+CEILING_HZ        = 1.4e9
+
+# From rest the bias start-up sets the time, about 0.25 us.
+ENABLE_AT         = 2e-9
+STOP              = 0.4e-6
+OVERSHOOT         = 1.2
 
 
-def reference_frequency(run_dir):
-    """Band 3 at 0.9 V as the bands bench runs it: bias settled, ring enabled at 1 ns."""
-    body = oscillator(VCTRL, BAND, "{vdd}", "pulse(0 {vdd} 1n 100p 100p 1 2)") + """
-.options method=trap
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def transient(name, body, step, stop, vectors, options=""):
+    body += f"""
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25p 16n 0 25p
-wrdata reference.txt v(p0) v(vddr)
+tran {step:.4g} {stop:.6g} 0 {step:.4g} {options}
+wrdata {name}.txt {' '.join(vectors)}
 .endc
 """
-    spice.run("ring_start_reference", body, includes=INCLUDES)
-    wave = spice.read_wrdata(run_dir / "reference.txt", names=["time", "v(p0)", "v(vddr)"])
+    spice.run(name, body, includes=[SAMPLER_LOAD])
+    return spice.read_wrdata(Path(spice.corner()[2]) / f"{name}.txt", names=["time", *vectors])
+
+
+def reference_frequency():
+    """Band 3 at 0.9 V with the bias settled before the ring is enabled."""
+    body = oscillator(VCTRL, BAND, "{vdd}", "pulse(0 {vdd} 0.5n 100p 100p 1 2)")
+    wave = transient("ring_start_reference", body, 1 / (STEPS_A_PERIOD * CEILING_HZ), REFERENCE_STOP,
+                     ["v(p0)", "v(vddr)"])
     edges = measure.crossings(wave["time"], wave["v(p0)"], np.mean(wave["v(vddr)"]) / 2)
-    return measure.frequency_hz(edges[edges > 7e-9])
+    if edges.size < REFERENCE_PERIODS + 1:
+        raise spice.SimulationError("the reference run has too few cycles")
+    start = edges[-REFERENCE_PERIODS - 1]
+    try:
+        frequency = bands.settled_frequency(edges, start, REFERENCE_STOP, 0, REFERENCE_PERIODS, REFERENCE_SPREAD)
+    except ValueError as failure:
+        raise spice.SimulationError(f"reference run: {failure}") from None
+    if frequency > CEILING_HZ:
+        raise spice.SimulationError(f"the reference runs above the {CEILING_HZ / 1e6:.0f} MHz that set its step")
+    return frequency
 
 
-def start_from_rest(run_dir):
-    """Every node at 0 with the supplies up; one enable for bias, V-to-I and ring at 2 ns."""
-    body = oscillator(VCTRL, BAND, None, "pulse(0 {vdd} 2n 100p 100p 1 2)", v2i_enable="en") + f"""
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 25p {STOP_US}u 0 25p uic
-wrdata start.txt v(p0) v(p4) v(en) v(vddr)
-.endc
-"""
-    spice.run("ring_start", body, includes=INCLUDES)
-    return spice.read_wrdata(run_dir / "start.txt", names=["time", "v(p0)", "v(p4)", "v(en)", "v(vddr)"])
+def start_from_rest(reference):
+    """Every node at 0 with the supplies up; one enable for bias, V-to-I and ring."""
+    body = oscillator(VCTRL, BAND, None, f"pulse(0 {{vdd}} {ENABLE_AT:.3g} 100p 100p 1 2)", v2i_enable="en")
+    step = 1 / (STEPS_A_PERIOD * OVERSHOOT * reference)
+    return transient("ring_start", body, step, STOP, ["v(p0)", "v(p4)", "v(en)", "v(vddr)"], options="uic")
 
 
-def antiphase_error(p0_edges, p4_edges, period):
-    """Worst distance of p4's rising edges from half a period after p0's, in periods."""
-    worst = 0.0
-    for edge in p0_edges:
-        later = p4_edges[p4_edges > edge]
-        if later.size == 0:
-            break
-        worst = max(worst, abs((later[0] - edge) / period - 0.5))
-    return worst
-
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 
 def main():
-    _, _, run_dir = spice.corner()
-    reference = reference_frequency(run_dir)
-    wave = start_from_rest(run_dir)
-    time, supply = wave["time"], wave["v(vddr)"]
-    vdd = np.mean(supply)
+    spice.corner()
+    reference = reference_frequency()
+    wave = start_from_rest(reference)
+    time, vdd = wave["time"], float(np.mean(wave["v(vddr)"]))
 
     enable = measure.crossings(time, wave["v(en)"], vdd / 2)
     if enable.size == 0:
@@ -87,30 +105,31 @@ def main():
     low = low[low > high[0]]
     if low.size == 0:
         raise spice.SimulationError("p0 never swings back low")
-    start = low[0] - enable
 
-    # cycle-by-cycle frequency, zero before the first cycle
+    # cycle-by-cycle frequency against the reference, zero before the first cycle
     edges = measure.crossings(time, wave["v(p0)"], vdd / 2)
     edges = edges[edges > enable]
     if edges.size < LAST_CYCLES + 2:
         raise spice.SimulationError("p0 does not oscillate")
     cycle_time = np.concatenate(([enable], edges[1:]))
     cycle_frequency = np.concatenate(([0.0], 1 / np.diff(edges)))
-    final = measure.frequency_hz(edges[-LAST_CYCLES - 1:])
-    settle = measure.settling_time(cycle_time, cycle_frequency, final, SETTLE_TOLERANCE * final, start=enable)
+    settle = measure.settling_time(cycle_time, cycle_frequency, reference, TOLERANCE * reference, start=enable)
 
-    p4_edges = measure.crossings(time, wave["v(p4)"], vdd / 2)
+    # differential mode over the last cycles
     last = edges[-LAST_CYCLES - 1:]
-    antiphase = antiphase_error(last[:-1], p4_edges, 1 / final)
-    matched = abs(final / reference - 1) <= FREQUENCY_MATCH
+    final = measure.frequency_hz(last)
+    p4 = measure.crossings(time, wave["v(p4)"], vdd / 2)
+    antiphase = phases.antiphase_error(last[:-1], p4[p4 > last[0]], 1 / final)
+    matched = abs(final / reference - 1) <= TOLERANCE
     start_ok = antiphase <= ANTIPHASE_LIMIT and matched
 
     spice.figure("start_ok", 1 if start_ok else 0)
-    spice.figure("start_ns", start * 1e9)
+    spice.figure("start_ns", (low[0] - enable) * 1e9)
     spice.figure("settle_us", settle * 1e6)
-    print(f"# final {final / 1e6:.1f} MHz against {reference / 1e6:.1f} MHz from the bands setup, "
-          f"p4 off antiphase by {antiphase:.3f} of a period; simulator CPU {spice.cpu_seconds():.0f} s",
-          file=sys.stderr)
+    spice.figure("reference_mhz", reference / 1e6)
+    spice.figure("final_mhz", final / 1e6)
+    spice.figure("antiphase_pct", 100 * antiphase)
+    spice.figure("cpu_min", spice.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -6,25 +6,17 @@
 * pfets and one output-stage nfet have their terminals on the opposite rail, so
 * they form no channel. In the prescaler these sit behind a data device that is
 * off about half of the time, and this split keeps the buffer's edges within
-* 0.15 ps of buffer 0 at the tt, ss and ff corners.
+* 0.15 ps of buffer 0 at the tt, ss and ff corners. Devices with the same size
+* and terminals are merged into fingers of one device.
 
 .subckt clock_dummy vdd vss clk
 
-* first flop
-XMP1  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMP2  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.7  l=0.15  ad=0.203  as=0.203  pd=1.98  ps=1.98
-XMN1  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMN2  vdd  clk  vdd  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* channel formed
+XMP1  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ first flop input stage
+XMP2  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.1  l=0.15  nf=3  ad=0.609  as=0.609  pd=5.94   ps=5.94   $ three output stages
+XMN1  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.15  nf=5  ad=1.45   as=1.45   pd=12.9   ps=12.9   $ five clock nfets
 
-* second flop
-XMP3  vss  clk  vss  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMP4  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.7  l=0.15  ad=0.203  as=0.203  pd=1.98  ps=1.98
-XMN3  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMN4  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-
-* third flop
-XMP5  vss  clk  vss  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMP6  vdd  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.7  l=0.15  ad=0.203  as=0.203  pd=1.98  ps=1.98
-XMN5  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMN6  vss  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* no channel
+XMP3  vss  clk  vss  vdd  sky130_fd_pr__pfet_01v8  w=3    l=0.15  nf=2  ad=0.87   as=0.87   pd=7.16   ps=7.16
+XMN2  vdd  clk  vdd  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 .ends

@@ -5,8 +5,8 @@
 .subckt phase_buffer vdd vss in out
 
 * first stage
-XMN1  mid  in   vss  vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58   ps=9.58   $ 1.5 ps spacing budget
-XMP1  mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.5   l=0.15  ad=1.595  as=1.595  pd=11.58  ps=11.58
+XMN1  mid  in   vss  vss  sky130_fd_pr__nfet_01v8  w=9     l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58   $ twice the first cut, for matching
+XMP1  mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8  w=11    l=0.15  ad=3.19   as=3.19   pd=22.58  ps=22.58
 
 * output stage
 XMN2  out  mid  vss  vss  sky130_fd_pr__nfet_01v8  w=10    l=0.15  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 120 ps edges into 130 fF

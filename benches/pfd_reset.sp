@@ -1,12 +1,6 @@
 * pfd_reset: PFD reset pulse and pulse widths near zero phase error
 *------------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/bias.sp
-.include ../spice/pfd.sp
-.include ../spice/charge_pump.sp
-.include ../spice/loop_filter.sp
-
 .param offset = 0
 .param period = 20n
 

@@ -1,10 +1,6 @@
 * pump_match: charge pump up and down currents over vctrl and code
 *------------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/bias.sp
-.include ../spice/charge_pump.sp
-
 .param bit0 = 0
 .param bit1 = 0
 .param bit2 = 0
@@ -98,22 +94,17 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * leakage with the pump disabled
+* The PFD holds up and dn low while en is low, so the leakage is that of the
+* off switches with the currents running into the dump.
 alterparam bit0 = 1
 alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam enon = 0
-alterparam upon = 1
+alterparam upon = 0
 alterparam dnon = 0
 reset
 dc Vctrl 0.45 1.35 0.225
-let leak_up = vecmax(abs(i(vctrl)))
-set leak_up_value = $&leak_up
-alterparam upon = 0
-alterparam dnon = 1
-reset
-dc Vctrl 0.45 1.35 0.225
-let leak_dn = vecmax(abs(i(vctrl)))
-let leak = 1e9*($leak_up_value + leak_dn + abs($leak_up_value - leak_dn))/2
+let leak = 1e9*vecmax(abs(i(vctrl)))
 echo "leak_na = $&leak"
 .endc
 

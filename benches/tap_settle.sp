@@ -1,13 +1,6 @@
 * tap_settle: vctrl forced to each tune tap through the real loop filter
 *------------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/bias.sp
-.include ../spice/tune_force.sp
-.include ../spice/pfd.sp
-.include ../spice/charge_pump.sp
-.include ../spice/loop_filter.sp
-
 .options method=trap
 
 *------------------------------------------------------------------------------

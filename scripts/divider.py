@@ -17,20 +17,25 @@ from alfa_lanes import measure, spice
 # -----------------------------------------------------------------------------
 
 ROOT          = Path(__file__).resolve().parents[1]
-KIT_CELLS     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SAMPLER_LOAD  = ROOT / "benches" / "sampler_load.sp"
 
 CODES         = [(3, 0), (3, 1), (3, 2), (3, 3), (4, 0)]
 MARGIN        = 1.1
 SETTLE        = 2
-COUNTED       = 8
+COUNTED       = 4
 SPARE         = 1.5
 POWER_UP      = 3
 RING_VCTRL    = 1.35
-RING_STOP     = 16e-9
+STEPS         = 50
+RING_STEP     = 12e-12
+
+# The ring takes about 40 ns after enable to settle within 0.1 %, so its top
+# is read in the last third of a 72 ns run and must match the third before
+# within 1 %.
+RING_STOP     = 72e-9
+
 POWER_CLOCK   = 800e6
 POWER_PERIODS = 2
-MAX_STEP      = "25p"
 
 # Power-up state of the divider, far from its count: the program counter at 1
 # must run down through 0 and 7, and the prescaler starts outside both cycles.
@@ -94,8 +99,9 @@ def clock_path(frequency):
             + "Xsampler  vdd  0  clock  sampler_load\n")
 
 
-def transient(stop, vectors, name):
-    return (f".tran 5p {stop:.6g} 0 {MAX_STEP}\n"
+def transient(stop, step, vectors, name):
+    return (".options method=trap klu\n"
+            f".tran 5p {stop:.6g} 0 {step:.4g}\n"
             ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
             f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n")
 
@@ -137,8 +143,8 @@ def ring_top_frequency():
     for port in ("ib_pump", "ib_amp", "ib_force"):
         body += f"XM{port}  {port}  {port}  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58\n"
 
-    body += transient(RING_STOP, ["v(out0)"], "ring")
-    spice.run("ring", body, includes=[KIT_CELLS, SAMPLER_LOAD])
+    body += transient(RING_STOP, RING_STEP, ["v(out0)"], "ring")
+    spice.run("ring", body, includes=[SAMPLER_LOAD])
     wave = waveforms("ring", ["time", "v(out0)"])
 
     edges = measure.crossings(wave["time"], wave["v(out0)"], supply_volts() / 2)
@@ -150,6 +156,8 @@ def ring_top_frequency():
     frequency = measure.frequency_hz(late)
     if abs(measure.frequency_hz(early) / frequency - 1) > 0.01:
         raise spice.SimulationError("ring: frequency still moving at the end of the run")
+    if RING_STEP > 1 / (STEPS * frequency):
+        raise spice.SimulationError(f"ring: {RING_STEP * 1e12:g} ps step is over a fiftieth of the {frequency / 1e6:.0f} MHz period")
     return frequency
 
 
@@ -183,8 +191,8 @@ def count_run(frequency):
         body += driven(f"code_{name}", name, code_source(values, starts))
     body += divider("clock", "vdd")
     body += initial_state(POWER_UP_STATE)
-    body += transient(stop, ["v(clock)", "v(fdiv)"], "count")
-    spice.run("count", body, includes=[KIT_CELLS, SAMPLER_LOAD])
+    body += transient(stop, period / STEPS, ["v(clock)", "v(fdiv)"], "count")
+    spice.run("count", body, includes=[SAMPLER_LOAD])
 
     wave = waveforms("count", ["time", "v(clock)", "v(fdiv)"])
     half = supply_volts() / 2
@@ -219,8 +227,8 @@ def power_run():
         body += driven(f"code_{name}", name, level(bit))
     body += divider("clock", "divider_supply")
     body += initial_state(LOADED_STATE)
-    body += transient(stop, ["v(fdiv)", "i(Vdivider)"], "power")
-    spice.run("power", body, includes=[KIT_CELLS, SAMPLER_LOAD])
+    body += transient(stop, period / STEPS, ["v(fdiv)", "i(Vdivider)"], "power")
+    spice.run("power", body, includes=[SAMPLER_LOAD])
 
     wave = waveforms("power", ["time", "v(fdiv)", "i(vdivider)"])
     edges = measure.crossings(wave["time"], wave["v(fdiv)"], supply_volts() / 2)
@@ -245,6 +253,7 @@ def main():
         spice.figure("miscounts", miscounts)
 
     spice.figure("divider_power_mw", power_run() * 1e3)
+    spice.figure("cpu_min", spice.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

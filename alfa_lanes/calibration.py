@@ -25,7 +25,7 @@ TAP_WAIT      = 25
 # (2 + code) units of Iu, and the count difference between the low and high
 # taps is proportional to Kvco x Iu x R_ladder / N, so their product holds
 # Icp x R1 x Kvco / N near its design value.
-TRIM_PRODUCT  = 170
+TRIM_PRODUCT  = 200
 UNIT_OFFSET   = 2
 
 

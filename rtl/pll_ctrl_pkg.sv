@@ -40,15 +40,15 @@ package pll_ctrl_pkg;
   // then the floor below code 7. They equal trim_limits() of the calibration rules.
   function automatic logic [LIMIT_BITS-1:0] trim_default(input logic [3:0] index);
     case (index)
-      4'd0:    return 8'd113;
-      4'd1:    return 8'd68;
-      4'd2:    return 8'd48;
-      4'd3:    return 8'd37;
-      4'd4:    return 8'd30;
-      4'd5:    return 8'd26;
-      4'd6:    return 8'd22;
-      4'd7:    return 8'd20;
-      default: return 8'd17;
+      4'd0:    return 8'd133;
+      4'd1:    return 8'd80;
+      4'd2:    return 8'd57;
+      4'd3:    return 8'd44;
+      4'd4:    return 8'd36;
+      4'd5:    return 8'd30;
+      4'd6:    return 8'd26;
+      4'd7:    return 8'd23;
+      default: return 8'd21;
     endcase
   endfunction
 

@@ -248,14 +248,14 @@ async def dead_v2i(dut):
     expect = Expectations(dut._log)
     loop, start_cycle, since_window = await cold_start(dut, "tt", 16, faults=("dead_v2i",))
     outcome = check_calibration(loop, expect, 16, start_cycle, since_window)
-    expect.check("rules give an error", not isinstance(outcome, calibration.Calibration), f"rules: {outcome}")
+    expect.check("rules give trim_error", isinstance(outcome, calibration.TrimError), f"rules: {outcome}")
     await loop.run(HOLD_CYCLES)
     expect.check("never locked", loop.first_cycle("locked", start_cycle) is None)
     expect.finish()
 
 
 async def band_move_case(dut, offset):
-    """Both trim taps moved by OFFSET for the first trim only, so that its counts miss 128."""
+    """Both trim taps moved near mid + OFFSET for the first trim only, so that its counts miss 128."""
     expect = Expectations(dut._log)
     loop = Loop(dut)
     await loop.reset()
@@ -267,7 +267,9 @@ async def band_move_case(dut, offset):
     parameters = loop.plant.parameters
     mid = parameters.taps["mid"]
     await loop.run(RUN_LIMIT, until=lambda item: item.controls.force_sel == TAP_LOW or settled(item))
-    loop.plant.parameters = replace(parameters, taps={"low": mid + offset, "mid": mid, "high": mid + offset})
+    # The two taps keep a small spread, so the counts still show a live gain.
+    loop.plant.parameters = replace(parameters, taps={"low": mid + offset - 0.05, "mid": mid,
+                                                      "high": mid + offset + 0.05})
     searched = loop.controls.band
     await loop.run(RUN_LIMIT, until=lambda item: item.controls.band != searched or settled(item))
     loop.plant.parameters = parameters

@@ -11,9 +11,9 @@ from alfa_lanes.calibration import (Calibration, CalibrationError, TrimError, ba
                                     calibrate, pump_code, trim_limits, window_count)
 
 # code c for a count difference in (LIMITS[c + 1], LIMITS[c]], written out
-# by hand from 170 / (c + 1.5) so that a change of offset or rounding shows
-LIMITS = [113, 68, 48, 37, 30, 26, 22, 20]
-FLOOR  = 17
+# by hand from 200 / (c + 1.5) so that a change of offset or rounding shows
+LIMITS = [133, 80, 57, 44, 36, 30, 26, 23]
+FLOOR  = 21
 
 
 class Recorder:
@@ -172,13 +172,13 @@ def test_pump_code_at_each_boundary(code):
 
 
 @pytest.mark.parametrize("difference, code", [
-    (113, 0), (69, 0), (68, 1), (31, 3), (30, 4), (21, 6), (20, 7), (18, 7)])
+    (133, 0), (81, 0), (80, 1), (37, 3), (36, 4), (27, 5), (26, 6), (23, 7), (22, 7)])
 def test_pump_code_known_answers(difference, code):
     assert pump_code(110, 110 + difference) == code
 
 
 @pytest.mark.parametrize("low, high", [
-    (110, 110 + 114),
+    (110, 110 + 134),
     (110, 110 + FLOOR),
     (110, 110 + 1),
     (128, 128),
@@ -190,7 +190,7 @@ def test_pump_code_outside_table_raises(low, high):
 
 
 def test_pump_code_reads_high_minus_low():
-    assert pump_code(100, 130) == 4
+    assert pump_code(100, 130) == 5
     with pytest.raises(TrimError):
         pump_code(130, 100)
 
@@ -216,11 +216,11 @@ def trims(**bands):
 def test_bracketed_target_trims_in_place():
     trim = trims(b3=(110, 140))
 
-    assert calibrate(Recorder(SEARCH), trim) == Calibration(3, 4, 110, 140, 3, False)
+    assert calibrate(Recorder(SEARCH), trim) == Calibration(3, 5, 110, 140, 3, False)
     assert trim.asked == [3]
 
 
-@pytest.mark.parametrize("low, high, code", [(128, 158, 4), (98, 128, 4), (100, 168, 1)])
+@pytest.mark.parametrize("low, high, code", [(128, 158, 5), (98, 128, 5), (100, 168, 1)])
 def test_target_on_a_trim_count_is_bracketed(low, high, code):
     trim = trims(b3=(low, high))
 
@@ -231,14 +231,14 @@ def test_target_on_a_trim_count_is_bracketed(low, high, code):
 def test_slow_high_tap_moves_up_one_band():
     trim = trims(b3=(100, 125), b4=(120, 150))
 
-    assert calibrate(Recorder(SEARCH), trim) == Calibration(4, 4, 120, 150, 3, True)
+    assert calibrate(Recorder(SEARCH), trim) == Calibration(4, 5, 120, 150, 3, True)
     assert trim.asked == [3, 4]
 
 
 def test_fast_low_tap_moves_down_one_band():
     trim = trims(b3=(130, 160), b2=(105, 135))
 
-    assert calibrate(Recorder(SEARCH), trim) == Calibration(2, 4, 105, 135, 3, True)
+    assert calibrate(Recorder(SEARCH), trim) == Calibration(2, 5, 105, 135, 3, True)
     assert trim.asked == [3, 2]
 
 
@@ -278,11 +278,11 @@ def test_band_0_moves_up_and_band_7_moves_down():
     up = trims(b0=(90, 120), b1=(115, 145))
     down = trims(b7=(135, 165), b6=(110, 140))
 
-    assert calibrate(Recorder([40, 44, 48, 52, 56, 60, 64, 68]), up) == Calibration(1, 4, 115, 145, 0, True)
-    assert calibrate(Recorder([4, 6, 8, 10, 12, 14, 16, 18]), down) == Calibration(6, 4, 110, 140, 7, True)
+    assert calibrate(Recorder([40, 44, 48, 52, 56, 60, 64, 68]), up) == Calibration(1, 5, 115, 145, 0, True)
+    assert calibrate(Recorder([4, 6, 8, 10, 12, 14, 16, 18]), down) == Calibration(6, 5, 110, 140, 7, True)
 
 
-@pytest.mark.parametrize("counts", [(60, 180), (120, 137), (128, 128)])
+@pytest.mark.parametrize("counts", [(60, 200), (120, 141), (128, 128)])
 def test_trim_error_after_a_bracketed_trim(counts):
     with pytest.raises(TrimError):
         calibrate(Recorder(SEARCH), trims(b3=counts))
@@ -307,7 +307,7 @@ def test_dead_gain_in_the_moved_band_raises_trim_error():
 
 def test_trim_error_after_a_band_move():
     with pytest.raises(TrimError):
-        calibrate(Recorder(SEARCH), trims(b3=(100, 125), b4=(120, 137)))
+        calibrate(Recorder(SEARCH), trims(b3=(100, 125), b4=(120, 141)))
 
 
 @pytest.mark.parametrize("counts", [(math.nan, 140), (110, None), (110.5, 140)])

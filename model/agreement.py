@@ -1,0 +1,125 @@
+# -----------------------------------------------------------------------------
+# agreement.py    model against the transistor loop on a phase step
+# -----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from alfa_lanes import loop_bench
+from alfa_lanes.calibration import REFERENCE_HZ
+from alfa_lanes.lock import nearest_phase_errors
+from model.plant import PERIOD, Plant
+from model.sequence import divider_codes
+from model.trim import calibrated
+
+
+def _sequence(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise ValueError(f"{name} must be a sequence of three or more phase errors")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    if values[0] == 0:
+        raise ValueError(f"{name} starts at zero, so it shows no step")
+    return values
+
+
+def first_peak(errors, name="response"):
+    """Index of the first peak: the largest error of the opposite sign after the first zero crossing."""
+    errors = _sequence(errors, name)
+    sign = np.sign(errors[0])
+    opposite = np.flatnonzero(np.sign(errors) == -sign)
+    if opposite.size == 0:
+        raise ValueError(f"{name} never crosses zero inside the run, so its first peak is not held")
+    index = opposite[0]
+    while index + 1 < errors.size and -sign * errors[index + 1] >= -sign * errors[index]:
+        index += 1
+    if index + 1 == errors.size:
+        raise ValueError(f"{name} ends before its first peak")
+    return int(index)
+
+
+def model_error_pct(transistor, model, step):
+    """Largest gap between the two phase-error sequences, over the cycles through the later
+    first peak of the two, as a percentage of the step."""
+    transistor = _sequence(transistor, "the transistor response")
+    model = _sequence(model, "the model response")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be a finite, non-zero phase")
+    last = max(first_peak(transistor, "the transistor response"), first_peak(model, "the model response"))
+    if min(transistor.size, model.size) <= last:
+        raise ValueError("a response ends before the later first peak")
+    return float(100 * np.max(np.abs(transistor[:last + 1] - model[:last + 1])) / abs(step))
+
+
+# -----------------------------------------------------------------------------
+# the transistor loop against the plant
+# -----------------------------------------------------------------------------
+
+AGREEMENT_N  = 15
+STEP_S       = 500e-12
+SPARE_CYCLES = 4
+FREE_WINDOW  = (10e-9, 1e-9)
+
+
+@dataclass
+class Agreement:
+    error_pct:  float
+    transistor: np.ndarray
+    model:      np.ndarray
+    step_s:     float
+    start:      float
+    codes:      tuple
+    cycles:     int
+    free_hz:    float
+
+
+def model_response(parameters, band, code, vctrl, step, cycles, frequency_hz=None):
+    """Phase errors of the plant after a step, started in lock at VCTRL.
+
+    With FREQUENCY_HZ the band's curve is scaled to run at that frequency at
+    VCTRL, the frequency that the transistor ring ran at before the step.
+    """
+    plant = Plant(parameters)
+    plant.p, plant.s = divider_codes(AGREEMENT_N)
+    plant.band, plant.pump_code = band, code
+    if frequency_hz is not None:
+        plant.frequency_scale = frequency_hz / parameters.frequency_hz(band, vctrl)
+    plant.start_in_lock(vctrl, step)
+    fdiv = []
+    for cycle in range(cycles + 1):
+        fdiv += [cycle * PERIOD + edge for edge in plant.step()]
+    return nearest_phase_errors(np.arange(cycles) * PERIOD, fdiv)
+
+
+def agreement(parameters):
+    """The transistor loop at N = 15 on a phase step, started in lock, against the plant."""
+    trimmed = calibrated(parameters, AGREEMENT_N)
+    if trimmed is None:
+        raise ValueError(f"calibration fails at N = {AGREEMENT_N}")
+    band, code = trimmed.band, trimmed.pump_code
+    target = AGREEMENT_N * REFERENCE_HZ
+    estimate = parameters.lock_voltage(band, target)
+    codes = loop_bench.Codes(band, code, AGREEMENT_N)
+
+    # The lock voltage read from the band curve is moved by one free-running run
+    # of the core at the estimate, so the transistor ring starts close to its target.
+    frequency, _, _ = loop_bench.fit_run(codes, estimate, name="agreement_fit")
+    start = estimate + (target - frequency) / parameters.gain_hz_per_v(band, estimate)
+
+    predicted = model_response(parameters, band, code, estimate, STEP_S, 120)
+    cycles = first_peak(predicted, "the model response") * 9 // 8 + SPARE_CYCLES
+    run = loop_bench.transistor_run(codes, loop_bench.StartState.settled(start), STEP_S, cycles,
+                                    name="agreement_step")
+    reference, errors = run.phase_errors()
+    errors = errors[:cycles]
+
+    early = run.vco[(run.vco > reference[0] - FREE_WINDOW[0]) & (run.vco < reference[0] - FREE_WINDOW[1])]
+    if early.size < 3:
+        raise ValueError("too few oscillator edges before the first reference edge to time the ring")
+    free = (early.size - 1) / (early[-1] - early[0])
+
+    model = model_response(parameters, band, code, start, float(errors[0]), cycles, frequency_hz=free)
+    return Agreement(model_error_pct(errors, model, errors[0]), errors, model, float(errors[0]), start,
+                     (band, code, AGREEMENT_N), cycles, free)

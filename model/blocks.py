@@ -1,0 +1,376 @@
+# -----------------------------------------------------------------------------
+# blocks.py    block runs that give the model its parameters
+# -----------------------------------------------------------------------------
+
+import datetime
+import os
+
+import numpy as np
+
+from alfa_lanes import measure, spice
+from alfa_lanes.calibration import BANDS, CODES, REFERENCE_HZ, UNIT_OFFSET
+from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep
+from model.filter_fit import fit_filter
+from model.params import WINDOW
+from model.waves import (cycle_charge, divider_delay, hold_frequencies, reset_pulse, settling_time,
+                         start_time)
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+# Each run holds vctrl from the operating point and steps the band code down
+# from band 7, because the V-to-I takes tens of ns to follow a vctrl step while
+# the ring follows a band change within a period. The ring's header gates need
+# about 35 cycles to recover from its enable, so band 7 is read after
+# START_PERIODS. Periods are counted at lower bounds of the frequencies. The
+# first run, at the top of the window, takes its floors from the rows on the
+# highest band at the high tap (816 MHz) and on the band step (1.15), and a
+# ceiling for its step. Each run below takes both from the run above, its
+# floors opened by SPAN_PER_VOLT of the voltage between them.
+BAND_ORDER      = (7, 6, 5, 4, 3, 2, 1, 0)
+RING_ENABLE     = 0.5e-9
+START_PERIODS   = 40
+DWELL_PERIODS   = 4.2
+READ_PERIODS    = 2
+SETTLED_PERIODS = 0.01
+TOP_FLOOR_HZ    = 816e6
+FLOOR_STEP      = 1.15
+CEILING_HZ      = 1.6e9
+SPAN_PER_VOLT   = 1.0
+
+TAP_ORDER       = (("mid", 1, 0), ("low", 0, 0), ("high", 0, 1), ("mid", 1, 0))
+TAP_DWELL       = 0.5e-6
+TAP_STEP        = 2e-9
+
+PUMP_POINTS     = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.15), 3)
+# The fit stops at half the reference rate. The pump's output shows a
+# resonance near 45 MHz that no R1-C1-C2 filter follows.
+FILTER_SPAN     = ("10k", "25Meg")
+FILTER_POINTS   = 10
+
+PFD_START       = 2e-9
+PFD_STEP        = 5e-12
+OFFSET_CODES    = (7, 0)
+
+DIVIDER_CLOCK   = 800e6
+DIVIDER_CODES   = (3, 3)
+DIVIDER_PERIODS = 3
+DIVIDER_STEP    = 25e-12
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise spice.SimulationError("SIGNOFF_VDD is not set; run the bench through signoff") from None
+
+
+def driven(name, node, source):
+    """NODE from SOURCE through two kit inverters."""
+    return (f"V{name}  {name}_src  0  {source}\n"
+            f"X{name}a  {name}_src  0 0 vdd vdd  {name}_mid  sky130_fd_sc_hd__inv_2\n"
+            f"X{name}b  {name}_mid  0 0 vdd vdd  {node}  sky130_fd_sc_hd__inv_2\n")
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def control(analysis, vectors, name, options=".options method=trap klu"):
+    return (f"{options}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"{analysis}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n")
+
+
+def run(name, body, vectors, includes=()):
+    spice.run(name, body, includes=includes)
+    return spice.read_wrdata(spice.corner()[2] / f"{name}.txt", vectors)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value if isinstance(value, str) else f'{value:.6g}'}"
+                             for time, value in points) + ")"
+
+
+# -----------------------------------------------------------------------------
+# Taps and their settling through tune_force into the filter
+# -----------------------------------------------------------------------------
+
+def tap_run():
+    """Tap voltages, and the worst 1 % settling of vctrl over three tap steps."""
+    sel0 = [(0, level(TAP_ORDER[0][1]))]
+    sel1 = [(0, level(TAP_ORDER[0][2]))]
+    for index, (_, bit0, bit1) in enumerate(TAP_ORDER[1:], start=1):
+        at = index * TAP_DWELL
+        sel0 += [(at, sel0[-1][1]), (at + 100e-12, level(bit0))]
+        sel1 += [(at, sel1[-1][1]), (at + 100e-12, level(bit1))]
+    stop = len(TAP_ORDER) * TAP_DWELL
+
+    body = "Vdd  vdd  0  {vdd}\n"
+    body += driven("en_bias", "en_bias", level(1))
+    body += driven("force", "force", level(1))
+    body += driven("sel0", "sel0", pwl(sel0))
+    body += driven("sel1", "sel1", pwl(sel1))
+    body += driven("en_pump", "en_pump", level(0))
+    for name in ("code", "up", "dn"):
+        body += driven(name, name, level(0))
+    for name in ("upb", "dnb"):
+        body += driven(name, name, level(1))
+    body += """
+Xbias    vdd 0 en_bias ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+Xforce   vdd 0 force sel0 sel1 ib_force vtap_lo vtap_mid vtap_hi vctrl  tune_force
+Xpump    vdd 0 en_pump ib_pump ib_amp up upb dn dnb code code code vctrl  charge_pump
+Xfilter  vctrl 0  loop_filter
+Xv2i     vdd 0 en_bias vctrl ib_v2i vbp vbn  v2i
+"""
+    vectors = ["v(vctrl)", "v(vtap_lo)", "v(vtap_mid)", "v(vtap_hi)"]
+    wave = run("taps", body + control(f"tran 1n {stop:.6g} 0 {TAP_STEP:.3g}", vectors, "taps"), vectors)
+
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    names = {"low": "v(vtap_lo)", "mid": "v(vtap_mid)", "high": "v(vtap_hi)"}
+    taps = {side: float(wave[name][-1]) for side, name in names.items()}
+
+    settle = []
+    for index in range(1, len(TAP_ORDER)):
+        start, end = index * TAP_DWELL, (index + 1) * TAP_DWELL
+        settle.append(settling_time(time, vctrl, start, end, taps[TAP_ORDER[index][0]]))
+    return taps, max(settle)
+
+
+# -----------------------------------------------------------------------------
+# Ring bands
+# -----------------------------------------------------------------------------
+
+def band_points(taps):
+    points = sorted({WINDOW[0], taps["low"], taps["mid"], taps["high"], WINDOW[1]})
+    return [point for point in points if WINDOW[0] <= point <= WINDOW[1]]
+
+
+def vctrl_run(index, vctrl, floors, ceiling):
+    """Every band's frequency at one held vctrl, and the ring's start time."""
+    vdd = supply()
+    settled = RING_ENABLE + START_PERIODS / floors[BAND_ORDER[0]]
+    starts, time = [0.0], settled + DWELL_PERIODS / floors[BAND_ORDER[0]]
+    for band in BAND_ORDER[1:]:
+        starts.append(time)
+        time += DWELL_PERIODS / floors[band]
+    windows = [(settled, starts[1]), *zip(starts[1:], [*starts[2:], time])]
+
+    name = f"bands{index}"
+    vectors = ["v(out0)", "v(en)"]
+    body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, RING_ENABLE)
+    analysis = f"tran 5p {time:.6g} 0 {1 / (50 * ceiling):.3g}"
+    wave = run(name, body + control(analysis, vectors, name), vectors, includes=(SAMPLER_LOAD,))
+
+    edges = measure.crossings(wave["time"], wave["v(out0)"], vdd / 2)
+    enable = measure.crossings(wave["time"], wave["v(en)"], vdd / 2)[0]
+    try:
+        read = hold_frequencies(edges, *zip(*windows), periods=READ_PERIODS)
+        start = start_time(edges, enable, windows[0][1], read[0], SETTLED_PERIODS)
+    except ValueError as failure:
+        raise spice.SimulationError(f"bands at {vctrl:.3f} V: {failure}") from None
+    frequencies = np.empty(BANDS)
+    frequencies[list(BAND_ORDER)] = read
+    if frequencies.max() > ceiling:
+        raise spice.SimulationError(f"bands at {vctrl:.3f} V: {frequencies.max() / 1e6:.0f} MHz lies above "
+                                    f"the {ceiling / 1e6:.0f} MHz that set the step")
+    if np.any(frequencies < floors):
+        raise spice.SimulationError(f"bands at {vctrl:.3f} V: a band runs below the floor that sized its dwell")
+    return frequencies, start
+
+
+def bands(taps):
+    """Every band's curve, from runs at each point of the window, the highest first."""
+    points = band_points(taps)
+    curves = np.empty((BANDS, len(points)))
+    floors = TOP_FLOOR_HZ / FLOOR_STEP ** np.arange(BANDS - 1, -1, -1)
+    ceiling, above, starts = CEILING_HZ, None, []
+    for index in reversed(range(len(points))):
+        if above is not None:
+            floors = curves[:, above] / (1 + SPAN_PER_VOLT * (points[above] - points[index]))
+            ceiling = curves[:, above].max()
+        curves[:, index], start = vctrl_run(index, points[index], floors, ceiling)
+        starts.append(start)
+        above = index
+    return points, curves, max(starts)
+
+
+# -----------------------------------------------------------------------------
+# Pump currents, driven as in pump_match
+# -----------------------------------------------------------------------------
+
+def pump_run(vdd):
+    body = "Vdd  vdd  0  {vdd}\n"
+    for name in ("en", "c0", "c1", "c2", "up", "upb", "dn", "dnb"):
+        body += driven(name, name, level(name in ("en", "upb", "dnb")))
+    body += f"Vctrl  vctrl  0  {PUMP_POINTS[0]}\n"
+    body += """
+Xbias  vdd 0 en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+Xpump  vdd 0 en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl  charge_pump
+XMV2I  ib_v2i   ib_v2i   vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF    ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+    lines = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    sweep = f"dc vctrl {PUMP_POINTS[0]} {PUMP_POINTS[-1]} {PUMP_POINTS[1] - PUMP_POINTS[0]:.4g}"
+    for code in range(CODES):
+        for bit in range(3):
+            lines.append(f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}")
+        for side, (up, down) in (("up", (1, 0)), ("down", (0, 1))):
+            lines += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                      f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}",
+                      sweep, f"wrdata pump_{side}{code}.txt i(vctrl)", "destroy all"]
+    lines.append(".endc")
+    spice.run("pump", body + "\n".join(lines) + "\n")
+
+    run_dir = spice.corner()[2]
+    currents = {"up": [], "down": []}
+    for code in range(CODES):
+        for side, sign in (("up", 1), ("down", -1)):
+            wave = spice.read_wrdata(run_dir / f"pump_{side}{code}.txt", ["i(vctrl)"])
+            values = sign * wave["i(vctrl)"]
+            if values.size != PUMP_POINTS.size or np.any(values <= 0):
+                raise spice.SimulationError(f"pump code {code} {side}: currents {values}")
+            currents[side].append(values)
+    return np.array(currents["up"]), np.array(currents["down"])
+
+
+# -----------------------------------------------------------------------------
+# Filter from a small AC run with its neighbours on vctrl
+# -----------------------------------------------------------------------------
+
+def filter_run(vctrl):
+    body = "Vdd  vdd  0  {vdd}\n"
+    for name in ("en_bias", "en_pump"):
+        body += driven(name, name, level(1))
+    for name in ("force", "sel0", "sel1", "up", "dn", "code"):
+        body += driven(name, name, level(0))
+    for name in ("upb", "dnb"):
+        body += driven(name, name, level(1))
+    body += f"Vctrl  vctrl  0  dc {vctrl:.4f} ac 1\n"
+    body += """
+Xbias    vdd 0 en_bias ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+Xforce   vdd 0 force sel0 sel1 ib_force vtap_lo vtap_mid vtap_hi vctrl  tune_force
+Xpump    vdd 0 en_pump ib_pump ib_amp up upb dn dnb code code code vctrl  charge_pump
+Xv2i     vdd 0 en_bias vctrl ib_v2i vbp vbn  v2i
+Xfilter  vctrl 0  loop_filter
+"""
+    analysis = (f"ac dec {FILTER_POINTS} {FILTER_SPAN[0]} {FILTER_SPAN[1]}\n"
+                "let admittance_re = -real(i(vctrl))\nlet admittance_im = -imag(i(vctrl))")
+    vectors = ["admittance_re", "admittance_im"]
+    wave = run("filter", body + control(analysis, vectors, "filter", options=""), vectors)
+    return fit_filter(wave["frequency"], wave["admittance_re"] + 1j * wave["admittance_im"])
+
+
+# -----------------------------------------------------------------------------
+# PFD reset pulse, pump and filter as its load
+# -----------------------------------------------------------------------------
+
+def pfd_run(vctrl):
+    """Reset pulse, and the pump's net charge in a cycle of equal phase at two codes.
+
+    A 0 V source between the pump and the filter reads the pump's current.
+    """
+    period = 1 / REFERENCE_HZ
+    clock = f"pulse(0 {{vdd}} {PFD_START:.3g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    body = "Vdd  vdd  0  {vdd}\n"
+    body += driven("ref", "ref", clock)
+    body += driven("fdiv", "fdiv", clock)
+    body += driven("en", "en", level(1))
+    body += driven("code", "code", level(OFFSET_CODES[0]))
+    body += f"""
+Xbias    vdd 0 en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+Xpfd     vdd 0 en ref fdiv up upb dn dnb  pfd
+Xpump    vdd 0 en ib_pump ib_amp up upb dn dnb code code code pump_out  charge_pump
+Vsense   pump_out vctrl  0
+Xfilter  vctrl 0  loop_filter
+XMV2I    ib_v2i   ib_v2i   vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF      ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ic v(vctrl)={vctrl:.4f}
+"""
+    stop = PFD_START + 1.5 * period
+    analysis = []
+    for code in OFFSET_CODES:
+        analysis += [f"alter vcode dc={supply() if code else 0}",
+                     f"tran 1p {stop:.6g} 0 {PFD_STEP:.3g}",
+                     f"wrdata pfd{code}.txt v(up) v(dn) i(vsense)",
+                     "destroy all"]
+    lines = [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", *analysis, ".endc"]
+    spice.run("pfd", body + "\n".join(lines) + "\n")
+
+    window = (PFD_START + period / 2, PFD_START + 1.5 * period)
+    reset, charges = [], []
+    for code in OFFSET_CODES:
+        wave = spice.read_wrdata(spice.corner()[2] / f"pfd{code}.txt", ["v(up)", "v(dn)", "i(vsense)"])
+        reset.append(reset_pulse(wave["time"], wave["v(up)"], wave["v(dn)"], supply() / 2))
+        charges.append(cycle_charge(wave["time"], wave["i(vsense)"], *window))
+    return reset[0], charges
+
+
+# -----------------------------------------------------------------------------
+# Divider delay from its clock edge to fdiv
+# -----------------------------------------------------------------------------
+
+def divider_run():
+    programmed, swallowed = DIVIDER_CODES
+    modulus = 4 * programmed + swallowed
+    period = 1 / DIVIDER_CLOCK
+    clock = f"pulse(0 {{vdd}} 0 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    body = "Vdd  vdd  0  {vdd}\n"
+    body += driven("clock", "clock_in", clock)
+    for bit in range(3):
+        body += driven(f"p{bit}", f"p{bit}", level(programmed >> bit & 1))
+    for bit in range(2):
+        body += driven(f"s{bit}", f"s{bit}", level(swallowed >> bit & 1))
+    body += """
+Xbuffer   vdd 0 clock_in clock  phase_buffer
+Xsampler  vdd 0 clock  sampler_load
+Xpre      vdd 0 clock mc pclk  prescaler
+Xprog     vdd 0 pclk p0 p1 p2 load fdiv  program_counter
+Xswal     vdd 0 pclk s0 s1 load mc  swallow_counter
+Cwfdiv    fdiv 0  10f
+"""
+    vectors = ["v(clock)", "v(fdiv)"]
+    stop = (DIVIDER_PERIODS + 1) * modulus * period
+    wave = run("divider", body + control(f"tran 5p {stop:.6g} 0 {DIVIDER_STEP:.3g}", vectors, "divider"),
+               vectors, includes=(SAMPLER_LOAD,))
+
+    half = supply() / 2
+    clocks = measure.crossings(wave["time"], wave["v(clock)"], half)
+    fdiv = measure.crossings(wave["time"], wave["v(fdiv)"], half, minimum=0)
+    return divider_delay(clocks, fdiv, modulus)
+
+
+# -----------------------------------------------------------------------------
+# Whole table
+# -----------------------------------------------------------------------------
+
+def measure_parameters(command):
+    """Every block run at the signoff corner, as a parameter table; COMMAND names the run."""
+    vdd = supply()
+    taps, tap_settle = tap_run()
+    points, curves, ring_start = bands(taps)
+    up, down = pump_run(vdd)
+    r1, c1, c2 = filter_run(taps["mid"])
+    reset, charges = pfd_run(taps["mid"])
+    units = (up + down) / 2 / (np.arange(CODES) + UNIT_OFFSET)[:, None]
+    return {
+        "corner":          os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "generator":       "scripts/model.py --write-params",
+        "run":             {"command": command,
+                            "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+                            "signoff": {key: os.environ.get(f"SIGNOFF_{key.upper()}")
+                                        for key in ("corner", "process", "vdd", "temp")}},
+        "vdd":             vdd,
+        "taps":            taps,
+        "tap_settle_s":    tap_settle,
+        "bands":           [{"band": band, "vctrl": list(points), "frequency_hz": list(map(float, curves[band]))}
+                            for band in range(BANDS)],
+        "pump":            {"vctrl": PUMP_POINTS.tolist(), "up_a": up.tolist(), "down_a": down.tolist()},
+        "iu_a":            float(np.mean(units)),
+        "filter":          {"r1_ohm": r1, "c1_f": c1, "c2_f": c2},
+        "pfd_reset_s":     reset,
+        "offset_charge":   {"codes": list(OFFSET_CODES), "charge_c": charges},
+        "ring_start_s":    ring_start,
+        "divider_delay_s": divider_run(),
+    }

@@ -1,0 +1,343 @@
+# -----------------------------------------------------------------------------
+# noise.py    device noise of the ring, V-to-I, bias and pump from .noise
+# -----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from alfa_lanes import ring_bench, spice
+
+NODES          = [f"p{k}" for k in range(8)]
+FLICKER_LOW    = 1e4      # Hz, the two points that give each flicker slope
+FLICKER_HIGH   = 1e6
+GAIN_FREQUENCY = 1e4      # Hz, transconductances at the held nodes
+CAP_FREQUENCY  = 1e8      # Hz, node capacitance
+SWEEP          = (1e4, 3e7, 10)    # start, stop, points a decade
+SUM_TOLERANCE  = 0.02
+
+DEVICE = re.compile(r"^onoise[._][a-z]+\.(?P<path>.+)$")
+
+
+class NoiseError(spice.SimulationError):
+    pass
+
+
+@dataclass
+class DeviceNoise:
+    frequency: np.ndarray   # Hz
+    total: np.ndarray       # output power density, unit^2/Hz
+    white: dict             # device path -> power density without its flicker part
+    flicker: dict           # device path -> flicker power density
+    faulty: set             # device paths with a part that reads negative or NaN
+
+    def blocks(self, name):
+        """Device paths that lie inside top-level instance NAME, every one of them sound."""
+        paths = [path for path in self.white if path.split(".")[0] == name.lower()]
+        bad = sorted(path for path in paths if path in self.faulty)
+        if bad:
+            raise NoiseError(f"{', '.join(bad)}: a noise part reads negative or NaN")
+        return paths
+
+    def block_power(self, name):
+        paths = self.blocks(name)
+        return sum((self.white[p] + self.flicker[p] for p in paths), np.zeros_like(self.total))
+
+
+# -----------------------------------------------------------------------------
+# reading ngspice noise plots
+# -----------------------------------------------------------------------------
+
+def read_table(path, parts_may_fail=False):
+    """Header names and rows of a wrdata file, of which one row is enough.
+
+    ngspice prints the root of a negative density as NaN, so with
+    PARTS_MAY_FAIL a NaN is read and left for the caller to judge.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no noise file")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise NoiseError(f"{path}: empty noise file")
+    header = [name.lower() for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise NoiseError(f"{path}: line {number} holds {len(fields)} values under {len(header)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise NoiseError(f"{path}: line {number} is not numbers") from None
+    if not rows:
+        raise NoiseError(f"{path}: no data rows")
+    data = np.array(rows)
+    if np.any(np.isinf(data)) or (np.any(np.isnan(data)) and not parts_may_fail):
+        raise NoiseError(f"{path}: a value reads NaN or infinity")
+    return header, data
+
+
+def read_noise(path):
+    """Per-device noise of a density plot, split into white and flicker power.
+
+    ngspice writes each density as a root, unit/sqrt(Hz). A device's own
+    vector is its total, and vectors named after it with a suffix are its
+    parts, of which the one ending in 1overf is flicker. A part that reads
+    negative or NaN marks its device faulty, which fails only a caller that
+    counts that device. The kit gives a fully-on device with no drain
+    voltage a negative thermal density at some corners, and the bench's
+    own drivers and loads sit in that state.
+    """
+    header, data = read_table(path, parts_may_fail=True)
+    if header[0] != "frequency" or "onoise_spectrum" not in header:
+        raise NoiseError(f"{path}: not a noise density plot")
+    column = {name: data[:, index] for index, name in enumerate(header)}
+    frequency = column["frequency"]
+
+    names = [n for n in column if n.startswith("onoise") and n != "onoise_spectrum"]
+    named = set(names)
+    totals = [n for n in names
+              if not any(n.startswith(m) and len(n) > len(m) and n[len(m)] in "._" for m in named)]
+    if not totals:
+        raise NoiseError(f"{path}: no device contributions (the noise command needs its summary count)")
+    for name in ["frequency", "onoise_spectrum"] + totals:
+        if not np.all(np.isfinite(column[name])) or np.any(column[name] < 0):
+            raise NoiseError(f"{path}: {name} reads negative or NaN")
+
+    white, flicker, faulty = {}, {}, set()
+    for name in totals:
+        match = DEVICE.match(name)
+        if not match:
+            raise NoiseError(f"{path}: cannot read the device of {name}")
+        device = match["path"]
+        parts = [n for n in names if n.startswith(name) and len(n) > len(name) and n[len(name)] in "._"]
+        if any(np.any(~np.isfinite(column[n]) | (column[n] < 0)) for n in parts):
+            faulty.add(device)
+        total = column[name] ** 2
+        slow = sum((np.nan_to_num(column[n]) ** 2 for n in parts if n.endswith("1overf")), np.zeros_like(total))
+        flicker[device] = np.minimum(slow, total)
+        white[device] = total - flicker[device]
+
+    output = column["onoise_spectrum"] ** 2
+    summed = sum(white.values()) + sum(flicker.values())
+    if np.any(np.abs(summed - output) > SUM_TOLERANCE * output + 1e-60):
+        raise NoiseError(f"{path}: the devices do not add up to the total noise")
+    return DeviceNoise(frequency, output, white, flicker, faulty)
+
+
+def read_response(path):
+    """Complex value of one AC vector written by wrdata: frequency, real, imaginary."""
+    header, data = read_table(path)
+    if len(header) != 3 or header[0] != "frequency":
+        raise NoiseError(f"{path}: not one complex AC vector")
+    return data[:, 1] + 1j * data[:, 2]
+
+
+def flicker_slope(low, high, f_low=FLICKER_LOW, f_high=FLICKER_HIGH):
+    """Exponent g of a density that goes as 1/f^g through LOW at F_LOW and HIGH at F_HIGH.
+
+    A device that reaches the output through a capacitor gives a negative g.
+    """
+    if not (low > 0 and high > 0 and f_high > f_low > 0):
+        raise NoiseError("a flicker slope needs two positive densities at rising frequencies")
+    return math.log(low / high) / math.log(f_high / f_low)
+
+
+# -----------------------------------------------------------------------------
+# the ring frozen at points of its cycle
+# -----------------------------------------------------------------------------
+
+@dataclass
+class FrozenRing:
+    capacitance: np.ndarray     # F, p0 against every held node, per phase
+    gain_vbn: np.ndarray        # A/V, vbn to the current into p0, per phase
+    gain_vbp: np.ndarray        # A/V, vbp to the current into p0, per phase
+    white: np.ndarray           # A^2/Hz into p0, per phase and device, at the oscillator frequency
+    flicker: np.ndarray         # A^2/Hz into p0, per phase and device, at FLICKER_LOW
+    slope: np.ndarray           # flicker exponent per device
+    devices: list
+
+
+def logic_inputs(band, enable="{vdd}"):
+    """Ring enable and band code through kit inverters."""
+    text = f"Ven_src en_src 0 {enable}\n" + ring_bench.driver("en_src", "en")
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        text += f"Vb{bit}_src b{bit}_src 0 {level}\n" + ring_bench.driver(f"b{bit}_src", f"b{bit}")
+    return text
+
+
+def held_ring(band, volts, vbn, vbp):
+    """Ring with its eight nodes and both gate lines held by sources, p0 loaded."""
+    text = "Vdd  vdd  0  {vdd}\n" + logic_inputs(band)
+    # vbn carries the AC drive that .noise needs as its input
+    text += f"Vvbn vbn 0 dc {vbn:.6f} ac 1\nVvbp vbp 0 dc {vbp:.6f} ac 0\n"
+    for node, value in zip(NODES, volts):
+        text += f"V{node} {node} 0 dc {value:.6f} ac 0\n"
+    text += ("Xring  vdd 0 en vbp vbn b0 b1 b2 " + " ".join(NODES) + "  ring\n"
+             "Xbuf0  vdd 0 p0 out0  phase_buffer\n"
+             "Xsam0  vdd 0 out0  sampler_load\n"
+             "Xdum0  vdd 0 out0  clock_dummy\n"
+             "Hsense sense 0 Vp0 1\n")
+    return text
+
+
+def frozen_ring(band, volts, vbn, vbp, frequency, name="jitter_frozen"):
+    """Noise, gate transconductance and capacitance at p0, the ring held at each phase.
+
+    VOLTS holds the eight node voltages for each phase, shape (phases, 8).
+    White noise is read at the oscillator's FREQUENCY, because the band
+    switches reach p0 through their capacitors, and flicker at two low
+    frequencies. Only the ring's own devices count as its noise.
+    """
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 2 or volts.shape[1] != len(NODES):
+        raise ValueError("volts must hold eight node voltages a phase")
+    points = {"white": frequency, "low": FLICKER_LOW, "high": FLICKER_HIGH}
+    steps = []
+    for index, point in enumerate(volts):
+        steps += [f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, point)]
+        for label, at in points.items():
+            steps += [f"noise v(sense) vvbn lin 1 {at:.6g} {at:.6g} 1",
+                      f"wrdata {name}_{index}_{label}.txt all"]
+        steps += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                  f"wrdata {name}_{index}_vbn.txt i(vp0)",
+                  "alter vvbn ac=0",
+                  "alter vvbp ac=1",
+                  f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                  f"wrdata {name}_{index}_vbp.txt i(vp0)",
+                  "alter vvbp ac=0",
+                  "alter vp0 ac=1",
+                  f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                  f"wrdata {name}_{index}_cap.txt i(vp0)",
+                  "alter vp0 ac=0",
+                  "alter vvbn ac=1",
+                  "destroy all"]
+    body = held_ring(band, volts[0], vbn, vbp) + """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + "\n".join(steps) + "\n.endc\n"
+    spice.run(name, body, includes=ring_bench.INCLUDES)
+    _, _, run_dir = spice.corner()
+
+    capacitance, gain_vbn, gain_vbp, white, low, high = [], [], [], [], [], []
+    devices = None
+    for index in range(volts.shape[0]):
+        tables = {label: read_noise(run_dir / f"{name}_{index}_{label}.txt") for label in points}
+        ring = sorted(tables["white"].blocks("xring"))
+        if not ring:
+            raise NoiseError("no noise from the ring's devices")
+        if devices is None:
+            devices = ring
+        if any(sorted(table.blocks("xring")) != devices for table in tables.values()):
+            raise NoiseError("the ring's devices change between runs")
+        white.append([tables["white"].white[d][0] for d in devices])
+        low.append([tables["low"].flicker[d][0] for d in devices])
+        high.append([tables["high"].flicker[d][0] for d in devices])
+        gain_vbn.append(read_response(run_dir / f"{name}_{index}_vbn.txt")[0].real)
+        gain_vbp.append(read_response(run_dir / f"{name}_{index}_vbp.txt")[0].real)
+        admittance = -read_response(run_dir / f"{name}_{index}_cap.txt")[0]
+        capacitance.append(admittance.imag / (2 * math.pi * CAP_FREQUENCY))
+
+    # a device with no flicker keeps a nominal slope, which multiplies zero
+    low, high = np.array(low), np.array(high)
+    slope = [flicker_slope(a, b) if a > 0 and b > 0 else 1.0
+             for a, b in zip(low.mean(axis=0), high.mean(axis=0))]
+    capacitance = np.array(capacitance)
+    if np.any(capacitance <= 0):
+        raise NoiseError("p0 reads a capacitance of zero or less")
+    return FrozenRing(capacitance, np.array(gain_vbn), np.array(gain_vbp), np.array(white),
+                      low, np.array(slope), devices)
+
+
+# -----------------------------------------------------------------------------
+# V-to-I and bias into the ring's gates
+# -----------------------------------------------------------------------------
+
+@dataclass
+class GateNoise:
+    noise: DeviceNoise          # fractional frequency noise, 1/Hz
+    gain: float                 # fractional frequency per volt of vctrl
+
+
+def sweep_command(output, source):
+    start, stop, points = SWEEP
+    return f"noise {output} {source} dec {points} {start:g} {stop:g} 1"
+
+
+def gate_noise(band, vctrl, weight_vbn, weight_vbp, name="jitter_gates"):
+    """Fractional frequency noise from the devices that drive vbn and vbp.
+
+    The ring is disabled, so that the bias and V-to-I settle to a plain
+    operating point while its gates still load vbn and vbp. WEIGHT_VBN and
+    WEIGHT_VBP are the ring's fractional frequency change per volt on each
+    gate line, from its ISF, and noiseless controlled sources add them up.
+    """
+    body = ring_bench.oscillator(vctrl, band, "{vdd}", "0") + f"""
+* fractional frequency from the gate lines
+Eyn   yn  0   vbn 0  {weight_vbn:.6e}
+Ey    y   yn  vbp 0  {weight_vbp:.6e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter vctrl ac=1
+{sweep_command("v(y)", "vctrl")}
+setplot noise1
+wrdata {name}_noise.txt all
+ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}
+wrdata {name}_gain.txt v(y)
+.endc
+"""
+    spice.run(name, body, includes=ring_bench.INCLUDES)
+    _, _, run_dir = spice.corner()
+    return GateNoise(read_noise(run_dir / f"{name}_noise.txt"),
+                     read_response(run_dir / f"{name}_gain.txt")[0].real)
+
+
+# -----------------------------------------------------------------------------
+# charge pump at the lock point
+# -----------------------------------------------------------------------------
+
+def pump_noise(code, vctrl, name="jitter_pump"):
+    """Output current noise of the pump with both sources on, vctrl held.
+
+    The bias feeds the pump and its replica amplifier, and its other
+    outputs go to diode loads.
+    """
+    text = "Vdd  vdd  0  {vdd}\n"
+    levels = {"en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    levels.update({f"c{bit}": code >> bit & 1 for bit in range(3)})
+    for node, bit in levels.items():
+        text += f"V{node}_src {node}_src 0 {'{vdd}' if bit else '0'}\n" + ring_bench.driver(f"{node}_src", node)
+    text += f"""
+Xbias  vdd 0 en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
+XLV    ib_v2i   ib_v2i   vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLF    ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpump  vdd 0 en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl  charge_pump
+
+* lock point
+Vhold  vctrl 0 dc {vctrl:.6f} ac 1
+Hsense sense 0 Vhold 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{sweep_command("v(sense)", "vhold")}
+setplot noise1
+wrdata {name}_noise.txt all
+.endc
+"""
+    spice.run(name, text, includes=ring_bench.INCLUDES)
+    _, _, run_dir = spice.corner()
+    return read_noise(run_dir / f"{name}_noise.txt")

@@ -1,0 +1,36 @@
+# -----------------------------------------------------------------------------
+# test_jitter_plot.py    reading the spectra behind the phase noise plot
+# -----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("plot_phase_noise", ROOT / "scripts/plot_phase_noise.py")
+plot_phase_noise = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plot_phase_noise)
+
+
+def test_good_spectra_read_by_source():
+    content, frequency, output, figures, run, corner = plot_phase_noise.load(CASES / "jitter_spectra_good.json")
+
+    assert frequency == [1e4, 1e6, 2.5e7]
+    assert sorted(output) == sorted(plot_phase_noise.LABELS)
+    assert output["ring"][1] == -110.0
+    assert figures["jitter_ps"] == 5.0
+    assert (run, corner) == ("model bench at tt", "tt")
+
+
+@pytest.mark.parametrize("case", [
+    "jitter_spectra_absent.json",
+    "jitter_spectra_garbled.json",
+    "jitter_spectra_short.json",
+    "jitter_spectra_missing.json",
+])
+def test_bad_spectra_raise(case):
+    with pytest.raises(ValueError):
+        plot_phase_noise.load(CASES / case)

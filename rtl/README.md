@@ -36,7 +36,7 @@ A frame holds 16 bits, MSB first: the write bit (1 to write), a 3-bit address an
 | 2 | MANUAL | W, R | [2:0] band, [5:3] pump code | 0 |
 | 3 | STATUS | R | [0] locked, [1] lock_lost, [2] cal_error, [3] trim_error, [4] N error, [5] loop released, [8:6] band, [11:9] pump code | 0 |
 | 4 | TRIM_INDEX | W, R | [3:0] entry of the trim table, 0 to 8 | 0 |
-| 5 | TRIM_LIMIT | W, R | [7:0] the entry selected by TRIM_INDEX: the largest count difference for pump codes 0 to 7, then the floor (entry 8) | 113, 68, 48, 37, 30, 26, 22, 20, 17 |
+| 5 | TRIM_LIMIT | W, R | [7:0] the entry selected by TRIM_INDEX: the largest count difference for pump codes 0 to 7, then the floor (entry 8) | 133, 80, 57, 44, 36, 30, 26, 23, 21 |
 | 6 | COUNT_LOW | R | [9:0] last trim count at the low tap | 0 |
 | 7 | COUNT_HIGH | R | [9:0] last trim count at the high tap | 0 |
 

@@ -7,35 +7,48 @@ N       ?= 16
 CONFIG  := signoff/pll.toml
 PYTHON  ?= python3
 STAMP   := build/setup.stamp
-BLOCKS  := ring_bands ring_start divider pump_match pfd_reset tap_settle
+BLOCKS  := ring_bands ring_start phases divider pump_match pump_wake pfd_reset tap_settle
 
 export PIP_NO_CACHE_DIR              = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export MPLCONFIGDIR                  = $(CURDIR)/build/matplotlib
 
-.PHONY: setup test loop blocks loop-behavioural signoff clean
+.PHONY: setup test loop blocks model params agreement logic signoff clean
 
 setup: $(STAMP)
 
 # The python3 on PATH takes the packages, because signoff starts the command
 # benches with it.
 $(STAMP): requirements.txt
-	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@for tool in ngspice signoff iverilog vvp yosys; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@mkdir -p build/matplotlib && touch $@
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
+# the whole loop on transistors, one to three CPU hours a corner
 loop: $(STAMP)
-	PLL_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
-
-loop-behavioural: $(STAMP)
-	PLL_N=$(N) $(PYTHON) scripts/loop.py --behavioural
+	PLL_N=$(N) PLL_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
 
 blocks: $(STAMP)
 	@for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# bandwidth, margin, jitter and cold start for one N at one corner
+model: $(STAMP)
+	MODEL_N=$(N) signoff sim $(CONFIG) model --corner $(CORNER)
+
+# model/params/<corner>.json, the tables that the logic bench runs on
+params: $(STAMP)
+	@for corner in tt ss ff; do MODEL_WRITE_PARAMS=1 signoff sim $(CONFIG) model --corner $$corner || exit 1; done
+
+agreement: $(STAMP)
+	signoff sim $(CONFIG) agreement --corner $(CORNER)
+
+logic: $(STAMP)
+	signoff sim $(CONFIG) logic --corner tt
 
 signoff: $(STAMP)
 	signoff run $(CONFIG)

@@ -2,11 +2,9 @@
 # bench.py    stimulus lines shared by the command benches
 # -----------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SAMPLER_LOAD   = Path(__file__).resolve().parents[1] / "benches/sampler_load.sp"
+SAMPLER_LOAD = Path(__file__).resolve().parents[1] / "benches/sampler_load.sp"
 
 
 def driven(name, node, source, supply="vdrive"):

@@ -2,6 +2,9 @@
 # phases.py    spacing of the ring's eight phases
 # -----------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from alfa_lanes.measure import positive_number, rising_times
@@ -58,6 +61,46 @@ def window_frequency(edges, start, stop):
     if periods == 0:
         raise ValueError(f"no edge train has a whole period between {start:.4g} s and {stop:.4g} s")
     return periods / span
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def settled_stretch(edges, cycles, fraction):
+    """First and last edge of the first CYCLES periods that agree within FRACTION.
+
+    The spread of the periods (largest less smallest) is taken against their
+    mean. A train that never holds its period that long raises.
+    """
+    edges = rising_times(edges, "edges")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles must be a whole number of 1 or more")
+    cycles = int(cycles)
+    fraction = positive_number(fraction, "fraction")
+
+    periods = np.diff(edges)
+    for first in range(periods.size - cycles + 1):
+        stretch = periods[first:first + cycles]
+        if np.ptp(stretch) <= fraction * np.mean(stretch):
+            return first, first + cycles
+    raise ValueError(f"the period never holds within {fraction:.2%} for {cycles} cycles "
+                     f"in {periods.size} periods")
+
+
+def stretch_edges(edges, first, last):
+    """Edges of every phase from phase 0's edge FIRST to its edge LAST.
+
+    Phase 0 keeps its edge LAST, which follows phase 7's last edge, and
+    phases 1 to 7 stop before it.
+    """
+    reference = rising_times(edges[0], "phase 0 edges")
+    if not 0 <= first < last < reference.size:
+        raise ValueError("the stretch lies outside phase 0's edges")
+    start, stop = reference[first], reference[last]
+    margin = (stop - start) / (last - first) / (2 * PHASES)
+    return [np.asarray(train, dtype=float)[(train >= start - margin) & (train < stop + margin)]
+            for train in edges]
 
 
 # -----------------------------------------------------------------------------
@@ -153,3 +196,62 @@ def tuning_gain(voltages, frequencies, vctrl):
     if gain <= 0:
         raise ValueError(f"the tuning curve does not rise at {vctrl:.3f} V")
     return gain
+
+
+# -----------------------------------------------------------------------------
+# Ring state
+# -----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vector names and values of an ngspice binary raw file of real data."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no raw file")
+    head, marker, body = path.read_bytes().partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path}: not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise ValueError(f"{path}: only real data can be read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise ValueError(f"{path}: garbled header") from None
+    if len(body) < 8 * count * points or points < 1:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {points} points of {count} vectors")
+
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: data holds NaN or infinity")
+    return names, values
+
+
+def held_nodes(names, values, pattern, period, swing):
+    """Voltages at the last point of the nodes that PATTERN matches and that move.
+
+    A node is kept if it swings by SWING volts or more over the last PERIOD
+    seconds, so static nodes are left to the operating point. Device
+    internal nodes (with a #) are never kept.
+    """
+    period = positive_number(period, "period")
+    swing = positive_number(swing, "swing")
+    if not names or names[0] != "time" or values.ndim != 2 or values.shape[1] != len(names):
+        raise ValueError("the first vector must be time, with one column for each name")
+    time = values[:, 0]
+    last = time >= time[-1] - period
+    if np.count_nonzero(last) < 3 or time[-1] - time[0] < period:
+        raise ValueError("the data hold less than one period")
+
+    held = {}
+    for index, name in enumerate(names):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in name and re.fullmatch(pattern, node[1]):
+            if np.ptp(values[last, index]) >= swing:
+                held[node[1]] = float(values[-1, index])
+    if not held:
+        raise ValueError("no node matches and swings")
+    return held

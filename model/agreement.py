@@ -2,11 +2,12 @@
 # agreement.py    model against the transistor loop on a phase step
 # -----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from alfa_lanes import loop_bench
+from alfa_lanes import loop_bench, spice
 from alfa_lanes.calibration import REFERENCE_HZ
 from alfa_lanes.lock import nearest_phase_errors
 from model.plant import PERIOD, Plant
@@ -57,10 +58,12 @@ def model_error_pct(transistor, model, step):
 # the transistor loop against the plant
 # -----------------------------------------------------------------------------
 
-AGREEMENT_N  = 15
-STEP_S       = 500e-12
-SPARE_CYCLES = 4
-FREE_WINDOW  = (10e-9, 1e-9)
+AGREEMENT_N     = 15
+STEP_S          = 500e-12
+STEPS_PER_CYCLE = 200
+PEAK_SPARE      = 1.125     # run length over the model's first peak
+FIT_WINDOW      = 12e-9     # ring timed after loop_bench.RING_SETTLE
+FREE_WINDOW     = (10e-9, 1e-9)
 
 
 @dataclass
@@ -73,6 +76,9 @@ class Agreement:
     codes:      tuple
     cycles:     int
     free_hz:    float
+    fit_hz:     float
+    peaks:      tuple
+    cpu_s:      dict
 
 
 def model_response(parameters, band, code, vctrl, step, cycles, frequency_hz=None):
@@ -93,6 +99,29 @@ def model_response(parameters, band, code, vctrl, step, cycles, frequency_hz=Non
     return nearest_phase_errors(np.arange(cycles) * PERIOD, fdiv)
 
 
+def run_cycles(predicted_peak, spare=PEAK_SPARE):
+    """Reference cycles of the transistor run for a model peak at edge PREDICTED_PEAK.
+
+    The run holds the edge after a transistor peak up to SPARE times as late.
+    """
+    if isinstance(predicted_peak, bool) or int(predicted_peak) != predicted_peak or predicted_peak < 1:
+        raise ValueError("the predicted first peak must be a reference edge after the first")
+    return math.ceil(predicted_peak * spare) + 2
+
+
+def free_running(codes, vctrl, step, name="agreement_fit"):
+    """Frequency of the core's ring held at VCTRL, at the step of the transistor run."""
+    stop = loop_bench.RING_SETTLE + FIT_WINDOW
+    body = loop_bench.core_netlist(codes, {"ref": "dc 0", "en_ring": loop_bench.pulse(loop_bench.RING_RELEASE)})
+    body += loop_bench.start_conditions(loop_bench.StartState.settled(vctrl))
+    body += loop_bench.control([f"tran 1p {stop:.9g} 0 {step:.4g}", f"wrdata {name}.txt v(out0)"])
+    spice.run(name, body, includes=[loop_bench.CORE])
+
+    wave = loop_bench.read_wave(name, ["v(out0)"])
+    out0 = loop_bench.edges(wave, "v(out0)", loop_bench.supply() / 2)
+    return loop_bench.window_frequency(out0, loop_bench.RING_SETTLE, stop, "the free-running ring")
+
+
 def agreement(parameters):
     """The transistor loop at N = 15 on a phase step, started in lock, against the plant."""
     trimmed = calibrated(parameters, AGREEMENT_N)
@@ -100,18 +129,24 @@ def agreement(parameters):
         raise ValueError(f"calibration fails at N = {AGREEMENT_N}")
     band, code = trimmed.band, trimmed.pump_code
     target = AGREEMENT_N * REFERENCE_HZ
+    step = 1 / target / STEPS_PER_CYCLE
     estimate = parameters.lock_voltage(band, target)
     codes = loop_bench.Codes(band, code, AGREEMENT_N)
+    cpu = {}
 
     # The lock voltage read from the band curve is moved by one free-running run
     # of the core at the estimate, so the transistor ring starts close to its target.
-    frequency, _, _ = loop_bench.fit_run(codes, estimate, name="agreement_fit")
-    start = estimate + (target - frequency) / parameters.gain_hz_per_v(band, estimate)
+    started = spice.cpu_seconds()
+    fit = free_running(codes, estimate, step)
+    start = estimate + (target - fit) / parameters.gain_hz_per_v(band, estimate)
+    cpu["fit"] = spice.cpu_seconds() - started
 
-    predicted = model_response(parameters, band, code, estimate, STEP_S, 120)
-    cycles = first_peak(predicted, "the model response") * 9 // 8 + SPARE_CYCLES
+    predicted = first_peak(model_response(parameters, band, code, estimate, STEP_S, 120), "the model response")
+    cycles = run_cycles(predicted)
+    started = spice.cpu_seconds()
     run = loop_bench.transistor_run(codes, loop_bench.StartState.settled(start), STEP_S, cycles,
-                                    name="agreement_step")
+                                    name="agreement_step", step=step)
+    cpu["step"] = spice.cpu_seconds() - started
     reference, errors = run.phase_errors()
     errors = errors[:cycles]
 
@@ -121,5 +156,7 @@ def agreement(parameters):
     free = (early.size - 1) / (early[-1] - early[0])
 
     model = model_response(parameters, band, code, start, float(errors[0]), cycles, frequency_hz=free)
-    return Agreement(model_error_pct(errors, model, errors[0]), errors, model, float(errors[0]), start,
-                     (band, code, AGREEMENT_N), cycles, free)
+    error = model_error_pct(errors, model, errors[0])
+    peaks = (first_peak(errors, "the transistor response"), first_peak(model, "the model response"))
+    return Agreement(error, errors, model, float(errors[0]), start, (band, code, AGREEMENT_N), cycles,
+                     free, fit, peaks, cpu)

@@ -2,6 +2,9 @@
 # isf.py    ring impulse sensitivity from charge kicks
 # -----------------------------------------------------------------------------
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from alfa_lanes import measure, ring_bench, spice
@@ -12,11 +15,22 @@ KICK_SPACING    = 2         # cycles from one kick to the next
 KICK_SHARE      = 0.008     # kick charge over the node's charge swing
 KICK_WIDTH      = 10e-12
 RING_ENABLE     = 0.3e-9
-SETTLE          = 4e-9      # ring running before the first kick
+LEAD            = 2         # cycles from the restart to the first kick
+SPARE           = 1.03      # run length over the cycles that the kicks need
 SETTLED_AFTER   = 1.2       # cycles after a kick before its edges are read
 STEPS_PER_CYCLE = 200
 MINIMUM_EDGES   = 4         # crossings a reading window must hold
 FOLDED_CYCLES   = 4
+
+# settling after the enable
+SETTLE_STEPS    = 100       # steps a cycle while settling
+SETTLE_CYCLES   = 48        # cycles in the first settling run
+MORE_CYCLES     = 24        # cycles in each run after it
+SETTLE_RUNS     = 6         # runs before the ring counts as unsettled
+WINDOW          = 8         # cycles in each period mean
+WINDOW_CHANGE   = 1e-3      # largest change of the mean from one window to the next
+SETTLED_WINDOWS = 3         # windows at the end of a run that must agree
+STATE_ROWS      = 8         # rows of the state file, the last of which is kept
 
 
 # -----------------------------------------------------------------------------
@@ -40,6 +54,34 @@ def kick_times(p0_rising, phases, start, spacing=KICK_SPACING):
     opening = edges[first:last:spacing]
     period = edges[first + 1:last + 1:spacing] - opening
     return opening + phases * period
+
+
+def window_changes(edges, window=WINDOW):
+    """Relative change of the mean period from each window of cycles to the next.
+
+    The windows are counted back from the last edge, so a part window is
+    left at the start.
+    """
+    edges = measure.rising_times(edges, "edges")
+    periods = np.diff(edges)
+    count = periods.size // window
+    if count < 2:
+        return np.zeros(0)
+    means = periods[periods.size - count * window:].reshape(count, window).mean(axis=1)
+    return np.abs(np.diff(means)) / means[:-1]
+
+
+def settled(edges, windows=SETTLED_WINDOWS, window=WINDOW, change=WINDOW_CHANGE):
+    """Whether the last WINDOWS windows of the edge train agree, and their largest change.
+
+    With WINDOWS None, every whole window of the train must agree.
+    """
+    changes = window_changes(edges, window)
+    needed = changes.size if windows is None else windows - 1
+    if needed < 1 or changes.size < needed:
+        return False, math.inf
+    largest = float(np.max(changes[changes.size - needed:]))
+    return largest < change, largest
 
 
 def kick_source(times, charge, width=KICK_WIDTH):
@@ -146,12 +188,96 @@ def folded_cycle(time, values, p0_rising, grid, cycles=FOLDED_CYCLES):
 # runs
 # -----------------------------------------------------------------------------
 
-def oscillator_deck(band, vctrl, stop, max_step, name, kick_at=(), charge=0.0):
-    """Bias, V-to-I, ring and loaded buffers, the ring enabled early and left to run.
+@dataclass
+class Settling:
+    state: dict         # node voltages at the end of the last run
+    cycles: int         # p0 cycles from the enable to that point
+    change: float       # largest change of the mean period over the last windows
+    period: float       # mean period over the last windows, s
+    runs: int
 
-    A charge is put into p0 at each time of KICK_AT.
+
+def read_state(path):
+    """Node voltages in the last row of a wrdata file of every vector.
+
+    Device-internal nodes (name#part) and branch currents are left out, so
+    that the operating point solves them from the nodes held.
     """
-    body = ring_bench.oscillator(vctrl, band, "{vdd}", f"pulse(0 {{vdd}} {RING_ENABLE:.3e} 100p 100p 1 2)")
+    columns = spice.read_wrdata(path)
+    state = {}
+    for name, values in columns.items():
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        state[node] = float(values[-1])
+    if not state:
+        raise spice.SimulationError(f"{path}: no node voltages")
+    return state
+
+
+def initial_conditions(state):
+    return "".join(f".ic v({node})={value:.10e}\n" for node, value in sorted(state.items()))
+
+
+def oscillator_body(band, vctrl, state=None):
+    """Bias, V-to-I, ring and loaded buffers, enabled from a source or from STATE.
+
+    Without STATE the ring is enabled at RING_ENABLE from the operating
+    point. With STATE every node starts where an earlier run ended and
+    the enable is held high.
+    """
+    if state is None:
+        return ring_bench.oscillator(vctrl, band, "{vdd}", f"pulse(0 {{vdd}} {RING_ENABLE:.3e} 100p 100p 1 2)")
+    return ring_bench.oscillator(vctrl, band, "{vdd}", "{vdd}") + "\n" + initial_conditions(state)
+
+
+def settle_ring(band, vctrl, period, name="jitter_settle"):
+    """Ring run from its enable until its period holds still.
+
+    The rail switches kick vbp and vbn at the enable, and the ring takes
+    tens of cycles to recover. Each run continues from the state of the
+    one before until the last SETTLED_WINDOWS windows agree.
+    """
+    # At ff and -40 C a step of a fiftieth of the period takes twice the
+    # Newton iterations of a hundredth, so the finer step is the cheaper.
+    max_step = period / SETTLE_STEPS
+    _, _, run_dir = spice.corner()
+    state, edges, offset, largest = None, [], 0.0, math.inf
+    for index in range(SETTLE_RUNS):
+        run = f"{name}_{index}"
+        stop = (SETTLE_CYCLES if index == 0 else MORE_CYCLES) * period
+        body = oscillator_body(band, vctrl, state) + f"""
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {stop / STATE_ROWS:.4e} {stop:.4e} 0 {max_step:.4e}
+wrdata {run}.txt v(p0) v(vddr)
+linearize
+wrdata {run}_state.txt all
+.endc
+"""
+        spice.run(run, body, includes=ring_bench.INCLUDES)
+        wave = spice.read_wrdata(run_dir / f"{run}.txt", names=["time", "v(p0)", "v(vddr)"])
+        level = float(np.mean(wave["v(vddr)"])) / 2
+        edges.append(offset + measure.crossings(wave["time"], wave["v(p0)"], level, minimum=0))
+        offset += float(wave["time"][-1])
+        state = read_state(run_dir / f"{run}_state.txt")
+
+        train = np.concatenate(edges)
+        done, largest = settled(train)
+        if done:
+            steady = float(np.mean(np.diff(train[-SETTLED_WINDOWS * WINDOW - 1:])))
+            return Settling(state, train.size, largest, steady, index + 1)
+    raise ValueError(f"the ring has not settled by the end of its {SETTLE_RUNS} settling runs "
+                     f"({train.size} cycles): its mean period still changes {largest * 100:.2g} % from one "
+                     f"{WINDOW}-cycle window to the next")
+
+
+def oscillator_deck(band, vctrl, stop, max_step, name, state, kick_at=(), charge=0.0):
+    """Oscillator restarted from STATE, with a charge put into p0 at each time of KICK_AT."""
+    body = oscillator_body(band, vctrl, state)
     if len(kick_at):
         body += kick_source(kick_at, charge)
     saved = " ".join(f"v({node})" for node in NODES + ["vbn", "vbp", "vddr"])
@@ -180,6 +306,6 @@ def crossing_trains(wave, level):
     return trains
 
 
-def run_length(frequency_hz, kicks=KICKS, spacing=KICK_SPACING):
-    """Run time that holds the settling and every kick with 10 % to spare."""
-    return SETTLE + (kicks * spacing + 3) * 1.1 / frequency_hz
+def run_length(period, kicks=KICKS, spacing=KICK_SPACING):
+    """Run time that holds the lead and every kick with SPARE, from the settled PERIOD."""
+    return (LEAD + kicks * spacing + 3) * SPARE * period

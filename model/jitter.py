@@ -25,6 +25,7 @@ NODES              = len(isf.NODES)
 FREQUENCY_MATCH    = 0.05        # run frequency against N x 50 MHz
 GAIN_MATCH         = (0.7, 1.4)  # ISF gain over measured gain
 TOP_DEVICES        = 3
+REPLACED_SHARE     = 0.01        # jitter power that a device with a replaced part may carry
 
 SOURCES = ("ring", "v2i", "bias", "pump", "r1", "reference")
 TRANSFERS = {
@@ -216,21 +217,24 @@ class Estimate:
     cpu_s: float = 0.0
 
 
-def corner_temperature_k():
-    try:
-        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise JitterError("SIGNOFF_TEMP is not set to a number, so the bench did not come through signoff") from None
-
-
 def measure_ring(band, vctrl, carrier_hz):
-    """ISF from the unkicked and kicked runs, with the frozen ring's noise and gains."""
-    max_step = 1 / carrier_hz / isf.STEPS_PER_CYCLE
-    stop = isf.run_length(carrier_hz)
-    free = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_free")
+    """ISF from the unkicked and kicked runs, with the frozen ring's noise and gains.
+
+    Both runs restart from the state in which the settling runs left the
+    ring, so they are identical up to the first kick.
+    """
+    period = 1 / carrier_hz
+    settling = isf.settle_ring(band, vctrl, period)
+    max_step = period / isf.STEPS_PER_CYCLE
+    stop = isf.run_length(settling.period)
+    free = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_free", settling.state)
     level = float(np.mean(free["v(vddr)"])) / 2
     rising = measure.crossings(free["time"], free["v(p0)"], level, minimum=3)
-    running = measure.frequency_hz(rising[rising > isf.SETTLE])
+    steady, change = isf.settled(rising, windows=None)
+    if not steady:
+        raise JitterError(f"the restarted ring's mean period changes {change * 100:.2g} % from one "
+                          f"{isf.WINDOW}-cycle window to the next, so it is not running steadily")
+    running = measure.frequency_hz(rising)
     if abs(running / carrier_hz - 1) > FREQUENCY_MATCH:
         raise JitterError(f"the ring runs at {running / 1e6:.1f} MHz at band {band}, "
                           f"vctrl {vctrl:.3f} V, not near {carrier_hz / 1e6:.0f} MHz")
@@ -244,14 +248,15 @@ def measure_ring(band, vctrl, carrier_hz):
 
     swing = float(np.ptp(volts[:, 0]))
     charge = isf.KICK_SHARE * float(np.mean(frozen.capacitance)) * swing
-    times = isf.kick_times(rising, grid, isf.SETTLE)
-    kicked = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_kicked", times, charge)
+    times = isf.kick_times(rising, grid, isf.LEAD * period)
+    kicked = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_kicked", settling.state, times, charge)
     delays = isf.kick_delays(isf.crossing_trains(free, level), isf.crossing_trains(kicked, level),
                              times, 1 / running)
     kicked_rising = measure.crossings(kicked["time"], kicked["v(p0)"], level, minimum=3)
     phases = isf.kick_phases(kicked_rising, times, 1 / running)
     values = isf.periodic_resample(phases, delays / charge, grid)
-    return dict(running=running, frozen=frozen, isf=values, charge=charge, swing=swing)
+    return dict(running=running, frozen=frozen, isf=values, charge=charge, swing=swing,
+                settling=settling, change=change)
 
 
 def output_noise(frequency, carrier_hz, fractional, current, r1_ohm, temperature_k, transfers):
@@ -301,6 +306,43 @@ def device_jitter(frequency, densities, oscillator, carrier_hz):
                                 carrier_hz) * 1e12 for label, density in densities.items()}
 
 
+def pump_device_jitter(frequency, pump, reset_s, into_vctrl, carrier_hz):
+    """Jitter in ps that each device of the pump run alone would give."""
+    duty = reset_s * REFERENCE_HZ
+    return {device_label(path): rms_jitter_s(
+                frequency, into_vctrl * power_law(frequency, pump.frequency,
+                                                  duty * pump.white[path] + duty ** 2 * pump.flicker[path]),
+                carrier_hz) * 1e12
+            for path in pump.blocks("xpump") + pump.blocks("xbias")}
+
+
+def judge_replaced(replaced, device_ps, total_ps, limit=REPLACED_SHARE):
+    """Notes on the devices whose channel noise was replaced, each with its share of the jitter.
+
+    REPLACED maps device paths to noise.Replacement, DEVICE_PS device
+    labels to the jitter in ps that each alone gives. A device that
+    carries more than LIMIT of the jitter's power fails, because the figure
+    would then rest on the replacement.
+    """
+    notes = []
+    for path, replacement in replaced.items():
+        label = device_label(path)
+        if label not in device_ps:
+            raise JitterError(f"{label}: a noise part was replaced, and the device has no jitter share")
+        share = (device_ps[label] / total_ps) ** 2
+        if not share <= limit:
+            raise JitterError(f"{label}: the kit's channel noise was replaced, and the device carries "
+                              f"{share * 100:.2g} % of the jitter's power, more than the {limit * 100:g} % "
+                              f"that a replaced part may carry")
+        low, high = replacement.gds
+        gds = f"{low:.3g} S" if math.isclose(low, high, rel_tol=0.05) else f"{low:.3g} to {high:.3g} S"
+        notes.append(f"The kit gives {label} a negative or NaN channel noise while it is fully on "
+                     f"(|vds| at most {replacement.vds * 1e3:.1f} mV), so its white noise is taken as "
+                     f"4kT gds with gds {gds}. It carries {share * 100:.2g} % of the jitter's power, "
+                     f"within the {limit * 100:g} % that a replaced part may carry.")
+    return notes
+
+
 def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
              gain_hz_per_v=None, run=None):
     """Random jitter at N x 50 MHz, in ps rms from 10 kHz to 25 MHz, by source.
@@ -320,7 +362,7 @@ def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
     r1_ohm = measure.positive_number(r1_ohm, "R1")
     reset_s = measure.positive_number(reset_s, "reset pulse")
     carrier = n_div * REFERENCE_HZ
-    temperature = corner_temperature_k()
+    temperature = noise.temperature_k()
     cpu_start, started = spice.cpu_seconds(), time.time()
 
     # ring, its gate lines and the pump
@@ -364,12 +406,23 @@ def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
                              oscillator, carrier)["white"]
     q_max = float(np.mean(frozen.capacitance)) * ring["swing"]
     gamma = -2 * math.pi * ring["running"] * q_max * h
+    pump_share = pump_device_jitter(frequency, pump, reset_s, response(transfers["vctrl_current"], frequency),
+                                    carrier)
+    replaced = (judge_replaced(frozen.replaced, ring_share, total)
+                + judge_replaced(gates.noise.replaced, gate_share, total)
+                + judge_replaced(pump.replaced, pump_share, total))
     leader, _ = largest(shares)
+    settling = ring["settling"]
     cpu = spice.cpu_seconds() - cpu_start
     notes = [
         f"Jitter estimate at N = {n_div} ({carrier / 1e6:.0f} MHz), band {band}, vctrl {vctrl:.3f} V, "
         f"pump code {pump_code}. ngspice has no periodic noise analysis, so every jitter figure here "
         f"is an estimate from simulated sensitivities and device noise, not a simulated jitter.",
+        f"The ring settled {settling.cycles} cycles after its enable, in {settling.runs} run(s) at "
+        f"{isf.SETTLE_STEPS} steps a cycle, when its mean period changed at most "
+        f"{settling.change * 100:.2g} % from one {isf.WINDOW}-cycle window to the next over the last "
+        f"{isf.SETTLED_WINDOWS} windows. The ISF runs restart from that state at {isf.STEPS_PER_CYCLE} "
+        f"steps a cycle, and there the change is at most {ring['change'] * 100:.2g} %.",
         f"Ring ISF from {isf.KICKS} kicks of {ring['charge'] * 1e15:.2f} fC ({isf.KICK_SHARE * 100:.1f} % of "
         f"the node's charge swing) into p0 at {ring['running'] / 1e6:.1f} MHz, read against an unkicked "
         f"run. The other seven nodes are taken as p0 shifted by their phase. "
@@ -384,8 +437,9 @@ def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
         f"the cycle ({reset_s * REFERENCE_HZ * 100:.2f} %). R1 of {r1_ohm / 1e3:.1f} kOhm as 4kTR at "
         f"{temperature - 273.15:.0f} C. Reference at a {REFERENCE_FLOOR} dBc/Hz floor. Divider and "
         f"PFD device noise are not included.",
-        f"Largest source: {leader}. The jitter runs took {cpu / 60:.2f} CPU min.",
     ]
+    notes += replaced or ["No noise part of a counted device reads negative or NaN."]
+    notes.append(f"Largest source: {leader}. The jitter runs took {cpu / 60:.2f} CPU min.")
 
     spectra = {
         "frequency_hz": frequency.tolist(),

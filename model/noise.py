@@ -3,8 +3,9 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -18,12 +19,24 @@ GAIN_FREQUENCY = 1e4      # Hz, transconductances at the held nodes
 CAP_FREQUENCY  = 1e8      # Hz, node capacitance
 SWEEP          = (1e4, 3e7, 10)    # start, stop, points a decade
 SUM_TOLERANCE  = 0.02
+BOLTZMANN      = 1.380649e-23
 
-DEVICE = re.compile(r"^onoise[._][a-z]+\.(?P<path>.+)$")
+# kit channel noise that reads negative
+CHANNEL        = "id"     # the channel's thermal part
+FLICKER        = "1overf"
+FULLY_ON       = 0.1      # |vds| over vdsat at most
+
+DEVICE = re.compile(r"^onoise[._](?P<kind>[a-z]+)\.(?P<path>.+)$")
 
 
 class NoiseError(spice.SimulationError):
     pass
+
+
+@dataclass
+class Replacement:
+    gds: tuple              # S, least and most over the operating points
+    vds: float              # V, largest |vds|
 
 
 @dataclass
@@ -32,12 +45,20 @@ class DeviceNoise:
     total: np.ndarray       # output power density, unit^2/Hz
     white: dict             # device path -> power density without its flicker part
     flicker: dict           # device path -> flicker power density
-    faulty: set             # device paths with a part that reads negative or NaN
+    faulty: dict            # device path -> names of its parts that read negative or NaN
+    parts: dict = field(default_factory=dict)       # faulty device path -> part name -> root density
+    instances: dict = field(default_factory=dict)   # device path -> simulator instance name
+    replaced: dict = field(default_factory=dict)    # device path -> Replacement
 
-    def blocks(self, name):
-        """Device paths that lie inside top-level instance NAME, every one of them sound."""
+    def blocks(self, name, flicker_only=False):
+        """Device paths that lie inside top-level instance NAME, every one of them sound.
+
+        With FLICKER_ONLY the caller reads flicker alone, so only a faulty
+        flicker part fails.
+        """
         paths = [path for path in self.white if path.split(".")[0] == name.lower()]
-        bad = sorted(path for path in paths if path in self.faulty)
+        bad = sorted(path for path in paths if path in self.faulty
+                     and (not flicker_only or FLICKER in self.faulty[path]))
         if bad:
             raise NoiseError(f"{', '.join(bad)}: a noise part reads negative or NaN")
         return paths
@@ -83,6 +104,13 @@ def read_table(path, parts_may_fail=False):
     return header, data
 
 
+def part_name(device, name):
+    """Part of a device's noise that vector NAME holds, or None if it is another device's."""
+    if name.startswith(device) and len(name) > len(device) and name[len(device)] in "._":
+        return name[len(device) + 1:]
+    return None
+
+
 def read_noise(path):
     """Per-device noise of a density plot, split into white and flicker power.
 
@@ -90,9 +118,10 @@ def read_noise(path):
     vector is its total, and vectors named after it with a suffix are its
     parts, of which the one ending in 1overf is flicker. A part that reads
     negative or NaN marks its device faulty, which fails only a caller that
-    counts that device. The kit gives a fully-on device with no drain
-    voltage a negative thermal density at some corners, and the bench's
-    own drivers and loads sit in that state.
+    counts that device, unless the device is repaired (repair_channels).
+    The kit gives a fully-on device with no drain voltage a negative
+    thermal density at some corners, and the bench's own drivers and loads
+    sit in that state.
     """
     header, data = read_table(path, parts_may_fail=True)
     if header[0] != "frequency" or "onoise_spectrum" not in header:
@@ -101,34 +130,38 @@ def read_noise(path):
     frequency = column["frequency"]
 
     names = [n for n in column if n.startswith("onoise") and n != "onoise_spectrum"]
-    named = set(names)
-    totals = [n for n in names
-              if not any(n.startswith(m) and len(n) > len(m) and n[len(m)] in "._" for m in named)]
+    totals = [n for n in names if not any(part_name(m, n) for m in names)]
     if not totals:
         raise NoiseError(f"{path}: no device contributions (the noise command needs its summary count)")
     for name in ["frequency", "onoise_spectrum"] + totals:
         if not np.all(np.isfinite(column[name])) or np.any(column[name] < 0):
             raise NoiseError(f"{path}: {name} reads negative or NaN")
 
-    white, flicker, faulty = {}, {}, set()
+    white, flicker, faulty, parts, instances = {}, {}, {}, {}, {}
     for name in totals:
         match = DEVICE.match(name)
         if not match:
             raise NoiseError(f"{path}: cannot read the device of {name}")
         device = match["path"]
-        parts = [n for n in names if n.startswith(name) and len(n) > len(name) and n[len(name)] in "._"]
-        if any(np.any(~np.isfinite(column[n]) | (column[n] < 0)) for n in parts):
-            faulty.add(device)
+        instances[device] = f"{match['kind']}.{device}"
+        own = {part_name(name, n): column[n] for n in names if part_name(name, n)}
+        bad = {part for part, value in own.items() if np.any(~np.isfinite(value) | (value < 0))}
         total = column[name] ** 2
-        slow = sum((np.nan_to_num(column[n]) ** 2 for n in parts if n.endswith("1overf")), np.zeros_like(total))
-        flicker[device] = np.minimum(slow, total)
+        slow = sum((np.nan_to_num(value) ** 2 for part, value in own.items() if part.endswith(FLICKER)),
+                   np.zeros_like(total))
+        if bad:
+            faulty[device] = bad
+            parts[device] = own
+            flicker[device] = slow
+        else:
+            flicker[device] = np.minimum(slow, total)
         white[device] = total - flicker[device]
 
     output = column["onoise_spectrum"] ** 2
     summed = sum(white.values()) + sum(flicker.values())
     if np.any(np.abs(summed - output) > SUM_TOLERANCE * output + 1e-60):
         raise NoiseError(f"{path}: the devices do not add up to the total noise")
-    return DeviceNoise(frequency, output, white, flicker, faulty)
+    return DeviceNoise(frequency, output, white, flicker, faulty, parts, instances)
 
 
 def read_response(path):
@@ -150,6 +183,177 @@ def flicker_slope(low, high, f_low=FLICKER_LOW, f_high=FLICKER_HIGH):
 
 
 # -----------------------------------------------------------------------------
+# channel noise that the kit gives negative
+# -----------------------------------------------------------------------------
+
+def temperature_k():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise NoiseError("SIGNOFF_TEMP is not set to a number, so the bench did not come through signoff") from None
+
+
+def netlist_lines(text):
+    """Element and control lines of a netlist in lower case, continuations joined."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """Ports and element lines of each .subckt in LINES."""
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def device_terminals(path, top, library):
+    """Drain and source nets of device PATH, named as the simulator flattens them.
+
+    TOP is the bench's own netlist and LIBRARY the cells' netlist. The walk
+    stops at an M element or at an instance of a cell that neither holds,
+    which is a kit device with its drain, gate, source and bulk in order.
+    """
+    cells = subcircuits(netlist_lines(library) + netlist_lines(top))
+    elements = [line for line in netlist_lines(top) if not line.startswith(".")]
+    names, prefix = {}, ""
+
+    def net(node):
+        return "0" if node in ("0", "gnd") else names.get(node, prefix + node)
+
+    for step in path.lower().split("."):
+        line = next((line for line in elements if line.split()[0] == step), None)
+        if line is None:
+            raise NoiseError(f"{path}: no element {step} in the netlist")
+        words = [w for w in line.split() if "=" not in w]
+        if step.startswith("m") or (step.startswith("x") and words[-1] not in cells):
+            if len(words) < 6:
+                raise NoiseError(f"{path}: {step} is not a transistor")
+            return net(words[1]), net(words[3])
+        if not step.startswith("x"):
+            raise NoiseError(f"{path}: {step} is not a transistor")
+        ports, elements = cells[words[-1]]
+        if len(ports) != len(words) - 2:
+            raise NoiseError(f"{path}: {step} does not match the ports of {words[-1]}")
+        names = {port: net(node) for port, node in zip(ports, words[1:-1])}
+        prefix += step + "."
+    raise NoiseError(f"{path}: the path ends above a device")
+
+
+def fully_on(vds, vdsat, share=FULLY_ON):
+    """Whether a device sits deep in triode, where its channel noise is 4kT gds."""
+    return math.isfinite(vds) and math.isfinite(vdsat) and vdsat != 0 and abs(vds) <= share * abs(vdsat)
+
+
+def bounded_white(parts, bound):
+    """White power of a device with 4kT gds |H|^2 in place of its channel part.
+
+    PARTS maps each part's name to its root density as read and BOUND is
+    the replacement at the output (unit^2/Hz), at the same points. Only
+    the channel part may be faulty.
+    """
+    bad = sorted(name for name, value in parts.items()
+                 if np.any(~np.isfinite(np.asarray(value, dtype=float)) | (np.asarray(value, dtype=float) < 0)))
+    if bad != [CHANNEL]:
+        raise NoiseError(f"parts {', '.join(bad)} read negative or NaN, and only the channel part "
+                         f"{CHANNEL} of a fully-on device has a bound")
+    bound = np.asarray(bound, dtype=float)
+    if any(np.shape(value) != bound.shape for value in parts.values()):
+        raise NoiseError("the bound must match the noise run's points")
+    if not np.all(np.isfinite(bound)) or np.any(bound < 0):
+        raise NoiseError("the bound must be finite and not negative")
+    return bound + sum((np.asarray(value, dtype=float) ** 2 for name, value in parts.items()
+                        if name not in (CHANNEL, FLICKER)), np.zeros_like(bound))
+
+
+def repair_channels(name, body, cases, blocks, analysis, output, quiet=()):
+    """Put 4kT gds in place of a faulty channel part in every table of CASES.
+
+    CASES pairs the control lines that set up an operating point with the
+    noise table read there. Each faulty device in BLOCKS gets an AC
+    current source from drain to source, and ANALYSIS, an AC command with
+    the noise run's points, gives its transfer to OUTPUT. QUIET silences
+    the AC drive that the noise run needed. Returns a Replacement for each
+    device, by path. Whether the device matters is judged on the jitter.
+    """
+    faulty = sorted({path for _, table in cases for path in table.faulty if path.split(".")[0] in blocks})
+    if not faulty:
+        return {}
+    _, netlist, run_dir = spice.corner()
+    library = Path(netlist).read_text()
+    instances = {path: next(t.instances[path] for _, t in cases if path in t.instances) for path in faulty}
+    sources = ""
+    for index, path in enumerate(faulty):
+        drain, source = device_terminals(path, body, library)
+        sources += f"Ibound{index} {drain} {source} dc 0 ac 0\n"
+
+    steps = list(quiet)
+    for point, (setup, _) in enumerate(cases):
+        steps += list(setup) + ["op"]
+        for index, path in enumerate(faulty):
+            device = instances[path]
+            steps += [f"let {key}_{index} = @{device}[{key}]" for key in ("gds", "vds", "vdsat")]
+        steps.append(f"wrdata {name}_{point}_op.txt " + " ".join(
+            f"{key}_{index}" for index in range(len(faulty)) for key in ("gds", "vds", "vdsat")))
+        for index in range(len(faulty)):
+            steps += [f"alter ibound{index} ac=1", analysis,
+                      f"wrdata {name}_{point}_{index}.txt {output}", f"alter ibound{index} ac=0"]
+        steps.append("destroy all")
+    spice.run(name, body + "\n" + sources + """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + "\n".join(steps) + "\n.endc\n", includes=ring_bench.INCLUDES)
+
+    kelvin = temperature_k()
+    seen = {}
+    for point, (_, table) in enumerate(cases):
+        header, values = read_table(run_dir / f"{name}_{point}_op.txt")
+        operating = dict(zip(header, values[0]))
+        for index, path in enumerate(faulty):
+            if path not in table.faulty:
+                continue
+            try:
+                gds, vds, vdsat = (operating[f"{key}_{index}"] for key in ("gds", "vds", "vdsat"))
+            except KeyError:
+                raise NoiseError(f"{path}: the operating point lacks gds, vds or vdsat") from None
+            if not gds > 0:
+                raise NoiseError(f"{path}: gds reads {gds:g} S")
+            if not fully_on(vds, vdsat):
+                raise NoiseError(f"{path}: a noise part reads negative or NaN with vds {vds * 1e3:.0f} mV "
+                                 f"against vdsat {vdsat * 1e3:.0f} mV, which is not the fully-on case")
+            header, values = read_table(run_dir / f"{name}_{point}_{index}.txt")
+            if len(header) != 3 or values.shape[0] != table.frequency.size or not np.allclose(
+                    values[:, 0], table.frequency, rtol=1e-6):
+                raise NoiseError(f"{path}: the transfer is not read at the noise run's frequencies")
+            transfer = values[:, 1] ** 2 + values[:, 2] ** 2
+            try:
+                table.white[path] = bounded_white(table.parts[path], 4 * BOLTZMANN * kelvin * gds * transfer)
+            except NoiseError as failure:
+                raise NoiseError(f"{path}: {failure}") from None
+            del table.faulty[path]
+            known = seen.get(path, Replacement((gds, gds), abs(vds)))
+            seen[path] = Replacement((min(known.gds[0], gds), max(known.gds[1], gds)), max(known.vds, abs(vds)))
+    return seen
+
+
+# -----------------------------------------------------------------------------
 # the ring frozen at points of its cycle
 # -----------------------------------------------------------------------------
 
@@ -162,6 +366,7 @@ class FrozenRing:
     flicker: np.ndarray         # A^2/Hz into p0, per phase and device, at FLICKER_LOW
     slope: np.ndarray           # flicker exponent per device
     devices: list
+    replaced: dict = field(default_factory=dict)
 
 
 def logic_inputs(band, enable="{vdd}"):
@@ -199,13 +404,17 @@ def frozen_ring(band, volts, vbn, vbp, frequency, name="jitter_frozen"):
     volts = np.asarray(volts, dtype=float)
     if volts.ndim != 2 or volts.shape[1] != len(NODES):
         raise ValueError("volts must hold eight node voltages a phase")
-    points = {"white": frequency, "low": FLICKER_LOW, "high": FLICKER_HIGH}
+
+    # A noise run over two points leaves its integrated plot current, so
+    # the densities are read one plot back.
     steps = []
     for index, point in enumerate(volts):
         steps += [f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, point)]
-        for label, at in points.items():
-            steps += [f"noise v(sense) vvbn lin 1 {at:.6g} {at:.6g} 1",
-                      f"wrdata {name}_{index}_{label}.txt all"]
+        steps += [f"noise v(sense) vvbn lin 1 {frequency:.6g} {frequency:.6g} 1",
+                  f"wrdata {name}_{index}_white.txt all",
+                  f"noise v(sense) vvbn lin 2 {FLICKER_LOW:g} {FLICKER_HIGH:g} 1",
+                  "setplot previous",
+                  f"wrdata {name}_{index}_flicker.txt all"]
         steps += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
                   f"wrdata {name}_{index}_vbn.txt i(vp0)",
                   "alter vvbn ac=0",
@@ -219,29 +428,38 @@ def frozen_ring(band, volts, vbn, vbp, frequency, name="jitter_frozen"):
                   "alter vp0 ac=0",
                   "alter vvbn ac=1",
                   "destroy all"]
-    body = held_ring(band, volts[0], vbn, vbp) + """
+    circuit = held_ring(band, volts[0], vbn, vbp)
+    spice.run(name, circuit + """
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-""" + "\n".join(steps) + "\n.endc\n"
-    spice.run(name, body, includes=ring_bench.INCLUDES)
+""" + "\n".join(steps) + "\n.endc\n", includes=ring_bench.INCLUDES)
     _, _, run_dir = spice.corner()
+
+    # white noise with any faulty channel part replaced
+    whites = [read_noise(run_dir / f"{name}_{index}_white.txt") for index in range(volts.shape[0])]
+    setups = [[f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, point)] for point in volts]
+    replaced = repair_channels(f"{name}_bound", circuit, list(zip(setups, whites)), ["xring"],
+                               f"ac lin 1 {frequency:.6g} {frequency:.6g}", "v(sense)",
+                               quiet=["alter vvbn ac=0"])
 
     capacitance, gain_vbn, gain_vbp, white, low, high = [], [], [], [], [], []
     devices = None
     for index in range(volts.shape[0]):
-        tables = {label: read_noise(run_dir / f"{name}_{index}_{label}.txt") for label in points}
-        ring = sorted(tables["white"].blocks("xring"))
+        slow = read_noise(run_dir / f"{name}_{index}_flicker.txt")
+        if not np.allclose(slow.frequency, [FLICKER_LOW, FLICKER_HIGH], rtol=1e-6):
+            raise NoiseError(f"{name}_{index}_flicker.txt: not read at {FLICKER_LOW:g} and {FLICKER_HIGH:g} Hz")
+        ring = sorted(whites[index].blocks("xring"))
         if not ring:
             raise NoiseError("no noise from the ring's devices")
         if devices is None:
             devices = ring
-        if any(sorted(table.blocks("xring")) != devices for table in tables.values()):
+        if sorted(slow.blocks("xring", flicker_only=True)) != devices:
             raise NoiseError("the ring's devices change between runs")
-        white.append([tables["white"].white[d][0] for d in devices])
-        low.append([tables["low"].flicker[d][0] for d in devices])
-        high.append([tables["high"].flicker[d][0] for d in devices])
+        white.append([whites[index].white[d][0] for d in devices])
+        low.append([slow.flicker[d][0] for d in devices])
+        high.append([slow.flicker[d][1] for d in devices])
         gain_vbn.append(read_response(run_dir / f"{name}_{index}_vbn.txt")[0].real)
         gain_vbp.append(read_response(run_dir / f"{name}_{index}_vbp.txt")[0].real)
         admittance = -read_response(run_dir / f"{name}_{index}_cap.txt")[0]
@@ -255,7 +473,7 @@ set wr_vecnames
     if np.any(capacitance <= 0):
         raise NoiseError("p0 reads a capacitance of zero or less")
     return FrozenRing(capacitance, np.array(gain_vbn), np.array(gain_vbp), np.array(white),
-                      low, np.array(slope), devices)
+                      low, np.array(slope), devices, replaced)
 
 
 # -----------------------------------------------------------------------------
@@ -273,6 +491,12 @@ def sweep_command(output, source):
     return f"noise {output} {source} dec {points} {start:g} {stop:g} 1"
 
 
+def sweep_transfer():
+    """AC command on the points of sweep_command."""
+    start, stop, points = SWEEP
+    return f"ac dec {points} {start:g} {stop:g}"
+
+
 def gate_noise(band, vctrl, weight_vbn, weight_vbp, name="jitter_gates"):
     """Fractional frequency noise from the devices that drive vbn and vbp.
 
@@ -281,11 +505,12 @@ def gate_noise(band, vctrl, weight_vbn, weight_vbp, name="jitter_gates"):
     WEIGHT_VBP are the ring's fractional frequency change per volt on each
     gate line, from its ISF, and noiseless controlled sources add them up.
     """
-    body = ring_bench.oscillator(vctrl, band, "{vdd}", "0") + f"""
+    circuit = ring_bench.oscillator(vctrl, band, "{vdd}", "0") + f"""
 * fractional frequency from the gate lines
 Eyn   yn  0   vbn 0  {weight_vbn:.6e}
 Ey    y   yn  vbp 0  {weight_vbp:.6e}
-
+"""
+    body = circuit + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -300,8 +525,10 @@ wrdata {name}_gain.txt v(y)
 """
     spice.run(name, body, includes=ring_bench.INCLUDES)
     _, _, run_dir = spice.corner()
-    return GateNoise(read_noise(run_dir / f"{name}_noise.txt"),
-                     read_response(run_dir / f"{name}_gain.txt")[0].real)
+    table = read_noise(run_dir / f"{name}_noise.txt")
+    table.replaced = repair_channels(f"{name}_bound", circuit, [((), table)], ["xv2i", "xbias"],
+                                     sweep_transfer(), "v(y)")
+    return GateNoise(table, read_response(run_dir / f"{name}_gain.txt")[0].real)
 
 
 # -----------------------------------------------------------------------------
@@ -328,7 +555,9 @@ Xpump  vdd 0 en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl  charge_pump
 * lock point
 Vhold  vctrl 0 dc {vctrl:.6f} ac 1
 Hsense sense 0 Vhold 1
-
+"""
+    circuit = text
+    text += f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -340,4 +569,7 @@ wrdata {name}_noise.txt all
 """
     spice.run(name, text, includes=ring_bench.INCLUDES)
     _, _, run_dir = spice.corner()
-    return read_noise(run_dir / f"{name}_noise.txt")
+    table = read_noise(run_dir / f"{name}_noise.txt")
+    table.replaced = repair_channels(f"{name}_bound", circuit, [((), table)], ["xpump", "xbias"],
+                                     sweep_transfer(), "v(sense)", quiet=["alter vhold ac=0"])
+    return table

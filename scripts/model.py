@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alfa_lanes import spice
+from alfa_lanes.calibration import REFERENCE_HZ
 from model import blocks, jitter
 from model.agreement import agreement
 from model.loop import Loop
@@ -124,20 +125,23 @@ def jitter_figures(parameters):
 
 
 def agreement_figures(parameters):
-    started = spice.cpu_seconds()
     result = agreement(parameters)
     band, code, n_div = result.codes
-    print(f"# agreement: band {band}, code {code}, N = {n_div}, transistor loop started in lock at "
-          f"{result.start:.4f} V with the ring at {result.free_hz / 1e6:.2f} MHz and fdiv "
-          f"{result.step_s * 1e12:.0f} ps late, {result.cycles} reference cycles")
+    target = n_div * REFERENCE_HZ
+    print(f"# agreement: band {band}, code {code}, N = {n_div}; the fit run timed the ring at "
+          f"{result.fit_hz / 1e6:.3f} MHz, so the transistor loop was started in lock at {result.start:.4f} V")
+    print(f"# the ring ran {(result.free_hz / target - 1) * 1e6:+.0f} ppm off {target / 1e6:.0f} MHz before the "
+          f"step, fdiv {result.step_s * 1e12:.0f} ps late, {result.cycles} reference cycles")
     print("# phase error at each reference edge, ps, transistors then model:")
     for index in range(0, result.cycles, 8):
         print("#   " + " ".join(f"{value * 1e12:7.1f}" for value in result.transistor[index:index + 8]))
         print("#   " + " ".join(f"{value * 1e12:7.1f}" for value in result.model[index:index + 8]))
+    print(f"# first peaks at edges {result.peaks[0]} (transistors) and {result.peaks[1]} (model)")
     print("# model_error_pct: the largest gap between the two sequences through the later first "
           "peak, over the step")
     spice.figure("model_error_pct", result.error_pct)
-    print(f"# the agreement runs took {(spice.cpu_seconds() - started) / 60:.2f} CPU min")
+    print(f"# the fit run took {result.cpu_s['fit'] / 60:.2f} and the transistor run "
+          f"{result.cpu_s['step'] / 60:.2f} CPU min")
 
 
 # -----------------------------------------------------------------------------

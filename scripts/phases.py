@@ -13,67 +13,96 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from alfa_lanes import calibration, measure, phases, spice
-from alfa_lanes.ring_bench import oscillator
+from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
 
 # -----------------------------------------------------------------------------
 # Settings
 # -----------------------------------------------------------------------------
 
-SAMPLER_LOAD   = Path(__file__).resolve().parents[1] / "benches" / "sampler_load.sp"
-N_DIV          = 16
-TARGET_HZ      = N_DIV * calibration.REFERENCE_HZ
+N_DIV           = 16
+TARGET_HZ       = N_DIV * calibration.REFERENCE_HZ
+TOLERANCE       = 0.01
+FREQUENCY_STEPS = 50
+PHASE_STEPS     = 200
 
-# At ff the fastest band runs near 1.1 GHz, and a 25 ps step there is
-# rejected so often that 12.5 ps takes half the CPU time.
-FREQUENCY_STEP = 12.5e-12
-PHASE_STEP     = 6.25e-12
-RELEASE        = 0.5e-9
-START_SETTLE   = 6e-9
-SWEEP_ORDER    = (7, 6, 5, 4, 3, 2, 1, 0)
-SWEEP_SETTLE   = 7e-9
-FIRST_SEGMENT  = 9e-9
-SEGMENT        = 4e-9
-LAST_SEGMENT   = 6e-9
-SEGMENT_SETTLE = 1e-9
-TAP_STOP       = 10e-9
-PHASE_CYCLES   = 6
-TOLERANCE      = 0.01
-OUTPUTS        = [f"v(out{k})" for k in range(phases.PHASES)]
-TAPS           = ("vtap_lo", "vtap_mid", "vtap_hi")
-MISMATCH       = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+# The first run starts the ring from p0 and p4 held apart and waits for the
+# header gates to recover from the start. Every later run starts from the end
+# state of a settled run, which saves that wait.
+START_BAND      = 4
+START_CEILING   = 1.2e9
+START_STOP      = 40e-9
+START_SAVED     = 12e-9
+
+# Band and tap frequencies need about 1 %. The bounds below only size each
+# run's step and length, and a run that they do not fit fails. BAND_RATIO
+# is the band_step row's limit.
+BAND_RATIO      = 1.15
+TAP_RATIO       = 1.4
+MARGIN          = 1.1
+SEARCH_CYCLES   = 3
+SEARCH_FRACTION = 0.003
+SEARCH_LENGTH   = 6
+
+# Spacing is read over the first WINDOW_CYCLES periods that agree within
+# SETTLE_FRACTION, and a run that has none fails. Under that spread the worst
+# error reads within 0.05 ps of its value over later periods.
+WINDOW_CYCLES   = 5
+SETTLE_FRACTION = 0.002
+NOMINAL_CYCLES  = 16
+SAMPLE_CYCLES   = 12
+PROBE_RANGE     = 1.15
+
+HELD            = r"p\d|out\d|xring\..+|xbuf\d\..+|xsam\d\..+|xdum\d\..+"
+SWING           = 1e-3
+OUTPUTS         = [f"v(out{k})" for k in range(phases.PHASES)]
+TAPS            = ("vtap_lo", "vtap_mid", "vtap_hi")
+MISMATCH        = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
-def supply():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise spice.SimulationError("SIGNOFF_VDD is not set to a number") from None
-
-
-def transient(max_step, stop, wave):
-    return [f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g}",
-            f"wrdata {wave} v(vdd) {' '.join(OUTPUTS)}",
-            "destroy all"]
-
-
-def ring_run(name, vctrl, band, commands):
-    """Oscillator with the ring enabled at RELEASE, run through COMMANDS; returns the log."""
-    body = oscillator(vctrl, band, "{vdd}", f"pulse(0 {{vdd}} {RELEASE:.3g} 100p 100p 1 2)")
-    body += "\n".join([".options method=trap klu", ".control", "set num_threads=1",
-                       "set wr_singlescale", "set wr_vecnames", *commands, ".endc"]) + "\n"
+def ring_run(name, band, vctrl, start, commands, saves=()):
+    """Oscillator enabled throughout, started from START, run through COMMANDS."""
+    # The ring is enabled from the operating point, so no run waits out the
+    # start-up after a rising enable. The .ic values hold only for the
+    # operating point. From a state, they set the ring, buffer and load nodes
+    # that were moving and leave the bias to the operating point.
+    body = oscillator(f"{vctrl:.6f}", band, "{vdd}", "{vdd}")
+    if start is None:
+        body += ".ic v(p0)=0 v(p4)={vdd}\n"
+    else:
+        body += "".join(f".ic v({node})={value:.6g}\n" for node, value in start.items())
+    body += "".join(f".save {vector}\n" for vector in saves)
+    body += "\n".join([".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+                       "set wr_vecnames", "set filetype=binary", *commands, ".endc"]) + "\n"
     before = spice.cpu_seconds()
     log = spice.run(name, body, includes=[SAMPLER_LOAD])
     print(f"# {name}: simulator CPU {spice.cpu_seconds() - before:.1f} s", file=sys.stderr)
     return log
 
 
-def read_taps():
-    """Operating point, with each tap held in a variable that outlives the plot."""
-    return ["op", *[f"set {tap} = $&v({tap})" for tap in TAPS], "echo taps $" + " $".join(TAPS)]
+def transient(step, stop, wave, start=0.0):
+    return [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}",
+            f"wrdata {wave} v(vdd) {' '.join(OUTPUTS)}"]
+
+
+def output_edges(wave):
+    wave = spice.read_wrdata(Path(spice.corner()[2]) / wave, ["time", "v(vdd)", *OUTPUTS])
+    level = np.mean(wave["v(vdd)"]) / 2
+    return [measure.crossings(wave["time"], wave[output], level) for output in OUTPUTS]
+
+
+def settled_frequency(name, wave, ceiling):
+    """Phase 0's frequency over its first settled stretch, checked against the step's CEILING."""
+    edges = output_edges(wave)[0]
+    first, last = phases.settled_stretch(edges, SEARCH_CYCLES, SEARCH_FRACTION)
+    frequency = (last - first) / (edges[last] - edges[first])
+    if frequency > ceiling:
+        raise spice.SimulationError(f"{name}: {frequency / 1e6:.1f} MHz is above the "
+                                    f"{ceiling / 1e6:.0f} MHz that set the step")
+    return frequency
 
 
 def taps_from(log, name):
@@ -83,99 +112,153 @@ def taps_from(log, name):
     return dict(zip(TAPS, map(float, hit.groups())))
 
 
-def output_edges(wave):
-    wave = spice.read_wrdata(Path(spice.corner()[2]) / wave, ["time", "v(vdd)", *OUTPUTS])
-    level = np.mean(wave["v(vdd)"]) / 2
-    return [measure.crossings(wave["time"], wave[output], level) for output in OUTPUTS]
-
-
-def pwl(levels, starts):
-    """Steps with 100 ps edges, each level held from its start time."""
-    points = [f"0 {levels[0]:.6g}"]
-    for previous, level, start in zip(levels, levels[1:], starts[1:]):
-        points += [f"{start:.6g} {previous:.6g}", f"{start + 100e-12:.6g} {level:.6g}"]
-    return "[ " + " ".join(points) + " ]"
+def end_state(name):
+    """Voltages at the end of a run of the ring's moving nodes, from its raw file."""
+    names, values = phases.read_raw(Path(spice.corner()[2]) / name)
+    if "v(out0)" not in names:
+        raise spice.SimulationError(f"{name}: no v(out0)")
+    out0 = values[:, names.index("v(out0)")]
+    edges = measure.crossings(values[:, 0], out0, (out0.max() + out0.min()) / 2, minimum=3)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return phases.held_nodes(names, values, HELD, period, SWING)
 
 
 # -----------------------------------------------------------------------------
 # Band and tuning voltage
 # -----------------------------------------------------------------------------
 
-def band_sweep(name):
-    """Every band at the mid tap, in one run with the band code stepped.
+def start_run(name):
+    """Taps, then the ring at the mid tap from p0 and p4 held apart; its frequency and end state."""
+    step = 1 / (FREQUENCY_STEPS * START_CEILING)
+    commands = ["op", *[f"set {tap} = $&v({tap})" for tap in TAPS], "echo taps $" + " $".join(TAPS),
+                "alter vctrl dc = $vtap_mid", *transient(step, START_STOP, f"{name}.txt", START_STOP - START_SAVED),
+                f"write {name}.raw"]
+    log = ring_run(name, START_BAND, 0.9, None, commands)
+    taps = taps_from(log, name)
 
-    The run starts in the fastest band, which settles soonest, and ends in
-    the slowest, whose last segment is long enough to hold a whole period.
+    # settled by the end of the run
+    edges = output_edges(f"{name}.txt")[0]
+    try:
+        phases.settled_stretch(edges[-WINDOW_CYCLES - 1:], WINDOW_CYCLES, SETTLE_FRACTION)
+    except ValueError as failure:
+        raise spice.SimulationError(f"{name}: not settled by {START_STOP * 1e9:.0f} ns ({failure})") from None
+    frequency = WINDOW_CYCLES / (edges[-1] - edges[-WINDOW_CYCLES - 1])
+    if frequency > START_CEILING:
+        raise spice.SimulationError(f"{name}: {frequency / 1e6:.1f} MHz is above the step's ceiling")
+    return taps, frequency, end_state(f"{name}.raw")
+
+
+def frequency_run(name, band, vctrl, state, floor, ceiling):
+    """Frequency of one band at VCTRL from STATE, expected between FLOOR and CEILING."""
+    ring_run(name, band, vctrl, state, transient(1 / (FREQUENCY_STEPS * ceiling), SEARCH_LENGTH / floor,
+                                                f"{name}.txt"))
+    return settled_frequency(name, f"{name}.txt", ceiling)
+
+
+def band_frequency(name, band, vctrl, start_frequency, state):
+    """One band at VCTRL, from the start run's state."""
+    return frequency_run(name, band, vctrl, state,
+                         start_frequency / BAND_RATIO ** max(START_BAND - band, 0) / MARGIN,
+                         start_frequency * BAND_RATIO ** max(band - START_BAND, 0) * MARGIN)
+
+
+def tap_frequencies(name, band, voltages, middle, state):
+    """One band at each of VOLTAGES, one transient each from the start run's state."""
+    ceiling, floor = middle * TAP_RATIO, middle / TAP_RATIO
+    commands = []
+    for index, vctrl in enumerate(voltages):
+        commands += [f"alter vctrl dc = {vctrl:.6f}",
+                     *transient(1 / (FREQUENCY_STEPS * ceiling), SEARCH_LENGTH / floor, f"{name}_{index}.txt"),
+                     "destroy all"]
+    ring_run(name, band, voltages[0], state, commands)
+    return [settled_frequency(f"{name} at {vctrl:.3f} V", f"{name}_{index}.txt", ceiling)
+            for index, vctrl in enumerate(voltages)]
+
+
+def calibrate(name, taps, start_frequency, state):
+    """Band by the calibration rules, and its frequency at the low, mid and high taps.
+
+    Only the bands that the search asks for are run, and the start run
+    stands for its own band at the mid tap.
     """
-    vdd = supply()
-    starts = [0.0] + [FIRST_SEGMENT + SEGMENT * k for k in range(len(SWEEP_ORDER) - 1)]
-    stop = starts[-1] + LAST_SEGMENT
-    steps = [f"alter @vb{bit}[pwl] = " + pwl([vdd * (band >> bit & 1) for band in SWEEP_ORDER], starts)
-             for bit in range(3)]
-    log = ring_run(name, 0.9, SWEEP_ORDER[0], [*read_taps(), "alter vctrl dc = $vtap_mid", *steps,
-                                               *transient(FREQUENCY_STEP, stop, f"{name}.txt")])
-    edges = output_edges(f"{name}.txt")
-
-    windows = [(SWEEP_SETTLE, FIRST_SEGMENT)]
-    windows += [(start + SEGMENT_SETTLE, end) for start, end in zip(starts[1:], [*starts[2:], stop])]
-    frequencies = {band: phases.window_frequency(edges, *window) for band, window in zip(SWEEP_ORDER, windows)}
-    print("# " + name + ": MHz at the mid tap, band 0 to 7: "
-          + " ".join(f"{frequencies[band] / 1e6:.1f}" for band in sorted(frequencies)), file=sys.stderr)
-    return taps_from(log, name), frequencies
-
-
-def settled_frequencies(name, band, vctrls):
-    """One band's frequency at each tuning voltage, one transient each."""
-    commands = read_taps()
-    for index, vctrl in enumerate(vctrls):
-        commands += [f"alter vctrl dc = {vctrl}", *transient(FREQUENCY_STEP, TAP_STOP, f"{name}_{index}.txt")]
-    log = ring_run(name, 0.9, band, commands)
-    frequencies = [phases.window_frequency(output_edges(f"{name}_{index}.txt"), START_SETTLE, TAP_STOP)
-                   for index in range(len(vctrls))]
-    return taps_from(log, name), frequencies
-
-
-def calibrate(name):
-    """Band by the calibration rules, the taps, and the band's frequency at each tap."""
-    taps, mid = band_sweep(f"{name}_bands")
+    middle = {START_BAND: start_frequency}
     trimmed = {}
 
+    def mid_frequency(band):
+        if band not in middle:
+            middle[band] = band_frequency(f"{name}_band{band}", band, taps["vtap_mid"], start_frequency, state)
+        return middle[band]
+
     def search_count(band):
-        return calibration.window_count(mid[band], N_DIV, calibration.SEARCH_CYCLES)
+        return calibration.window_count(mid_frequency(band), N_DIV, calibration.SEARCH_CYCLES)
 
     def trim_counts(band):
         if band not in trimmed:
-            low, high = settled_frequencies(f"{name}_taps_b{band}", band, ["$vtap_lo", "$vtap_hi"])[1]
-            trimmed[band] = (low, mid[band], high)
+            low, high = tap_frequencies(f"{name}_taps_b{band}", band, [taps["vtap_lo"], taps["vtap_hi"]],
+                                        mid_frequency(band), state)
+            trimmed[band] = (low, middle[band], high)
         low, _, high = trimmed[band]
         return tuple(calibration.window_count(f, N_DIV, calibration.TRIM_CYCLES) for f in (low, high))
 
     band = calibration.calibrate(search_count, trim_counts).band
-    return band, [taps[tap] for tap in TAPS], trimmed[band]
+    print(f"# {name}: MHz at the mid tap, " + ", ".join(f"band {k} {middle[k] / 1e6:.1f}" for k in sorted(middle)),
+          file=sys.stderr)
+    return band, trimmed[band]
 
 
 # -----------------------------------------------------------------------------
 # Phase runs
 # -----------------------------------------------------------------------------
 
-def phase_run(name, band, vctrl):
-    """Spacing errors and frequency over PHASE_CYCLES cycles after the start-up."""
-    stop = START_SETTLE + (PHASE_CYCLES + 1) / TARGET_HZ
-    ring_run(name, f"{vctrl:.6f}", band, transient(PHASE_STEP, stop, f"{name}.txt"))
-    settled = [train[train >= START_SETTLE] for train in output_edges(f"{name}.txt")]
-    period = phases.common_period(settled)
-    return phases.spacing_errors(settled, period), 1 / period
+def phase_run(name, band, vctrl, state, cycles, saves=()):
+    """Spacing errors and frequency over the first settled stretch of a run of CYCLES periods."""
+    step = 1 / (PHASE_STEPS * TARGET_HZ * (1 + TOLERANCE))
+    commands = transient(step, cycles / TARGET_HZ, f"{name}.txt")
+    if saves:
+        commands.append(f"write {name}.raw")
+    ring_run(name, band, vctrl, state, commands, saves)
+
+    edges = output_edges(f"{name}.txt")
+    try:
+        first, last = phases.settled_stretch(edges[0], WINDOW_CYCLES, SETTLE_FRACTION)
+    except ValueError as failure:
+        raise spice.SimulationError(f"{name}: unsettled at the end of the run ({failure})") from None
+    stretch = phases.stretch_edges(edges, first, last)
+    period = phases.common_period(stretch)
+    print(f"# {name}: settled from cycle {first}, read over cycles {first} to {last}", file=sys.stderr)
+    return phases.spacing_errors(stretch, period), 1 / period
 
 
-def spacing_at_target(name, band, vctrl, gain):
-    """Phase run at VCTRL, corrected once by GAIN if the ring misses 800 MHz by over 1 %."""
-    errors, frequency = phase_run(name, band, vctrl)
+def spacing_at_target(name, band, vctrl, gain, state, cycles, saves=()):
+    """Phase run at VCTRL, retuned once by GAIN if the ring misses 800 MHz by over 1 %."""
+    errors, frequency = phase_run(name, band, vctrl, state, cycles, saves)
     if abs(frequency / TARGET_HZ - 1) > TOLERANCE:
         vctrl += (TARGET_HZ - frequency) / gain
-        errors, frequency = phase_run(f"{name}_again", band, vctrl)
+        name += "_again"
+        errors, frequency = phase_run(name, band, vctrl, state, cycles, saves)
     if abs(frequency / TARGET_HZ - 1) > TOLERANCE:
         raise spice.SimulationError(f"{name}: the ring runs at {frequency / 1e6:.1f} MHz, not 800 MHz")
-    return errors, frequency, vctrl
+    return errors, frequency, vctrl, name
+
+
+# -----------------------------------------------------------------------------
+# Nominal circuit
+# -----------------------------------------------------------------------------
+
+def nominal_search():
+    """Band, tuning voltage, spacing and end state of the circuit without mismatch."""
+    taps, start_frequency, start_state = start_run("nominal_start")
+    band, frequencies = calibrate("nominal", taps, start_frequency, start_state)
+    voltages = [taps[tap] for tap in TAPS]
+    vctrl = phases.tuning_voltage(voltages, frequencies, TARGET_HZ)
+    gain = phases.tuning_gain(voltages, frequencies, vctrl)
+
+    # The samples start from the nominal run's end, so it keeps the start run's moving nodes.
+    saves = ["v(vdd)", *OUTPUTS, *[f"v({node})" for node in sorted(start_state)]]
+    errors, frequency, vctrl, name = spacing_at_target("nominal", band, vctrl, gain, start_state,
+                                                       NOMINAL_CYCLES, saves)
+    return {"band": band, "vctrl": vctrl, "gain": gain, "frequency": frequency,
+            "errors": [float(error) for error in errors], "state": end_state(f"{name}.raw")}
 
 
 def nominal_header():
@@ -189,6 +272,12 @@ def nominal_header():
     return nominal
 
 
+def nominal_of(header):
+    """The nominal result, searched again in every sample because benches keep no shared results."""
+    with models(header):
+        return nominal_search()
+
+
 @contextmanager
 def models(header):
     """Runs inside the block read HEADER in place of the one signoff wrote."""
@@ -200,6 +289,10 @@ def models(header):
         os.environ["SIGNOFF_HEADER"] = sample
 
 
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
 def report(label, errors, frequency, band, vctrl):
     pairs = " ".join(f"{error * 1e12:+.2f}" for error in errors)
     print(f"# {label}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e6:.1f} MHz, "
@@ -207,24 +300,27 @@ def report(label, errors, frequency, band, vctrl):
 
 
 def main():
-    nominal_models = nominal_header() if os.environ.get("SIGNOFF_SEED") else None
-    band, voltages, frequencies = calibrate("sample")
-    vctrl = phases.tuning_voltage(voltages, frequencies, TARGET_HZ)
-    gain = phases.tuning_gain(voltages, frequencies, vctrl)
-    errors, frequency, vctrl = spacing_at_target("sample", band, vctrl, gain)
-    report("sample" if nominal_models else "nominal", errors, frequency, band, vctrl)
+    spice.corner()
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    nominal = nominal_of(nominal_header() if sampled else Path(os.environ["SIGNOFF_HEADER"]))
+    band, gain = nominal["band"], nominal["gain"]
+    report("nominal", nominal["errors"], nominal["frequency"], band, nominal["vctrl"])
 
-    # nominal: the same band, retuned from the sample's voltage by its gain
-    nominal = errors
-    if nominal_models:
-        with models(nominal_models):
-            shifted = settled_frequencies("nominal_tune", band, [f"{vctrl:.6f}"])[1][0]
-            nominal_vctrl = vctrl + (TARGET_HZ - shifted) / gain
-            nominal, nominal_frequency, nominal_vctrl = spacing_at_target("nominal", band, nominal_vctrl, gain)
-        report("nominal", nominal, nominal_frequency, band, nominal_vctrl)
+    errors, frequency, vctrl = nominal["errors"], nominal["frequency"], nominal["vctrl"]
+    if sampled:
+        # Mismatch moves most samples more than 1 % off 800 MHz, so a short
+        # frequency run sets vctrl before the phase run.
+        probe = frequency_run("sample_frequency", band, vctrl, nominal["state"],
+                              TARGET_HZ / PROBE_RANGE, TARGET_HZ * PROBE_RANGE)
+        if abs(probe / TARGET_HZ - 1) > TOLERANCE:
+            vctrl += (TARGET_HZ - probe) / gain
+        print(f"# sample_frequency: {probe / 1e6:.1f} MHz at the nominal vctrl, phase run at {vctrl:.4f} V",
+              file=sys.stderr)
+        errors, frequency, vctrl, _ = spacing_at_target("sample", band, vctrl, gain, nominal["state"], SAMPLE_CYCLES)
+        report("sample", errors, frequency, band, vctrl)
 
     spice.figure("spacing_error_ps", abs(phases.worst_spacing_error(errors)[1]) * 1e12)
-    spice.figure("nominal_spacing_error_ps", abs(phases.worst_spacing_error(nominal)[1]) * 1e12)
+    spice.figure("nominal_spacing_error_ps", abs(phases.worst_spacing_error(nominal["errors"])[1]) * 1e12)
     spice.figure("frequency_mhz", frequency / 1e6)
     spice.figure("band", band)
     spice.figure("vctrl_v", vctrl)

@@ -66,8 +66,9 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    # The run's folder is a local build path, so the title keeps the bench and corner alone.
     axes.set_title(f"Output phase noise by source at {corner}, N = {content['n_div']} (estimate, model)\n"
-                   f"run {run}, {content['started']} UTC", fontsize=8)
+                   f"{run.split(',')[0]}, {content['started']} UTC", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
 

@@ -24,22 +24,26 @@ BAND_ORDER      = (7, 6, 5, 4, 3, 2, 1, 0)
 TARGETS         = {12: 12 * calibration.REFERENCE_HZ, 16: 16 * calibration.REFERENCE_HZ}
 GAIN_N          = 16
 
-# The ring is enabled from the settled bias. Its header gates take about 35
-# cycles to recover from the rail switches' kick at enable, so the first band
-# is read only after START_PERIODS of its slowest expected period.
+# The ring is enabled from the settled bias, and its first band is read
+# START_PERIODS of its slowest expected period later, when the gate lines
+# have recovered from the start.
 ENABLE_AT       = 0.5e-9
-START_PERIODS   = 40
-SETTLE_PERIODS  = 1
+START_PERIODS   = 20
+SETTLE_PERIODS  = 2
 PERIODS         = 2
-DWELL_PERIODS   = 4.2
+DWELL_PERIODS   = 5.2
 STEPS_A_PERIOD  = 50
 
-# Bounds that size the first run, at 1.35 V, before any band is known. Each
-# later run, lower in vctrl, takes its step from the fastest band of the run
-# before and its dwell from the same band there, opened by SPAN_BOUND.
-FIRST_FLOOR_HZ  = 450e6
-BAND_FLOOR_STEP = 1.06
-CEILING_HZ      = 2.2e9
+# A short run of band 7 at 1.35 V bounds the first sweep. TOP_FLOOR_HZ is a
+# lower bound on that band at every corner and sizes the short run, and
+# CEILING_HZ an upper bound that sets its step. Every band of the first sweep
+# is taken to lie at least FLOOR_STEP below the next. Each later run, lower
+# in vctrl, takes its step from the fastest band of the run before and its
+# dwell from the same band there, opened by SPAN_BOUND.
+TOP_FLOOR_HZ    = 750e6
+TOP_PERIODS     = 4
+CEILING_HZ      = 1.9e9
+FLOOR_STEP      = 1.2
 SPAN_BOUND      = 1.9
 
 
@@ -116,13 +120,42 @@ wrdata {name}.txt v(p0) v(p4) v(vddr) i(vring)
     return results
 
 
+def top_frequency(vdd):
+    """Band 7 at the top of the window, the bound for the first sweep."""
+    stop = ENABLE_AT + (START_PERIODS + TOP_PERIODS + 1) / TOP_FLOOR_HZ
+    step = 1 / (STEPS_A_PERIOD * CEILING_HZ)
+    body = oscillator(f"{WINDOW[-1]:.6g}", 7, "{vdd}", f"pulse(0 {{vdd}} {ENABLE_AT:.4g} 100p 100p 1 2)") + f"""
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata ring_bands_top.txt v(p0)
+.endc
+"""
+    spice.run("ring_bands_top", body, includes=[SAMPLER_LOAD])
+    wave = spice.read_wrdata(Path(spice.corner()[2]) / "ring_bands_top.txt", names=["time", "v(p0)"])
+    edges = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2)
+    settled = ENABLE_AT + START_PERIODS / TOP_FLOOR_HZ
+    try:
+        frequency = bands.settled_frequency(edges, settled, stop, SETTLE_PERIODS, PERIODS)
+    except ValueError as failure:
+        raise spice.SimulationError(f"band 7 at {WINDOW[-1]} V: {failure}") from None
+    if not TOP_FLOOR_HZ <= frequency <= CEILING_HZ:
+        raise spice.SimulationError(f"band 7 at {WINDOW[-1]} V runs at {frequency / 1e6:.0f} MHz, outside "
+                                    f"the {TOP_FLOOR_HZ / 1e6:.0f} to {CEILING_HZ / 1e6:.0f} MHz that sized its run")
+    return frequency
+
+
 def sweep(points, vdd):
     """One run a vctrl point, from the highest down, each sized by the one before."""
     results, previous = {}, None
     for index, vctrl in enumerate(points):
         if previous is None:
-            floors = {band: FIRST_FLOOR_HZ * BAND_FLOOR_STEP ** band for band in BAND_ORDER}
-            fastest = CEILING_HZ
+            top = top_frequency(vdd)
+            floors = {band: top / FLOOR_STEP ** (7 - band) for band in BAND_ORDER}
+            fastest = top * 1.01
         else:
             opening = 1 + (SPAN_BOUND - 1) * (previous - vctrl) / (WINDOW[-1] - WINDOW[0])
             floors = {band: results[previous][band][0] / opening for band in BAND_ORDER}

@@ -26,14 +26,15 @@ LAST_CYCLES       = 20
 # The reference run starts from the settled bias, so only the ring's own
 # start is left. CEILING_HZ bounds band 3 at 0.9 V at every corner and sets
 # its step, and the bound is checked against the result.
-REFERENCE_STOP    = 110e-9
+REFERENCE_STOP    = 60e-9
 REFERENCE_PERIODS = 12
 REFERENCE_SPREAD  = 0.002
-CEILING_HZ        = 1.4e9
+CEILING_HZ        = 1.1e9
 
-# From rest the bias start-up sets the time, about 0.25 us.
+# From rest the bias and the fixed share's start-up set the time, about
+# 0.1 us at tt and 0.13 us at ss.
 ENABLE_AT         = 2e-9
-STOP              = 0.4e-6
+STOP              = 0.3e-6
 OVERSHOOT         = 1.2
 
 

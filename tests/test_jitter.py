@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
 
 import control
 import numpy as np
@@ -260,7 +261,7 @@ def test_device_label_drops_the_kit_model():
 # the estimate on stand-in runs
 # -----------------------------------------------------------------------------
 
-def fake_runs(monkeypatch, tmp_path, gain_from_isf=5.9e8):
+def fake_runs(monkeypatch, tmp_path, gain_from_isf=5.9e8, ring_replaced=None, pump_replaced=None):
     """Ring, gate and pump results with known content in place of the simulator runs."""
     from model import noise
 
@@ -268,16 +269,18 @@ def fake_runs(monkeypatch, tmp_path, gain_from_isf=5.9e8):
     isf = np.where(np.arange(phases) < phases // 2, 1e12, -1e12)
     frozen = noise.FrozenRing(capacitance=np.full(phases, 70e-15), gain_vbn=np.full(phases, -1e-3),
                               gain_vbp=np.zeros(phases), white=np.full((phases, 1), 1e-24),
-                              flicker=np.zeros((phases, 1)), slope=np.ones(1), devices=["xring.xs4b.xmf.m"])
+                              flicker=np.zeros((phases, 1)), slope=np.ones(1), devices=["xring.xs4b.xmf.m"],
+                              replaced=ring_replaced or {})
     sweep = np.array([1e4, 1e6, 3e7])
     gates = noise.GateNoise(noise.DeviceNoise(sweep, np.full(3, 2e-16),
                                               {"xv2i.xmdn.m": np.full(3, 1e-16), "xbias.xmn1.m": np.full(3, 1e-16)},
-                                              {"xv2i.xmdn.m": np.zeros(3), "xbias.xmn1.m": np.zeros(3)}, set()),
+                                              {"xv2i.xmdn.m": np.zeros(3), "xbias.xmn1.m": np.zeros(3)}, {}),
                             gain_from_isf / 800e6)
     pump = noise.DeviceNoise(sweep, np.full(3, 1e-23), {"xpump.xmu1.m": np.full(3, 1e-23)},
-                             {"xpump.xmu1.m": np.zeros(3)}, set())
+                             {"xpump.xmu1.m": np.zeros(3)}, {}, replaced=pump_replaced or {})
+    settling = jitter.isf.Settling(state={"p0": 0.0}, cycles=50, change=4e-4, period=1.25e-9, runs=1)
     monkeypatch.setattr(jitter, "measure_ring", lambda band, vctrl, carrier: dict(
-        running=800e6, frozen=frozen, isf=isf, charge=1e-15, swing=1.8))
+        running=800e6, frozen=frozen, isf=isf, charge=1e-15, swing=1.8, settling=settling, change=2e-4))
     monkeypatch.setattr(jitter.noise, "gate_noise", lambda *arguments: gates)
     monkeypatch.setattr(jitter.noise, "pump_noise", lambda *arguments: pump)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -302,6 +305,8 @@ def test_estimate_figures_notes_and_spectra(monkeypatch, tmp_path, capsys):
     assert result.figures["jitter_ps"] == pytest.approx(jitter.quadrature(
         [result.figures[f"jitter_{name}_ps"] for name in jitter.SOURCES]))
     assert "estimate" in result.notes[0] and "not a simulated jitter" in result.notes[0]
+    assert "settled 50 cycles after its enable" in result.notes[1]
+    assert "No noise part of a counted device reads negative or NaN." in result.notes
     assert (tmp_path / "jitter_phase_noise.json").is_file()
     assert len(result.spectra["total_dbc"]) == frequency.size
 
@@ -309,6 +314,44 @@ def test_estimate_figures_notes_and_spectra(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].startswith("# Jitter estimate")
     assert f"jitter_ps = {result.figures['jitter_ps']:.4g}" in printed
+
+
+def test_estimate_prints_each_replaced_part(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, pump_replaced={"xpump.xmu1.m": jitter.noise.Replacement((0.5, 0.52), 0.004)})
+
+    result = jitter.estimate(6, 0.9, 1, standin_transfers(flat(1.0)), 26e3, 220e-12)
+
+    printed = [line for line in result.notes if line.startswith("The kit gives xpump.xmu1.m")]
+    assert len(printed) == 1
+    assert "|vds| at most 4.0 mV" in printed[0] and "gds 0.5 S" in printed[0]
+    assert re.search(r"carries \S+ % of the jitter's power, within the 1 %", printed[0])
+    assert not any("No noise part" in line for line in result.notes)
+
+
+def test_estimate_fails_on_a_replaced_device_that_matters(monkeypatch, tmp_path):
+    # the ring's one device carries the whole ring share
+    fake_runs(monkeypatch, tmp_path, ring_replaced={"xring.xs4b.xmf.m": jitter.noise.Replacement((0.5, 0.5), 0.004)})
+
+    with pytest.raises(jitter.JitterError, match="xring.xs4b.xmf.m: the kit's channel noise was replaced"):
+        jitter.estimate(6, 0.9, 1, standin_transfers(flat(1.0)), 26e3, 220e-12)
+
+
+def test_judge_replaced_against_the_total():
+    replaced = {"xring.xmsn.msky130_fd_pr__nfet_01v8": jitter.noise.Replacement((0.53, 0.6), 0.0044)}
+
+    # 1 ps of 20 ps carries 0.25 % of the power
+    notes = jitter.judge_replaced(replaced, {"xring.xmsn": 1.0, "xring.xmsp": 15.0}, 20.0)
+    assert notes == ["The kit gives xring.xmsn a negative or NaN channel noise while it is fully on "
+                     "(|vds| at most 4.4 mV), so its white noise is taken as 4kT gds with gds 0.53 to 0.6 S. "
+                     "It carries 0.25 % of the jitter's power, within the 1 % that a replaced part may carry."]
+
+    # the same device at 3 ps carries 2.25 %
+    with pytest.raises(jitter.JitterError, match="2.2 %"):
+        jitter.judge_replaced(replaced, {"xring.xmsn": 3.0, "xring.xmsp": 1.0}, 20.0)
+    with pytest.raises(jitter.JitterError, match="no jitter share"):
+        jitter.judge_replaced(replaced, {"xring.xmsp": 1.0}, 20.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.judge_replaced(replaced, {"xring.xmsn": math.nan}, 20.0)
 
 
 def test_estimate_refuses_an_isf_that_misses_the_measured_gain(monkeypatch, tmp_path):

@@ -2,6 +2,7 @@
 # test_jitter_isf.py    ISF extraction from kicked and unkicked edge trains
 # -----------------------------------------------------------------------------
 
+import math
 import re
 
 import numpy as np
@@ -171,3 +172,134 @@ def test_folded_cycle_of_a_sine():
 def test_kick_phase_without_an_edge_before_raises():
     with pytest.raises(ValueError):
         isf.kick_phases(np.array([2e-9, 3.25e-9, 4.5e-9]), [1e-9], PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# settling after the enable
+# -----------------------------------------------------------------------------
+
+def recovering(cycles, ratio=0.9, start=0.2):
+    """Edges of a ring whose period falls to PERIOD, its excess shrinking by RATIO a cycle."""
+    periods = PERIOD * (1 + start * ratio ** np.arange(cycles))
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_window_changes_of_a_known_train():
+    # two windows of 8 cycles, the second 1 % longer
+    edges = np.concatenate([[0.0], np.cumsum([PERIOD] * 8 + [1.01 * PERIOD] * 8)])
+
+    np.testing.assert_allclose(isf.window_changes(edges), [0.01], rtol=1e-9)
+
+    # a part window at the start is left out
+    np.testing.assert_allclose(isf.window_changes(np.concatenate([[-0.5 * PERIOD], edges])), [0.01], rtol=1e-9)
+
+
+def test_window_changes_need_two_windows():
+    assert isf.window_changes(np.arange(16) * PERIOD).size == 0
+
+
+def test_settling_ring_is_not_settled_until_its_change_is_small():
+    # the excess falls 0.9 a cycle, so one window to the next changes 0.2 * 0.9^k * (1 - 0.9^8)
+    early, largest = isf.settled(recovering(40))
+    late, small = isf.settled(recovering(90))
+
+    assert not early and largest > isf.WINDOW_CHANGE
+    assert late and small < isf.WINDOW_CHANGE
+    changes = isf.window_changes(recovering(90))
+    assert small == pytest.approx(changes[-2:].max())
+
+
+def test_train_run_backwards_is_not_settled():
+    # the same periods in reverse order move most at the end
+    edges = recovering(90)
+    backwards = np.concatenate([[0.0], np.cumsum(np.diff(edges)[::-1])])
+
+    assert isf.settled(edges)[0]
+    assert not isf.settled(backwards)[0]
+    assert isf.settled(backwards)[1] > 100 * isf.settled(edges)[1]
+
+
+def test_settled_over_every_window():
+    edges = recovering(90)
+
+    assert isf.settled(edges, windows=None)[0] is False
+    assert isf.settled(edges[-40:], windows=None)[0] is True
+
+
+def test_settled_needs_enough_windows():
+    assert isf.settled(np.arange(20) * PERIOD) == (False, math.inf)
+
+
+def test_state_keeps_the_last_row_of_the_nodes(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(" time p0 v(vbn) xring.rail_n m.xring.xmsn.m#dbody vdd#branch\n"
+                    " 0 0.1 0.5 0.01 0.02 -1e-3\n 1e-9 1.7 0.6 0.02 0.03 -2e-3\n")
+
+    state = isf.read_state(path)
+
+    assert state == {"p0": 1.7, "vbn": 0.6, "xring.rail_n": 0.02}
+    lines = isf.initial_conditions(state).splitlines()
+    assert lines[0] == ".ic v(p0)=1.7000000000e+00"
+    assert len(lines) == 3
+
+
+def test_state_without_nodes_raises(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(" time vdd#branch\n 0 1e-3\n 1e-9 2e-3\n")
+
+    with pytest.raises(RuntimeError, match="no node voltages"):
+        isf.read_state(path)
+
+
+def fake_settling(monkeypatch, tmp_path, tau):
+    """Ring whose frequency recovers with time constant TAU, written as each settling run would."""
+    decks = []
+    frequency = 1 / PERIOD
+
+    def run(name, body, includes=()):
+        start = sum(float(deck[1]) for deck in decks)
+        stop = float(body.split("tran ")[1].split()[1])
+        decks.append((body, stop))
+        time = np.arange(0, stop + PERIOD / 200, PERIOD / 100)
+        absolute = start + time
+        phase = frequency * (absolute + 0.2 * tau * np.expm1(-absolute / tau))
+        wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+        rows = "\n".join(f"{t:.12e} {v:.9f} 1.8" for t, v in zip(time, wave))
+        (tmp_path / f"{name}.txt").write_text("time v(p0) v(vddr)\n" + rows + "\n")
+        (tmp_path / f"{name}_state.txt").write_text(f"time p0 vdd#branch\n0 0.1 0\n{stop:.6e} {wave[-1]:.9f} 0\n")
+    monkeypatch.setattr(isf.spice, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return decks
+
+
+def test_settling_continues_until_the_period_holds(monkeypatch, tmp_path):
+    decks = fake_settling(monkeypatch, tmp_path, tau=8 * PERIOD)
+
+    settling = isf.settle_ring(5, 0.9, PERIOD)
+
+    # the window change is 0.13 e^(-k/8) at cycle k, so the last three windows agree from about 63 cycles
+    assert settling.runs == 2
+    assert 63 < settling.cycles <= 72
+    assert settling.change < isf.WINDOW_CHANGE
+    assert settling.period == pytest.approx(PERIOD, rel=2e-3)
+    assert "pulse(0" in decks[0][0] and ".ic" not in decks[0][0]
+    assert ".ic v(p0)=" in decks[1][0] and "pulse(0" not in decks[1][0]
+    assert decks[0][1] == pytest.approx(isf.SETTLE_CYCLES * PERIOD)
+    assert decks[1][1] == pytest.approx(isf.MORE_CYCLES * PERIOD)
+
+
+def test_ring_that_never_settles_fails(monkeypatch, tmp_path):
+    fake_settling(monkeypatch, tmp_path, tau=200 * PERIOD)
+
+    with pytest.raises(ValueError, match="has not settled by the end of its 6 settling runs"):
+        isf.settle_ring(5, 0.9, PERIOD)
+
+
+def test_run_length_holds_the_kicks():
+    cycles = isf.LEAD + 2 * isf.KICKS + 3
+
+    assert isf.run_length(PERIOD) == pytest.approx(cycles * isf.SPARE * PERIOD)
+    assert isf.run_length(PERIOD) > (isf.LEAD + 2 * isf.KICKS + 1) * PERIOD

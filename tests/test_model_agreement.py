@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.agreement import first_peak, model_error_pct, model_response
+from model.agreement import first_peak, model_error_pct, model_response, run_cycles
 from model.loop import Loop
 from model.params import load_parameters
 
@@ -57,6 +57,19 @@ def test_later_first_peak_sets_the_span_in_both_orders(order):
     expected = 100 * np.max(np.abs(slow[:last + 1] - fast[:last + 1]))
     assert model_error_pct(*pair, 1.0) == pytest.approx(expected, rel=1e-12)
     assert last > first_peak(fast)
+
+
+def test_run_holds_the_edge_after_a_later_peak():
+    # a model peak at edge 24 allows a transistor peak at 27 and reads edge 28
+    assert run_cycles(24) == 29
+    assert run_cycles(27) == 33
+    assert run_cycles(24, spare=1.0) == 26
+
+
+@pytest.mark.parametrize("bad", [0, -3, 2.5, True])
+def test_run_cycles_refuse_a_bad_peak(bad):
+    with pytest.raises(ValueError):
+        run_cycles(bad)
 
 
 def test_step_scales_the_percentage():

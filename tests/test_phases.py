@@ -2,12 +2,16 @@
 # test_phases.py    phase spacing and antiphase measurements
 # -----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from alfa_lanes.phases import (antiphase_error, common_period, spacing_errors, tuning_gain,
-                               tuning_voltage, window_frequency, worst_spacing_error)
+from alfa_lanes.phases import (antiphase_error, common_period, held_nodes, read_raw, settled_stretch,
+                               spacing_errors, stretch_edges, tuning_gain, tuning_voltage,
+                               window_frequency, worst_spacing_error)
 
+CASES  = Path(__file__).parent / "cases"
 PERIOD = 1.25e-9
 CYCLES = 20
 START  = 3e-9
@@ -244,3 +248,112 @@ def test_falling_tuning_curve_has_no_gain():
 def test_tuning_voltage_bad_points_raise(voltages, frequencies):
     with pytest.raises(ValueError):
         tuning_voltage(voltages, frequencies, 5.5e8)
+
+
+# -----------------------------------------------------------------------------
+# settling
+# -----------------------------------------------------------------------------
+
+def decaying_edges(size=0.01, ratio=0.5, count=20):
+    """Edges whose period error halves each cycle, from SIZE of the period."""
+    periods = PERIOD * (1 + size * ratio ** np.arange(count))
+    return START + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("size", [0.01, -0.01])
+def test_settled_stretch_of_decaying_period(size):
+    # spread over 3 periods is 0.0075 x 0.5^k of the period, first below 0.1 % at k = 3
+    assert settled_stretch(decaying_edges(size), 3, 0.001) == (3, 6)
+    assert settled_stretch(decaying_edges(size), 3, 0.002) == (2, 5)
+
+
+def test_settled_stretch_of_steady_train_starts_at_once():
+    edges = START + np.arange(10) * PERIOD
+    assert settled_stretch(edges, 5, 0.001) == (0, 5)
+
+
+def test_drifting_period_never_settles():
+    periods = PERIOD * (1 + 0.001 * np.arange(30))
+    with pytest.raises(ValueError, match="never holds"):
+        settled_stretch(START + np.concatenate(([0.0], np.cumsum(periods))), 5, 0.001)
+
+
+@pytest.mark.parametrize("edges, cycles, fraction", [
+    (decaying_edges(count=3), 5, 0.001),
+    (np.array([1e-9, np.nan, 3e-9, 4e-9]), 1, 0.001),
+    (np.array([1e-9, 3e-9, 2e-9, 4e-9]), 1, 0.001),
+    (decaying_edges(), 0, 0.001),
+    (decaying_edges(), 3, 0.0),
+])
+def test_settled_stretch_bad_input_raises(edges, cycles, fraction):
+    with pytest.raises(ValueError):
+        settled_stretch(edges, cycles, fraction)
+
+
+def test_stretch_edges_give_whole_cycles_of_each_phase():
+    stretch = stretch_edges(phase_edges(), 2, 7)
+
+    assert [train.size for train in stretch] == [6, 5, 5, 5, 5, 5, 5, 5]
+    assert stretch[0][0] == pytest.approx(START + 2 * PERIOD, abs=1e-18)
+    assert stretch[7][-1] == pytest.approx(START + 6 * PERIOD + 7 * PERIOD / 8, abs=1e-18)
+    np.testing.assert_allclose(spacing_errors(stretch), 0, atol=1e-18)
+
+
+@pytest.mark.parametrize("first, last", [(5, 5), (7, 2), (-1, 4), (10, CYCLES)])
+def test_stretch_outside_phase_0_raises(first, last):
+    with pytest.raises(ValueError):
+        stretch_edges(phase_edges(), first, last)
+
+
+# -----------------------------------------------------------------------------
+# ring state from a raw file
+# -----------------------------------------------------------------------------
+
+RAW     = CASES / "phases_state.bin"
+PATTERN = r"out\d|x\d\..+"
+
+
+def test_raw_file_reads_names_and_points():
+    names, values = read_raw(RAW)
+
+    assert names == ["time", "v(in)", "v(out0)", "v(quiet)", "i(vin)", "i(vq)", "v(x1.mid)", "v(x2.mid)"]
+    assert values.shape == (191, 8)
+    assert values[-1, 0] == pytest.approx(3e-9, rel=1e-9)
+    np.testing.assert_allclose(values[:, 3], 0.9)
+
+
+def test_held_nodes_keep_the_moving_nodes_that_match():
+    names, values = read_raw(RAW)
+    held = held_nodes(names, values, PATTERN, 1e-9, 1e-3)
+
+    assert sorted(held) == ["out0", "x1.mid"]
+    assert held["out0"] == values[-1, 2]
+    assert held["x1.mid"] == values[-1, 6]
+
+
+def test_held_nodes_with_nothing_moving_raise():
+    names, values = read_raw(RAW)
+    with pytest.raises(ValueError, match="no node"):
+        held_nodes(names, values, r"quiet|x2\..+", 1e-9, 1e-3)
+
+
+def test_held_nodes_need_a_whole_period():
+    names, values = read_raw(RAW)
+    with pytest.raises(ValueError, match="one period"):
+        held_nodes(names, values, PATTERN, 5e-9, 1e-3)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "ascii", "complex", "missing", "header"])
+def test_damaged_raw_file_raises(damage, tmp_path):
+    data = RAW.read_bytes()
+    path = tmp_path / "state.raw"
+    if damage == "truncated":
+        path.write_bytes(data[:-100])
+    elif damage == "ascii":
+        path.write_bytes(data.replace(b"Binary:", b"Values:"))
+    elif damage == "complex":
+        path.write_bytes(data.replace(b"Flags: real", b"Flags: complex"))
+    elif damage == "header":
+        path.write_bytes(data.replace(b"No. Points: 191", b"No. Points: many"))
+    with pytest.raises(ValueError):
+        read_raw(path)

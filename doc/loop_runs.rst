@@ -1,0 +1,455 @@
+=====================================
+alfa-lanes closed-loop runs
+=====================================
+
+1 Loop bench
+============
+
+The whole loop on transistors needs about two and a half CPU hours a
+corner to settle from a phase error (section 5), well over the 30 minutes
+that the specification allows a corner. The loop bench (``scripts/loop.py``, bench
+``loop`` of ``signoff/pll.toml``) therefore runs the specification's two
+runs at every corner with N = 16. A settling run with a behavioural
+oscillator and divider shows that the loop settles, and ten reference
+cycles with every block on transistors, started from the settling run's
+state, show the right count and a correction of the right sign. Each
+printed figure is preceded by a comment line naming its run and its window.
+
+1.1 Calibration and fit runs
+----------------------------
+
+The band and pump code come from the calibration rules of
+``alfa_lanes/calibration.py``, applied to ring runs that the bench makes at
+its corner on the whole core with the pump disabled. Every run releases the
+ring 1 ns in. The next table lists the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 15 15
+
+   * - Run
+     - Conditions
+     - Maximum step
+     - Gives
+   * - ``loop_search``
+     - vctrl forced to the mid tap by tune_force, band code stepped from 0
+       to 7, 16 ns a band from 20 ns on
+     - 12.5 ps
+     - search counts, taps
+   * - ``loop_trim_b<band>``
+     - one band, vctrl forced to the low tap and then the high tap, each
+       from its own operating point, 35 ns each
+     - 12.5 ps
+     - trim counts
+   * - ``loop_fit``
+     - the chosen band with vctrl held by the filter at the lock voltage
+       estimated from the three tap points, 77 ns
+     - 6.25 ps
+     - frequency at lock, divider delay, fdiv edge
+
+With its bank plates held, the ring's period comes within 0.05 % of its
+final value 20 ns after release and within about 10 ppm after 40 ns, at tt
+and ff. The search and trim runs time the ring from 20 ns on, and a window
+whose halves differ by more than 0.2 % fails the bench. The counts resolve
+0.8 % of the frequency, so that is enough there. The fit run times the ring
+over the divider cycle that starts at the first fdiv edge after 35 ns,
+which averages out the load that the prescaler's state puts on out0.
+
+The oscillator curve is the quadratic through the three tap points, scaled
+to the fit run, with the fit run's point added. The scaling removes the
+difference between the two step sizes, which is about 0.2 % of the
+frequency. The preset vctrl is the curve's crossing of N x 50 MHz.
+
+1.2 Settling run
+----------------
+
+The settling run is the plain deck ``benches/loop_settling.sp``, whose
+parameters and oscillator table the bench sets through
+``alfa_lanes/deck.py``. A parameter or mark that is missing, or set twice,
+fails the bench. The bias, tune_force (force low), V-to-I (as the load on
+vctrl), PFD, charge pump and loop filter are transistors. The oscillator is
+an XSPICE ``d_osc`` driven by vctrl through the fitted table, the divider a
+``d_fdiv`` dividing by N, and a ``dac_bridge`` turns both into analog
+signals. Every delay is set explicitly. The oscillator's edges carry 1 ps,
+the divider carries the measured delay from the out0 edge to fdiv, and the
+bridge's edges take the measured fdiv edge time.
+
+``d_osc`` was chosen over an analog phase integrator. An integrator node
+grows to thousands of cycles within a run, and the simulator's relative
+tolerance on such a node (1e-3 of its value) amounts to whole cycles of
+phase. ``d_osc`` keeps its phase as a number inside the model and queues
+each edge as an event that the analog solver steps to, so its edges carry
+no time-step jitter. vctrl enters as an analog input, so no ``adc_bridge``
+is needed. Its phase integration is first order in the step, which matters
+only while vctrl moves fast.
+
+The run starts at the preset vctrl with the reference 500 ps late against
+fdiv and lasts 2.4 us at a maximum step of 25 ps. Lock is judged by
+``alfa_lanes.lock.lock_report`` over the last 20 reference edges. The
+settling time is the time to the reference edge after which every phase
+error stays within 50 ps.
+
+From the -500 ps start the phase overshoots to +76 to +96 ps near 0.44 us
+and then returns slowly, through the filter's zero. The lock test's
+stationarity limit (5 ps between the means of the window's halves) is what
+sets the run's length. In the settling runs of section 2 the halves of a
+window ending at 1.8 us were 2.7 to 2.9 ps apart, and those of the window
+ending at 2.4 us 0.4 to 1.0 ps apart, so the run keeps 2.4 us.
+
+The settling run has no analog oscillator waveform, so its step is set by
+the PFD and pump and by the crossing of the reference at the PFD input. In
+a hand run at tt on the first pump that was repeated at 6.25 ps, the phase
+errors moved by at most 2.5 ps during pull-in.
+
+1.3 Transistor cycles
+---------------------
+
+The transistor run places every block of ``spice/pll_core.sp`` on
+transistors, with eight sampler loads. vctrl and the filter's inner nodes
+start at the settling run's values one nanosecond before its last reference
+edge. The ring is released at 1 ns with the pump disabled. The run stops at
+the first fdiv edge after 55 ns (ngspice ``stop`` and ``resume``), which is
+the end of the divider cycle that the fit run timed. It then places the
+reference so that its next edge meets fdiv at the settling run's static
+phase offset, enables the pump half a period earlier and resumes. The delay
+of the reference's two kit inverters is the one measured in the settling
+run. At reference edge 5 the reference moves 50 ps later, so that fdiv is
+50 ps early, and the run ends after reference edge 10, ten reference
+cycles in all. A ring whose frequency still rises after release makes fdiv
+early as well, so it works against the correction and cannot pass for one.
+
+The run is judged on four points:
+
+- lock over reference edges 0 to 4 by the same lock test (phase within
+  50 ps, the two halves within 5 ps, one fdiv edge per reference edge, N
+  oscillator edges per fdiv period, frequency within 100 ppm);
+- N oscillator edges in every fdiv period of the run;
+- after the step, the phase error from the locked phase is smaller at edge
+  10 than at edge 5;
+- vctrl just before edge 10 lies below its value just before edge 5.
+
+The lock test over edges 0 to 4 is also the check that the ring had settled
+when the reference was placed. A ring that still drifts by 100 ppm fails
+it. The free ring's frequency over the fdiv period before the pump is
+enabled is printed as well, so that a frequency error that appears only
+once the pump runs can be told from a ring that has not settled.
+
+The reference spur and the power come from edges 0 to 4, the spur only when
+they pass the lock test. ``locked`` is 1 only when the settling run and the
+transistor run both pass.
+
+1.4 Figures
+-----------
+
+The next table lists the bench's figures with the run that makes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Run
+     - Meaning
+   * - band, pump_code
+     - calibration runs
+     - codes by the calibration rules
+   * - vctrl_preset_v, gain_mhz_per_v, divider_delay_ps
+     - fit run
+     - preset vctrl, slope of the curve there, out0 to fdiv delay
+   * - settling_locked, settle_us, settling_phase_offset_ps, settling_drift_ps, settling_frequency_error_ppm
+     - settling run
+     - lock test over its last 20 edges
+   * - vctrl_lock_v
+     - settling run
+     - vctrl at lock (row loop_vctrl)
+   * - up_width_ps, dn_width_ps, ref_to_up_ps, fdiv_to_dn_ps
+     - settling run, last 20 edges
+     - mean pump pulse widths and PFD delays at vdd/2 (section 3)
+   * - free_frequency_error_ppm
+     - transistor run, fdiv period before the pump is enabled
+     - free ring against N x 50 MHz
+   * - transistor_locked, phase_offset_ps, frequency_error_ppm
+     - transistor run, edges 0 to 4
+     - lock test
+   * - step_start_ps, step_end_ps, step_remaining, vctrl_step_mv, correction
+     - transistor run, edges 5 to 10
+     - correction of the 50 ps step
+   * - count_errors
+     - transistor run, edges 0 to 10
+     - fdiv periods without N oscillator edges
+   * - locked
+     - both runs
+     - rows lock_typical and lock
+   * - spur_dbc, power_mw
+     - transistor run, edges 0 to 4
+     - rows reference_spur, power and power_stretch
+   * - cpu_min
+     - all runs
+     - CPU minutes of the bench's ngspice runs
+
+2 Results
+=========
+
+The loop bench was run at tt and ss on the ring with held bank plates and
+the V-to-I before its branches were doubled, and at ff on the V-to-I with
+doubled branches. Each corner was run as
+``signoff sim signoff/pll.toml loop --corner CORNER``. The next table lists
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, pump_code
+     - 5, 4
+     - 7, 3
+     - 3, 4
+   * - vctrl_preset_v
+     - 0.9334
+     - 0.8902
+     - 0.8357
+   * - gain_mhz_per_v
+     - 394.0
+     - 368.9
+     - 441.8
+   * - settling_locked, settle_us
+     - 1, 0.70
+     - 1, 0.66
+     - 1, 0.84
+   * - settling_phase_offset_ps
+     - -1.35
+     - 0.49
+     - 1.16
+   * - vctrl_lock_v
+     - 0.9334
+     - 0.8903
+     - 0.8357
+   * - free_frequency_error_ppm
+     - -31.0
+     - 43.0
+     - 13.7
+   * - transistor_locked
+     - 1
+     - 0
+     - 1
+   * - frequency_error_ppm, phase_offset_ps
+     - 7.0, 1.01
+     - 187.0, -7.33
+     - 24.0, 2.29
+   * - step_start_ps, step_end_ps
+     - -51.2, -35.6
+     - -61.0, -54.6
+     - -51.7, -33.4
+   * - vctrl_step_mv, correction
+     - -0.53, 1
+     - -0.73, 1
+     - -0.45, 1
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - locked
+     - 1
+     - 0
+     - 1
+   * - spur_dbc
+     - -82.2
+     - none (unlocked)
+     - -87.3
+   * - power_mw
+     - 8.80
+     - 7.64
+     - 11.21
+   * - cpu_min
+     - 35.9
+     - 34.4
+     - 40.5
+
+The tt and ss runs were made with one more pass condition, that the free
+ring's last two fdiv periods before reference edge 0 differ by less than
+20 ppm. The pump is enabled inside the second of those periods, and its
+enable moved the period by 120 ppm at tt and 43 ppm at ss, so the condition
+judged the enable rather than the ring. It was dropped. Their figures
+above are those that the present script computes from the same waveforms,
+and the tt run printed locked = 0 because of that condition alone.
+
+At ss the transistor run does not start in lock. The free ring ran 43 ppm
+fast at the settling run's vctrl, but once the pump ran it was 187 ppm fast
+while vctrl moved by less than 0.06 mV. The 50 ps step was still corrected
+in the right direction. The failure note "Ring runs faster once the pump
+runs, so the ss transistor cycles start out of lock" holds the numbers.
+
+3 Run cost
+==========
+
+Every ngspice run of the core spends 15 to 19 s expanding the kit's device
+subcircuits before its first step. The cost of a transient is set by the
+maximum step and by the Newton iterations at each point. The next table
+gives the CPU time of each part of the bench, as it printed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - calibration and fit runs (CPU min)
+     - 12.60
+     - 11.93
+     - 16.12
+   * - settling run (CPU min)
+     - 7.18
+     - 7.15
+     - 8.34
+   * - transistor run (CPU min)
+     - 16.16
+     - 15.37
+     - 16.03
+   * - transistor run (CPU s per simulated ns)
+     - 3.38
+     - 3.21
+     - 3.36
+
+The transistor run is 287 ns long, the settling run 2.4 us, the search run
+148 ns and each trim run 2 x 35 ns at 12.5 ps, and the fit run 77 ns at
+6.25 ps. The bench in its earlier form (15 transistor cycles, rings timed
+from 50 ns), run on the ring before its plates were held, took 31.9 CPU
+minutes at tt and 30.1 at ss, with a settling run of 0.13 s per simulated
+ns against 0.18 s in the runs above. The settling run holds no ring and
+only the V-to-I changed in it, so most of that difference is the load on
+the machine, which slows the other runs as well. Scaled by the settling
+run's rates, the present form costs about a fifth less than the earlier
+one.
+
+ff at -40 C was three times slower than tt on the first loop at a 25 ps
+step, because the error control cut the step on every sharp edge and
+rejected a quarter of the points. At 6.25 ps no point is rejected and ff
+costs about the same as tt, so the ring's frequency runs use 12.5 ps and the
+phase runs 6.25 ps at every corner. The bench was made faster without a
+weaker check in these ways:
+
+- one run steps the band code through all eight bands instead of one run a
+  band;
+- the search and trim runs time the ring from 20 ns, where its period is
+  within 0.05 %, instead of 50 ns;
+- the reference is placed within the transistor run by ``stop``, ``alter``
+  and ``resume``, with no separate pre-run;
+- the transistor run holds ten reference cycles, five locked and five after
+  the step;
+- static codes share one high and one low driver pair;
+- the settling run has no ring.
+
+A hand run of the settling deck with and without the oscillator's analog
+copy (out0) took 41.2 and 43.1 CPU s for 0.4 us, so the bridge costs
+nothing and the run's cost is that of its transistor blocks.
+
+4 Static phase offset
+=====================
+
+The first loop settled at tt with fdiv 40 ps early. On the present pump,
+whose current is (2 + code) units of 2 uA, the settling runs show no such
+offset. The next table gives the pulse timing at vdd/2 over the last 20
+reference edges of each corner's settling run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - pump current at 2 uA a unit (uA)
+     - 12
+     - 10
+     - 12
+   * - static phase offset, fdiv - ref (ps)
+     - -1.35
+     - 0.49
+     - 1.16
+   * - up width (ps)
+     - 212.6
+     - 280.8
+     - 165.3
+   * - dn width (ps)
+     - 208.2
+     - 272.3
+     - 159.5
+   * - ref to up delay (ps)
+     - 146.8
+     - 209.2
+     - 104.9
+   * - fdiv to dn delay (ps)
+     - 152.4
+     - 216.6
+     - 109.4
+
+Both pulses end within a picosecond of each other at the PFD's reset, so
+their widths differ by the time between their rising edges. The PFD's fdiv
+path is 5.6 ps (tt), 7.4 ps (ss) and 4.5 ps (ff) slower than its reference
+path. At lock the pump needs up 4.4 ps, 8.5 ps and 5.8 ps longer than dn,
+which is a net 0.05, 0.09 and 0.07 fC a cycle toward dn at equal widths.
+The two nearly cancel, so the offset at the PFD's inputs stays within
+1.4 ps of zero at every corner, against the 50 ps of the lock test. The
+first loop's -40 ps was read on an earlier pump, with multi-finger devices
+in the wrong model bin, and does not appear on the present one.
+
+5 Whole loop on transistors
+===========================
+
+``make loop CORNER=ss N=16`` runs ``scripts/loop.py`` with ``PLL_LOOP=whole``
+through ``signoff sim``. It calibrates as in section 1.1, starts at the
+preset vctrl with the filter at rest and fdiv 500 ps early, and runs 120
+reference cycles (2.4 us) at a 6.25 ps step. The length follows the
+settling runs, which pass the lock test's stationarity limit only from
+about 1.8 us on. Lock is judged over the last 20 reference edges, and the
+spur, power and pulse timing come from that window. At 3.2 to 3.4 CPU s
+per simulated ns, a run costs about 2.5 CPU hours with its calibration.
+
+The next table records the whole-loop runs on the present blocks. None has
+reached its lock window yet, so none gives a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Corner
+     - Run
+   * - tt
+     - Started at 05:45 on 2026-12-21 on the ring with held bank plates and
+       the V-to-I with doubled branches. It was stopped before it reached
+       its lock window and gave no figure.
+   * - ss
+     - Started at 06:27 on the same blocks and stopped during its
+       calibration runs. No figure.
+   * - ff
+     - Not started on the present blocks.
+
+The first loop's whole runs (blocks of the first review) locked at tt in
+56 CPU minutes for 1.8 us, were still pulling in at ss at the end of
+1.8 us, and stopped at the bench's 75-minute limit at ff. Each whole run
+on the present blocks needs about 2.5 CPU hours and is left to
+``make loop``.
+
+6 Open failures
+===============
+
+One failure stops the loop bench from passing at present. It has a failure
+note of the same title.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Failure
+     - Effect on the loop bench
+   * - Ring runs faster once the pump runs, so the ss transistor cycles
+       start out of lock
+     - At ss the transistor run's lock test over edges 0 to 4 reads 187 ppm
+       and a drift of 7.6 ps, so locked is 0 and no spur is printed.

@@ -14,3 +14,9 @@ follower, which start from their disabled state with en_pump, and a static
 phase offset that drifts with them. Not fixed yet: the next step is a pump
 bench that enables the pump into the filter at ss and measures how long its
 currents take to settle, and a longer loop run at ss.
+
+The pump now stays biased while disabled. In the loop bench's settling run
+at ss (signoff sim loop --corner ss, 2026-12-21, pump code 3) the phase error stayed within
+50 ps from 0.66 us on and the run passed the lock test over 2.0 to 2.4 us.
+The whole loop on transistors at ss is recorded in the closed-loop runs
+document, section 5.

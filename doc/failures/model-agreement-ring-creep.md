@@ -23,6 +23,13 @@ and the creep acts on the loop as a slow frequency step. The model's shape
 fits the transistor response within 23 ps once a constant offset of -112 ps
 is allowed, which the model has no cause for.
 
-Not fixed. The figure should be taken again once the bank holds its off
-plates at a defined level. A longer run of the ring before the step would
-also serve, at about 2 CPU seconds per simulated ns at tt.
+Fixed by the ring with held bank plates, in which a weak pfet ties each open
+plate to its node. On that ring and its self-biased V-to-I, the same bench
+at tt (band 5, pump code 3, vctrl 0.809 V) read model_error_pct = 7.04. The
+ring ran 12 ppm off 750 MHz before the step, against 157 ppm on the old ring
+in the same bench, and the first peaks fell at edges 23 (transistors,
+-117.7 ps) and 24 (model, -87.5 ps). That run used the V-to-I before its
+branches were doubled to two units, which raises the fitted C2 (the V-to-I's
+load on vctrl included) from 2.01 to 2.29 pF. The ss and ff corners were not
+run on the held plates. Before them, with the creep still present, ff read 9.99 % (ring
+83 ppm off) and tt 24.4 % (ring 157 ppm off).

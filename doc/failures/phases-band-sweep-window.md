@@ -14,3 +14,8 @@ it from 7 to 9 ns. It then steps down every 4 ns and reads each band from
 last with a 6 ns segment, which holds one down to 225 MHz. In the ten-sample
 run at ss (`signoff sim signoff/pll.toml phases --corner ss`) every sample
 then read band 0, between 420.4 and 440.7 MHz.
+
+The bench no longer sweeps the band code in one run. Each band now has its
+own transient, started from a settled run's end state and read over its
+first settled periods (failure note "Phase runs read before the ring had
+settled").

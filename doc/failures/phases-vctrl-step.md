@@ -18,3 +18,7 @@ Each tap now has its own transient, started from the operating point at that
 tap, and is read from 6 to 10 ns. The band sweep keeps one transient with the
 band code stepped. In the ten-sample runs at tt, ss and ff every phase run
 then landed between 799.9 and 805.1 MHz without a correction.
+
+Each tap run now also starts from a settled run's end state, with the bias
+and V-to-I taken from the operating point at that tap, and is read over its
+first settled periods rather than a fixed window.

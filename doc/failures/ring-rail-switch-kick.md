@@ -15,9 +15,13 @@ pfet and nfet, with the rails always on, removed the kick (settled within
 about 12 cycles) but cut the band-7 span at ss from 1.45 to 1.21, since the
 series switch limits the edge at high current. Neither was kept.
 
-This is not fixed. ring_bands reads the first band of each run only 40 of
-its periods after enable, which a first version reading after 30 ns failed
-at ss ("the periods still move by 0.64 %"). ring_start is not affected,
-because the bias start-up sets its settling time. Any bench that enables the
-ring from settled bias must allow about 40 cycles before it reads the
-frequency or the phases.
+ring_bands read the first band of each run only 40 of its periods after
+enable, since a first version reading after 30 ns failed at ss ("the periods
+still move by 0.64 %").
+
+The rail switches were then removed. The stages run from vdd and vss, and a
+held p0 and p7 stop the ring while en is low. In hand runs through signoff
+with the settled bias, the period came within 0.1 % of its final value 5
+cycles after enable at tt (band 5, 0.95 V) and 17 cycles after at ff
+(band 4, 0.9 V). ring_bands now reads its first band 20 periods after
+enable.

@@ -36,9 +36,10 @@ loop: $(STAMP)
 blocks: $(STAMP)
 	@for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# bandwidth, margin, jitter and cold start for one N at one corner
+# bandwidth, margin, jitter and cold start at one corner, for N = 12 to 16 or
+# for the N given on the command line
 model: $(STAMP)
-	MODEL_N=$(N) signoff sim $(CONFIG) model --corner $(CORNER)
+	$(if $(filter command line,$(origin N)),MODEL_N=$(N)) signoff sim $(CONFIG) model --corner $(CORNER)
 
 # model/params/<corner>.json, the tables that the logic bench runs on
 params: $(STAMP)

@@ -24,10 +24,12 @@ decks. The next table lists the leaf blocks in port order.
      - Beta multiplier on res_high_po with start-up; current sinks; tune taps
    * - v2i
      - vdd vss en vctrl ib_v2i vbp vbn
-     - Tuning current from vctrl plus the quiet fixed share; ring gate biases
+     - Tuning current from vctrl plus a self-biased fixed share with its own
+       start-up; ring gate biases
    * - ring
      - vdd vss en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7
-     - Four pseudo-differential current-starved stages, 3-bit MIM bank a node
+     - Four pseudo-differential current-starved stages with pair latches,
+       3-bit MIM bank a node whose open plates are held to the node
    * - phase_buffer
      - vdd vss in out
      - Non-inverting clock buffer into one lane-sampler load
@@ -48,13 +50,16 @@ decks. The next table lists the leaf blocks in port order.
      - Two resettable flip-flops, reset NAND with a sized delay
    * - charge_pump
      - vdd vss en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl
-     - Icp = (4 + code) x Iu, replica amplifier holds up equal to down
+     - Icp = (2 + code) x Iu, replica amplifier holds up equal to down
    * - loop_filter
      - vctrl vss
      - R1 in series with C1, C2 in shunt
    * - tune_force
      - vdd vss force sel0 sel1 ib_force vtap_lo vtap_mid vtap_hi vctrl
      - Buffers the selected tap and ties vctrl to it while force is high
+
+The control logic, ``rtl/pll_ctrl.sv``, is synthesisable SystemVerilog with one
+module a file. Its ports, registers and sequence are given in rtl/README.md.
 
 2 Interfaces
 ============
@@ -89,13 +94,14 @@ near vdd/2, and the low and high taps lie one ladder step below and above it,
 set by a copy of Iu, so the step is about 0.3 V at the typical corner. Only
 the buffer in tune_force loads them. The band code counts up with frequency
 (band 0 is the slowest band, band 7 the fastest). The pump code c2..c0 sets
-Icp = (4 + code) x Iu. The ring's complementary pairs are (p0, p4), (p1, p5),
+Icp = (2 + code) x Iu. The ring's complementary pairs are (p0, p4), (p1, p5),
 (p2, p6) and (p3, p7), and p0 to p7 lie 45 degrees apart in that order.
 
 3 Changes from the plan
 =======================
 
-The next table lists the ports that differ from the plan, with the reason.
+The next table lists the ports and rules that differ from the plan, with the
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +116,23 @@ The next table lists the ports that differ from the plan, with the reason.
        150 kOhm steps driving C1 directly through R1 needs about 4.8 us to
        settle, longer than the trim allows.
    * - charge_pump and pfd gain en
-     - With en low both pump currents are off and the PFD is held in reset,
-       so the pump does not fight the forced tuning voltage during the gain
-       trim.
+     - With en low the PFD is held in reset and both pump currents flow into
+       the dump, so the pump does not fight the forced tuning voltage during
+       the gain trim and acts within one reference cycle of its enable.
    * - clock_dummy added
      - Buffers 1 to 7 carry the prescaler's clock-pin load, so all eight
        ring nodes see the same load.
+   * - Pump current (2 + code) x Iu
+     - With (4 + code) the trim landed on code 0 at tt with no code below it.
+       The trim table (trim product 200, limits 133, 80, 57, 44, 36, 30, 26
+       and 23, floor 21) now places tt near the middle of the codes at every
+       N.
+   * - ring drops its rail switches
+     - The switches kicked vbp and vbn at enable, so the ring needed about 35
+       cycles to settle. The V-to-I's enable now starts and stops the ring,
+       and p0 and p7 are held low until the header gate has come down.
+   * - pll_ctrl names the tune_force enable en_force
+     - force is a reserved word in SystemVerilog.
+   * - A dead or inverted gain stops the trim with trim_error
+     - A count difference of zero or less raises trim_error before any band
+       move, because moving a band cannot mend a V-to-I that does not tune.

@@ -28,9 +28,9 @@ covers it now. An entry whose test does not exist yet says so.
        2 uA, R1 23 kOhm, C1 28 pF, C2 1.7 pF. Trim taps spaced by a copy of
        Iu through a ladder matched to R1, so the trimmed gain is a resistor
        ratio.
-     - Not covered yet. The loop model that carries the bandwidth and margin
-       rows is not built (pending). The tt transistor loop runs with these
-       values.
+     - The model bench's bandwidth and phase margin after trim in every band
+       and N = 12 to 16 at tt, ss and ff, with the count difference one count
+       either side (rows loop_bandwidth and phase_margin).
    * - DR2
      - high
      - Bands of 1.3x span and 1.2x steps leave targets that need vctrl
@@ -38,29 +38,31 @@ covers it now. An entry whose test does not exist yet says so.
      - Span of at least 1.45x, steps of at most 1.15x, a fourth search window,
        and a band move when the trim counts do not bracket the target.
      - ring_bands rows band_span, band_step and band_overlap at every corner.
-       The loop bench prints vctrl at lock. The model and logic cases are not
-       built yet.
+       The loop bench's row loop_vctrl. The model bench trims every band and N
+       at each corner, and the logic bench runs the band move on the model.
    * - DR3
      - high
      - A single count of 32 flagged lock, so a railed loop 2.5 % short could
        read as locked.
      - Eight consecutive windows of exactly 32, sampled half a reference
        period from the fdiv edge. Any miscount sets lock_lost.
-     - Not covered yet. The logic and its bench are not built (pending).
+     - The logic bench's railed-short case (a ring held 2.5 % short must
+       never report lock) and the fault logic_lock_tolerance, which widens the
+       window and is caught by that case.
    * - DR4
      - high
      - A fixed share mirrored 30 to 100 times from a 10 uA branch gives 10 to
        34 ps of jitter.
      - The fixed share has its own res_high_po-degenerated source.
-     - The v2i is built that way. The jitter estimate by source belongs to the
-       model, which is not built yet (pending).
+     - The model bench's jitter estimate by source and by device at tt, ss
+       and ff (row jitter).
    * - DR5
      - medium
      - No transistor run divided by 5, so the swallow counter and mc timing
        never ran.
      - The agreement run is at N = 15, and a divider bench counts every N.
      - divider bench, row divider_count, N = 12 to 16 at every corner. The
-       agreement run is not built yet.
+       agreement bench runs the transistor loop at N = 15.
    * - DR6
      - medium
      - During search and trim the counters see up to 250 MHz, above the stated
@@ -73,39 +75,37 @@ covers it now. An entry whose test does not exist yet says so.
      - medium
      - Nothing recalibrates after an N write or a loss of lock.
      - An accepted N write or lock_lost restarts calibration.
-     - Not covered yet. The logic is not built (pending).
+     - The logic bench's cases of an N write while locked and a loss of lock.
    * - DR8
      - medium
      - The search's last code was never measured, and a dead V-to-I clamped
        the pump code silently.
      - A fourth window measures the final code. cal_error comes only from
        measured counts, trim_error from a difference outside the table.
-     - The rules are in the project's calibration code with unit tests. The
-       logic's cases are not built yet.
+     - tests/test_calibration.py, and the logic bench's cases of a dead V-to-I
+       and of targets beyond the first and the last band.
    * - DR9
      - medium
      - With each pair starting equal, the pseudo-differential ring is an even
        loop that can latch at power-up.
      - One pair is held apart while en is low.
      - ring_start bench, row ring_start, at every corner. The crossings were
-       run once outside CI (section 3).
+       run once outside CI (section 4).
    * - DR10
      - medium
      - The transistor loop takes 13 to 28 minutes, near the CI budget.
      - Runs start near lock and simulate a few microseconds. The tt run is
        timed first.
-     - The loop bench prints its CPU time (cpu_min). At tt the whole
-       transistor loop took about 62 minutes of CPU for 2.5 us, so the
-       bench now stops at 1.8 us and the two-run scheme is due. It is not
-       built yet, and the ss and ff runs stop at the bench's time limit.
+     - The loop bench prints its CPU time (cpu_min) and runs the two-run
+       scheme at every corner (DR21). The whole transistor loop stays
+       ``make loop``.
    * - DR11
      - low
      - Loaded buffers take 4.0 to 4.3 mW, and minimum-size buffer inputs give
        about 3 ps of spacing error.
      - Buffer power budgeted at 4.3 mW, first stage at least 4.5 um nfet and
        5.5 um pfet.
-     - The loop bench's power row. The phases bench is not built yet
-       (pending).
+     - The loop bench's power row, and the phases bench (row phase_spacing).
 
 2 Second review
 ===============
@@ -130,7 +130,7 @@ written, and the next table gives what was done.
      - tune_force buffers the selected tap with an amplifier biased from the
        bias block.
      - tap_settle bench, row tap_settle (at most 0.5 us) at every corner. The
-       model's use of the measured settling is not built yet.
+       model reads the measured settling, and its cold start waits for it.
    * - DR13
      - high
      - en_pump drove nothing, so during the trim the pump pushes up to 7 uA
@@ -152,15 +152,235 @@ written, and the next table gives what was done.
        trim rejects a required target at N = 12.
      - The lowest band must be below 600 MHz at the low tap and the highest
        above 800 MHz at the high tap, with count margin, at every corner.
-     - ring_bands rows band_low_at_tap and band_high_at_tap. Calibration at
-       N = 12 and 16 in each corner's model is not built yet (pending).
+     - ring_bands rows band_low_at_tap and band_high_at_tap. The model bench
+       trims N = 12 to 16 at each corner.
 
-3 Runs at the crossings
+3 Review of the first loop
+==========================
+
+The first loop, locked at tt on transistors, was reviewed by reviewers who had
+not designed it. Each entry below is the failing case that the review showed,
+the fix, and the test or run that covers it now. The figures of each row at
+tt, ss and ff, with the run that made them, are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR16
+     - high
+     - The oscillator's gain near 800 MHz was 536 MHz/V at tt, each band
+       spanned 1.6 to 2.4x, and the trim landed on pump code 0 with no code
+       below it, so a gain a little above tt's at the fast crossing stopped
+       calibration with trim_error.
+     - A larger, degenerated fixed share and a degenerated tuning path bring
+       the gain to 300 to 400 MHz/V at tt with spans near 1.5x. The pump
+       gives (2 + code) x Iu, and the trim table (product 200) puts tt near
+       the middle of the codes.
+     - ring_bands rows oscillator_gain (the slope at the lock point, tt),
+       band_span and band_step at every corner. The model bench's
+       bandwidth and phase margin after trim in every band and N = 12 to 16
+       at tt, ss and ff, which fail on a trim outside the table. The trim at
+       the crossings (section 4).
+   * - DR17
+     - high
+     - Header, footer and buffer offsets put the worst phase spacing near or
+       over 6 ps, and only p0 and p4 carried hold devices.
+     - Headers and footers at about twice minimum length with matched
+       mirrors, buffer first stage 9/11 um, and a dummy hold device on every
+       node.
+     - phases bench, row phase_spacing, 10 fixed-seed samples at every
+       corner with the nominal spacing printed apart. tests/test_phases.py.
+   * - DR18
+     - high
+     - The top band reached 922 MHz at ss, which leaves no margin for the
+       drawn ring or for the trim's one-band move.
+     - The bank was made lighter and the switches wider, so that the top
+       rises at ss while the bottom stays below 600 MHz at ff at the low
+       tap. The top band reaches 951 MHz at ss in the schematic, short of the
+       1000 MHz that the review asked for, and 783.9 MHz at the high tap at
+       the ss_cold crossing, under its 816 MHz (pending).
+     - ring_bands rows range_high and band_high_at_tap at ss, and
+       band_low_at_tap at ff. The extracted ring is run with the layout.
+   * - DR19
+     - high
+     - The pump woke 0.3 to 0.5 us after en_pump, because its mirrors were
+       shut off while disabled.
+     - The mirrors and the replica amplifier stay biased while en is low,
+       and the PFD is held in reset so that both currents go to the dump.
+     - pump_wake bench, row pump_wake (at most 60 ns) at every corner.
+   * - DR20
+     - high
+     - The lock test called creeping, wandering and double-edged loops
+       locked, and a spur was printed for an unlocked run.
+     - Lock needs the phase inside 50 ps at every edge of the window, the
+       two half-window means within 5 ps, one fdiv edge per reference edge,
+       N oscillator edges per fdiv period and the frequency within 100 ppm.
+       The spur is taken only from a window that passes that test.
+     - tests/test_lock.py (each failing case of the review, both signs or
+       orders) and tests/test_spur.py (no spur from an unlocked report).
+   * - DR21
+     - high
+     - No loop ran at ss or ff, because the whole transistor loop needs one
+       to three CPU hours a corner.
+     - The loop bench runs the two-run scheme at every corner: a settling
+       run with an XSPICE oscillator and divider fitted at the corner and
+       the PFD, pump, filter, tune_force and bias on transistors, then ten
+       reference cycles on transistors alone started in lock, with the count
+       and the sign of the correction checked. ``make loop`` keeps the whole
+       transistor loop.
+     - loop bench at tt, ss and ff (rows lock_typical, lock, loop_settling,
+       loop_count, loop_correction, loop_vctrl, reference_spur and power).
+       The whole-loop runs are recorded in doc/loop_runs.rst.
+   * - DR22
+     - medium
+     - The calibration rules had no tests that a changed offset, a flipped
+       band move or a tie sent upward would fail.
+     - Known-answer cases for the window count, the band search, the pump
+       code and the whole calibration, with ties, both band ends and every
+       error path.
+     - tests/test_calibration.py, and the logic bench's cases, which hold the
+       RTL to the same rules.
+   * - DR23
+     - medium
+     - The oscillator benches passed on a missing p4, a wrong mode, a
+       drifting frequency and a window-mean gain.
+     - A missing edge fails, ring_bands checks p4 against p0, ring_start
+       judges settling against an independent reference run at 1 %, and the
+       gain is the slope at the lock point.
+     - tests/test_bands.py and tests/test_phases.py (antiphase and settling
+       cases). ring_bands row ring_antiphase, ring_start rows ring_start and
+       ring_settle.
+   * - DR24
+     - medium
+     - The tuning path ran through minimum-length lvt devices with no
+       degeneration, and the mirrors shared by every stage carried all of its
+       noise.
+     - Tuning and mirror devices at longer lengths with resistor
+       degeneration, and footers degenerated in every stage.
+     - The model bench's jitter estimate by source and by device at tt, ss
+       and ff (row jitter). tests/test_jitter*.py.
+   * - DR25
+     - medium
+     - The first loop settled with a static phase offset of -40 ps that was
+       not explained.
+     - The settling run saves up and dn, and the offset is read from their
+       widths and from the pump's net charge a cycle.
+     - pump_wake row pump_net_charge at every corner. The loop bench prints
+       settling_phase_offset_ps. doc/loop_runs.rst explains the offset.
+   * - DR26
+     - medium
+     - The block benches took 4 to 23 CPU minutes a corner and the whole CI
+       run 77 minutes.
+     - One transient per band with vctrl stepped, KLU, a step of a
+       fiftieth of a period for frequency work, merged dummy devices, and
+       transistor runs sized from measured settling.
+     - Every command bench prints cpu_min. The CI time is given with its
+       run.
+   * - DR27
+     - low
+     - Figures were quoted without their runs, a machine path to the kit sat
+       in decks and scripts, the passives-against-transistors crossing had
+       never run, and a deck substitution could miss silently.
+     - Every figure names its run, the kit is read from PDK_ROOT alone and a
+       missing PDK_ROOT stops make setup, every crossing is run, and a
+       substitution that misses fails.
+     - tests/test_deck.py. The crossings table (section 4). No file of the
+       repository holds a machine path.
+
+4 Runs at the crossings
 =======================
 
-Each block's shortest bench was run once outside CI at the crossings that the
-specification's ranges allow: slow devices at -40 C and 1.71 V (ss_cold), and
-fast devices at 125 C and 1.71 V (ff_hot_low). Resistors and capacitors follow
+4.1 Present blocks
+------------------
+
+Each block's shortest bench was run once outside CI at four crossings that
+the specification's ranges allow: slow devices at -40 C and 1.71 V with high
+resistors and capacitors (ss_cold), fast devices at 125 C and 1.71 V with
+low passives (ff_hot_low), and the passives against the devices both ways,
+slow devices at 125 C and 1.71 V with low passives (ss_passive_fast) and fast
+devices at -40 C and 1.89 V with high passives (ff_passive_slow). The corners
+are in benches/crossings.toml, and each run was
+``signoff sim benches/crossings.toml BENCH --corner CROSSING`` on 2026-12-21,
+the oscillator benches on the ring and V-to-I of 05:13. The next table gives
+what those runs printed. None of them gates CI, except the pump_net_charge
+case at ss_cold, which is kept as the row pump_net_charge_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - pump_match
+     - 2.05 %, Icp 2.84 to 13.0 uA
+     - 1.09 %, Icp 5.23 to 24.0 uA
+     - 0.86 %, Icp 6.08 to 28.0 uA
+     - 1.21 %, Icp 2.62 to 12.0 uA
+   * - pfd_reset
+     - 269 ps
+     - 210 ps
+     - 276 ps
+     - 162 ps
+   * - tap_settle
+     - 0.045 to 0.103 us, 0.23 to 0.27 mV
+     - 0.027 to 0.064 us, 0.037 to 0.050 mV
+     - 0.047 to 0.057 us, 0.035 to 0.079 mV
+     - 0.047 to 0.115 us, 0.031 to 0.041 mV
+   * - pump_wake
+     - 18 ns, **0.144 fC** (missed)
+     - 18 ns, 0.069 fC
+     - 18 ns, **0.131 fC** (missed)
+     - 18 ns, 0.030 fC
+   * - divider
+     - no miscount, 955 MHz clock
+     - no miscount, 1565 MHz clock
+     - **no figure**, no operating point in the ring-top run
+     - no miscount, 1306 MHz clock
+   * - ring_bands
+     - **high tap 783.9 MHz** (missed), other rows met
+     - not run
+     - not run
+     - not run
+   * - ring_start
+     - not run
+     - not run
+     - not run
+     - not run
+   * - model (trim in every band, N = 12 to 16)
+     - **cal_error at N = 16**, band 7 short of 800 MHz at the high tap; N = 12 to 15 trim inside the table, bandwidth 1.39 to 1.71 MHz
+     - every band and N trims inside the table, bandwidth 1.36 to 1.95 MHz, phase margin at least 57.7 deg, jitter estimate 10.2 ps
+     - not run
+     - not run
+   * - phases (3 samples)
+     - **no figure**, no band reaches 800 MHz at the high tap
+     - **2.00 to 6.86 ps** (missed)
+     - **1.74 to 7.61 ps** (missed)
+     - 1.66 to 5.33 ps
+
+The misses are listed in signoff/pending, each with its cause. At ss_cold
+the tap ladder's step shrinks with the bias current, so the high tap sits at
+1.083 V and band 7 reaches only 783.9 MHz there, which leaves calibration at
+N = 16 with cal_error. The model runs went through the same configuration
+(bench model) and cost 13.9 CPU minutes at ff_hot_low. The pump's net charge at
+ss_cold and ss_passive_fast is described in its failure note. On the ring
+of 03:36, before the held bank plates, the divider counted without a miss at
+every crossing and the phases bench read at most 4.50 ps over all four.
+
+4.2 Blocks of the first loop
+----------------------------
+
+On the blocks of the first loop, each block's shortest bench was run once at
+two crossings: slow devices at -40 C and 1.71 V (ss_cold), and fast devices
+at 125 C and 1.71 V (ff_hot_low). Resistors and capacitors follow
 the device corner. The ring_start runs went through signoff sim with --at
 (temp and vdd set on the ss and ff corners), the others through ngspice with
 the same model files. The next table gives what those runs printed. None of

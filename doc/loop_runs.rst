@@ -190,11 +190,9 @@ The next table lists the bench's figures with the run that makes them.
 2 Results
 =========
 
-The loop bench was run at tt and ss on the ring with held bank plates and
-the V-to-I before its branches were doubled, and at ff on the V-to-I with
-doubled branches. Each corner was run as
-``signoff sim signoff/pll.toml loop --corner CORNER``. The next table lists
-the figures.
+The loop bench ran at tt, ss and ff in the CI run of commit 7510f53 in a
+clean clone on 2026-12-21, on the ring with held bank plates and the V-to-I
+with doubled branches. The next table lists its figures.
 
 .. list-table::
    :header-rows: 1
@@ -210,43 +208,47 @@ the figures.
      - 3, 4
    * - vctrl_preset_v
      - 0.9334
-     - 0.8902
+     - 0.8922
      - 0.8357
    * - gain_mhz_per_v
-     - 394.0
-     - 368.9
+     - 394.4
+     - 368.6
      - 441.8
+   * - divider_delay_ps
+     - 372.8
+     - 498.0
+     - 287.8
    * - settling_locked, settle_us
      - 1, 0.70
-     - 1, 0.66
+     - 1, 0.64
      - 1, 0.84
    * - settling_phase_offset_ps
      - -1.35
-     - 0.49
+     - -0.12
      - 1.16
    * - vctrl_lock_v
      - 0.9334
-     - 0.8903
+     - 0.8922
      - 0.8357
    * - free_frequency_error_ppm
-     - -31.0
-     - 43.0
+     - -4.5
+     - -27.1
      - 13.7
    * - transistor_locked
      - 1
-     - 0
+     - 1
      - 1
    * - frequency_error_ppm, phase_offset_ps
-     - 7.0, 1.01
-     - 187.0, -7.33
+     - 21.6, -0.26
+     - 7.0, 3.27
      - 24.0, 2.29
    * - step_start_ps, step_end_ps
-     - -51.2, -35.6
-     - -61.0, -54.6
+     - -51.5, -34.1
+     - -51.5, -39.1
      - -51.7, -33.4
    * - vctrl_step_mv, correction
-     - -0.53, 1
-     - -0.73, 1
+     - -0.51, 1
+     - -0.52, 1
      - -0.45, 1
    * - count_errors
      - 0
@@ -254,34 +256,26 @@ the figures.
      - 0
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - spur_dbc
-     - -82.2
-     - none (unlocked)
+     - -85.2
+     - -83.1
      - -87.3
    * - power_mw
-     - 8.80
-     - 7.64
+     - 9.57
+     - 8.24
      - 11.21
    * - cpu_min
-     - 35.9
-     - 34.4
-     - 40.5
+     - 29.0
+     - 27.1
+     - 31.3
 
-The tt and ss runs were made with one more pass condition, that the free
-ring's last two fdiv periods before reference edge 0 differ by less than
-20 ppm. The pump is enabled inside the second of those periods, and its
-enable moved the period by 120 ppm at tt and 43 ppm at ss, so the condition
-judged the enable rather than the ring. It was dropped. Their figures
-above are those that the present script computes from the same waveforms,
-and the tt run printed locked = 0 because of that condition alone.
-
-At ss the transistor run does not start in lock. The free ring ran 43 ppm
-fast at the settling run's vctrl, but once the pump ran it was 187 ppm fast
-while vctrl moved by less than 0.06 mV. The 50 ps step was still corrected
-in the right direction. The failure note "Ring runs faster once the pump
-runs, so the ss transistor cycles start out of lock" holds the numbers.
+An earlier run at ss, on the V-to-I before its branches were doubled, did not
+start its transistor cycles in lock: the ring ran 187 ppm fast once the pump
+ran, at an unchanged vctrl. The failure note "Ring runs faster once the pump
+runs, so the ss transistor cycles start out of lock" holds its numbers. On
+the present V-to-I the same cycles read 7 ppm.
 
 3 Run cost
 ==========
@@ -440,16 +434,6 @@ on the present blocks needs about 2.5 CPU hours and is left to
 6 Open failures
 ===============
 
-One failure stops the loop bench from passing at present. It has a failure
-note of the same title.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Failure
-     - Effect on the loop bench
-   * - Ring runs faster once the pump runs, so the ss transistor cycles
-       start out of lock
-     - At ss the transistor run's lock test over edges 0 to 4 reads 187 ppm
-       and a drift of 7.6 ps, so locked is 0 and no spur is printed.
+No failure stops the loop bench at present. The shift of the ring's
+frequency once the pump runs, seen at ss on the earlier V-to-I, has no found
+cause and is kept open in its failure note.

@@ -19,83 +19,119 @@ kit's devices.
 
 ## 1 Results
 
-Every figure below is from the schematic with estimated wire loads, printed by
-the CI run of `signoff run signoff/pll.toml` of 2026-12-20 in a clean clone
-(the same benches as `signoff sim signoff/pll.toml BENCH --corner CORNER`). No
-figure here comes from a model or an extracted layout yet. The next table
-gives the rows of the specification that have a bench.
+Every figure below was printed by the CI run of `signoff run signoff/pll.toml`
+on commit 7510f53 in a clean clone on 2026-12-21 (the same benches as
+`signoff sim signoff/pll.toml BENCH --corner CORNER`). A figure marked schematic comes from transistors with estimated wire
+loads, a figure marked model from the sampled loop model whose parameters the
+model bench measures on transistors at the same corner, and a figure marked
+logic from the RTL in Icarus. No figure comes from an extracted layout yet.
+Where a row holds several values at a corner (every band, N or sample), the
+table gives the worst, or the range for a row with two limits. A figure in
+bold misses its limit. The model figures of jitter are estimates.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest band, bottom (MHz) | at most 600 | 341 | 328 | 361 | ring_bands |
-| Highest band, top (MHz) | at least 800 | 1099 | 922 | 1354 | ring_bands |
-| Band overlap, worst pair (%) | at least 10 | 82.4 | 73.1 | 88.0 | ring_bands |
-| Lock on transistors, N = 16 | locked | locked | not yet | no figure | loop |
-| Reference spur (dBc) | at most -32 | -70.3 | -59.6 (unsettled) | no figure | loop |
-| Power at 800 MHz, buffers loaded (mW) | at most 14 (stretch 10) | 6.78 | | | loop |
+The next table gives the rows of the specification.
 
-At tt the calibration rules picked band 6 and pump code 0. The loop settled
-within 50 ps 0.75 us after the pump was enabled, with vctrl at 0.914 V, a
-static phase offset of -40 ps and a frequency error of -7 ppm. The bench took
-56 minutes of CPU there (cpu_min), over the 30 minutes that the specification
-allows a corner, so its two-run scheme is due. At ss (band 7, code 1) the loop
-was still pulling in when the 1.8 us run ended, 260 ps and -138 ppm away. In
-that CI run the bench stopped with an error on the unsettled run, so the ss
-figures were taken afterwards from its waveform by the bench's own measurement
-code, as now committed. The ff run, about three times slower than tt, stops at
-the bench's time limit.
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| range_low | at most 600 MHz | 368.5 | 284 | 484.5 | schematic | ring_bands |
+| range_high | at least 800 MHz | 1190 | 951 | 1530 | schematic | ring_bands |
+| band_overlap | at least 10 % | 67.39 | 64.67 | 69.48 | schematic | ring_bands |
+| loop_bandwidth | 1 to 3 MHz | 1.417 to 1.753 | 1.407 to 1.746 | 1.461 to 1.757 | model | model |
+| phase_margin | at least 50 deg | 57.75 | 55.6 | 58.46 | model | model |
+| jitter | at most 12 ps | 8.416 | 10.59 | 7.878 | model | model |
+| jitter_stretch (stretch) | at most 9 ps | 8.416 | **10.59** | 7.878 | model | model |
+| cold_start | at most 30 us | 16.76 | 16.76 | 16.12 | model | model |
+| model_agreement | at most 20 % | 5.543 | 7.85 | 3.755 | model and schematic | agreement |
+| lock_typical | at least 1 | 1 | - | - | schematic | loop |
+| lock | at least 1 | 1 | 1 | 1 | schematic | loop |
+| reference_spur | at most -32 dBc | -85.2 | -83.06 | -87.3 | schematic | loop |
+| power | at most 14 mW | 9.565 | - | - | schematic | loop |
+| power_stretch (stretch) | at most 10 mW | 9.565 | - | - | schematic | loop |
+| phase_spacing | at most 6 ps | **6.023** | **7.351** | 5.54 | schematic | phases |
+| logic_bench | at most 0 | 0 | - | - | logic | logic |
+| logic_reset | at most 0 | 0 | - | - | logic | logic |
+| flow_slack | at least 0 ns | no figure | - | - | flow | flow |
+| flow_violations | at most 0 | no figure | - | - | flow | flow |
+The next table gives the project's own rows from the design review.
 
-The lock transient of an earlier 2.5 us run of the same bench at tt, on the
-same blocks, is shown below (schematic, drawn by scripts/plot_lock.py from the
-run's waveform). The phase error holds near -1.5 ns for about 0.25 us after
-the pump is enabled before the loop pulls in, so the pump's start from
-en_pump is slower than its bias would suggest. This is an open point for the
-pump.
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| band_span | at least 1.45 | 1.521 | 1.492 | 1.567 | schematic | ring_bands |
+| band_step | at most 1.15 | 1.13 | 1.133 | 1.129 | schematic | ring_bands |
+| band_low_at_tap | at most 588 MHz | 401.9 | 290.4 | 558.2 | schematic | ring_bands |
+| band_high_at_tap | at least 816 MHz | 1115 | 912.1 | 1411 | schematic | ring_bands |
+| ring_start | at least 1 | 1 | 1 | 1 | schematic | ring_start |
+| ring_settle | at most 1 us | 0.08736 | 0.1225 | 0.06189 | schematic | ring_start |
+| divider_count | at most 0 | 0 | 0 | 0 | schematic | divider |
+| pump_match | at most 5 % | 0.6855 | 0.8192 | 1.169 | schematic | pump_match |
+| pfd_reset | 150 to 300 ps | 210 | 276 | 162 | schematic | pfd_reset |
+| tap_settle | at most 0.5 us | 0.07644 | 0.09421 | 0.06672 | schematic | tap_settle |
+| tap_hold | at most 10 mV | 0.004596 | 0.08221 | 0.004314 | schematic | tap_settle |
+| oscillator_gain | 300 to 400 MHz/V | 393.4 | - | - | schematic | ring_bands |
+| ring_antiphase | at most 2 % | 0.04423 | 0.03538 | 0.04187 | schematic | ring_bands |
+| pump_wake | at most 60 ns | 18 | 17.99 | 18 | schematic | pump_wake |
+| pump_net_charge | at most 0.1 fC | 0.02638 | 0.0454 | 0.02262 | schematic | pump_wake |
+| pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.1439** | - | schematic | pump_wake |
+| loop_settling | at least 1 | 1 | 1 | 1 | schematic, XSPICE oscillator and divider | loop |
+| loop_count | at most 0 | 0 | 0 | 0 | schematic | loop |
+| loop_correction | at least 1 | 1 | 1 | 1 | schematic | loop |
+| loop_vctrl | 0.45 to 1.35 V | 0.9334 | 0.8922 | 0.8357 | schematic | loop |
+The rows that are missed stand in signoff/pending with their causes. The
+phase spacing misses at tt and ss on the present ring, whose held bank plates
+and quieter V-to-I brought the jitter estimate from 32 to 40 ps down to 8 to
+11 ps, where the ring before them met it at every corner. The pump's net
+charge a cycle misses at ss and -40 C. The flow rows wait for the logic's
+flow. The runs at the crossings outside the CI corners are given in
+doc/design_review.rst section 4.
+
+At tt the bench chose band 5 and pump code 4 for N = 16, and the loop
+settled in its settling run with a static phase offset of -1.3 ps. The
+transistor cycles counted N oscillator edges in every fdiv period at every
+corner and corrected the 50 ps step with the right sign. The CI run's
+benches took about 390 CPU minutes (agreement 122, loop 87, phases 71,
+model 47). The whole run took 79 minutes on 8 cores, 55 of them for the
+rows and 24 for the three faults, each of which was caught.
+
+The loop bench runs the specification's two runs at each corner (N = 16):
+a settling run with an XSPICE oscillator and divider fitted at the corner and
+the PFD, pump, filter, tune_force and bias on transistors, then ten reference
+cycles on every block's transistors, started in lock, with a 50 ps reference
+step at edge 5. doc/loop_runs.rst describes both runs, their cost and the
+static phase offset. The plot below shows both runs at tt (loop bench run of
+2026-12-21, drawn by scripts/plot_lock.py).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The next table gives the project's own rows from the design review.
+Random jitter is an estimate: the ring's impulse sensitivity from charge
+kicks in a transient, and the device noise of the ring, V-to-I, bias, pump and
+R1 from .noise at the cycle's bias points, shaped by the loop model. The plot
+below gives the phase noise by source at tt (model bench run of 2026-12-21,
+drawn by scripts/plot_phase_noise.py).
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Band span, narrowest | at least 1.45 | 1.91 | 1.58 | 2.38 | ring_bands |
-| Band step, widest | at most 1.15 | 1.093 | 1.112 | 1.079 | ring_bands |
-| Lowest band at the low tap (MHz) | at most 588 | 398 | 336 | 504 | ring_bands |
-| Highest band at the high tap (MHz) | at least 816 | 1021 | 885 | 1226 | ring_bands |
-| Ring starts differential | 1 | 1 | 1 | 1 | ring_start |
-| Ring frequency settled from power-up (us) | at most 1 | 0.27 | 0.23 | 0.26 | ring_start |
-| Divider miscounts, N = 12 to 16 | 0 | 0 | 0 | 0 | divider |
-| Divider clock, 1.1 x ring top (MHz) | | 1209 | 1015 | 1490 | divider |
-| Pump up/down mismatch, worst (%) | at most 5 | 0.42 | 0.38 | 0.43 | pump_match |
-| PFD reset pulse (ps) | 150 to 300 | 217 | 283 | 170 | pfd_reset |
-| Tap settling, worst step (us) | at most 0.5 | 0.076 | 0.094 | 0.067 | tap_settle |
-| vctrl against tap, pump disabled (mV) | at most 10 | 0.005 | 0.082 | 0.004 | tap_settle |
-
-The oscillator gain near 800 MHz is 536 MHz/V at tt, well above the 330 MHz/V
-that the loop was planned around. The gain trim takes it up by choosing a
-lower pump code. The rows of the specification that need the loop model, the
-phases bench, the logic or its flow are not built yet and stand in
-signoff/pending.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## 2 Use
 
 Two commands set up a fresh machine on first use and then run. `make loop`
 runs the whole loop on transistors at one corner (`make loop CORNER=ss N=16`),
-starting near lock with a 2 ns phase error, and prints lock, the reference spur
-and the power. `make test` runs the project's pytest cases. Each installs the
-Python packages of requirements.txt into the `python3` on the path when it
-first runs.
+from preset codes and vctrl with a 500 ps phase error, for 2.4 us; it takes
+about 2.5 CPU hours. `make test` runs the project's pytest cases. Each
+installs the Python packages of requirements.txt into the `python3` on the
+path when it first runs.
 
 The next table lists the other targets.
 
 | Target | What it runs |
 |---|---|
-| `make blocks CORNER=ff` | The block benches at one corner: each band's frequency and gain, pump currents, the divider's counts, the PFD reset, tap settling and ring start |
-| `make loop-behavioural N=16` | The same loop on behavioural blocks (XSPICE oscillator, divider and PFD), the fallback for a settling run |
+| `make blocks CORNER=ff` | The block benches at one corner: bands, ring start, phases, divider, pump, PFD reset, tap settling and pump wake |
+| `make model N=12 CORNER=tt` | The loop model for one N: bandwidth and phase margin after trim, jitter estimate, cold start |
+| `make params` | model/params/{tt,ss,ff}.json, the block parameters that the logic bench runs on |
+| `make agreement CORNER=tt` | The model against the transistor loop at N = 15 on a phase step |
+| `make logic` | Synthesis check, reset test and cocotb cases of the control logic |
 | `make signoff` | `signoff run signoff/pll.toml`, every bench at every corner |
 
-The model, logic, layout and datasheet targets of the specification are not
-built yet. They are listed in signoff/pending.
+The layout and datasheet targets of the specification are not built yet.
+They are listed in signoff/pending.
 
 ## 3 Sign-off
 
@@ -106,14 +142,19 @@ signoff/pll.limits.toml. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, each
 row with its reason. CI (`bash .ci/run`) installs what it uses, runs `make
 test` and then `signoff run signoff/pll.toml`, and prints signoff/pending.
+The run checks three planted faults (a loop-filter resistor segment drawn at a
+tenth of its length, a PFD reset pull-up at minimum width and a lock detector
+that accepts one count off), each a patch in tests/faults/.
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and pll_core.sp that places them |
-| benches/ | ngspice decks, the lane-sampler load and the behavioural loop |
-| scripts/ | Command benches (loop, ring bands, ring start, divider) |
+| benches/ | ngspice decks, the lane-sampler load, the loop's settling run and the crossing corners |
+| scripts/ | Command benches and plot generators |
 | alfa_lanes/ | Measurements, calibration rules and ngspice runs, with tests in tests/ |
+| model/ | Sampled loop model, its parameter runs and the jitter estimate |
+| rtl/, tb/ | Control logic in SystemVerilog and its cocotb bench |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Block table, design review, failure notes |

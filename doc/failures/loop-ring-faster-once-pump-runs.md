@@ -24,3 +24,8 @@ run of the core at ss with vctrl held and the PFD driven at 50 MHz, against
 the same run with the pump disabled, would show which.
 
 Not fixed.
+
+In the CI run of commit 7510f53 (V-to-I with doubled branches) the loop
+bench's transistor cycles at ss read 7 ppm over edges 0 to 4 and passed the
+lock test, so the shift is smaller there or gone. Its cause is still not
+known.

@@ -80,21 +80,27 @@ def plan(floors):
     return starts, settled, time
 
 
-def point_run(index, vctrl, vdd, floors, fastest):
-    """Every band at one vctrl, stepped down from band 7; frequency, antiphase and power of each."""
-    starts, settled, stop = plan(floors)
-    step = 1 / (STEPS_A_PERIOD * fastest)
-    name = f"ring_bands_{index}"
-    body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, ENABLE_AT) + f"""
+def transient(step, stop, name, vectors):
+    """Control block of one transient that writes VECTORS to NAME.txt."""
+    return f"""
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {name}.txt v(p0) v(p4) v(vddr) i(vring)
+wrdata {name}.txt {' '.join(vectors)}
 .endc
 """
+
+
+def point_run(index, vctrl, vdd, floors, fastest):
+    """Every band at one vctrl, stepped down from band 7; frequency, antiphase and power of each."""
+    starts, settled, stop = plan(floors)
+    step = 1 / (STEPS_A_PERIOD * fastest)
+    name = f"ring_bands_{index}"
+    body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, ENABLE_AT) + transient(
+        step, stop, name, ["v(p0)", "v(p4)", "v(vddr)", "i(vring)"])
     spice.run(name, body, includes=[SAMPLER_LOAD])
     wave = spice.read_wrdata(Path(spice.corner()[2]) / f"{name}.txt",
                              names=["time", "v(p0)", "v(p4)", "v(vddr)", "i(vring)"])
@@ -124,16 +130,8 @@ def top_frequency(vdd):
     """Band 7 at the top of the window, the bound for the first sweep."""
     stop = ENABLE_AT + (START_PERIODS + TOP_PERIODS + 1) / TOP_FLOOR_HZ
     step = 1 / (STEPS_A_PERIOD * CEILING_HZ)
-    body = oscillator(f"{WINDOW[-1]:.6g}", 7, "{vdd}", f"pulse(0 {{vdd}} {ENABLE_AT:.4g} 100p 100p 1 2)") + f"""
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata ring_bands_top.txt v(p0)
-.endc
-"""
+    body = oscillator(f"{WINDOW[-1]:.6g}", 7, "{vdd}", f"pulse(0 {{vdd}} {ENABLE_AT:.4g} 100p 100p 1 2)") + transient(
+        step, stop, "ring_bands_top", ["v(p0)"])
     spice.run("ring_bands_top", body, includes=[SAMPLER_LOAD])
     wave = spice.read_wrdata(Path(spice.corner()[2]) / "ring_bands_top.txt", names=["time", "v(p0)"])
     edges = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2)

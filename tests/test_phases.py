@@ -2,6 +2,8 @@
 # test_phases.py    phase spacing and antiphase measurements
 # -----------------------------------------------------------------------------
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -309,12 +311,20 @@ def test_stretch_outside_phase_0_raises(first, last):
 # ring state from a raw file
 # -----------------------------------------------------------------------------
 
-RAW     = CASES / "phases_state.bin"
 PATTERN = r"out\d|x\d\..+"
 
 
-def test_raw_file_reads_names_and_points():
-    names, values = read_raw(RAW)
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    """The raw file of tests/cases/phases_state.sp, written by ngspice for these tests."""
+    folder = tmp_path_factory.mktemp("phases_state")
+    shutil.copy(CASES / "phases_state.sp", folder)
+    subprocess.run(["ngspice", "-b", "phases_state.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "phases_state.bin"
+
+
+def test_raw_file_reads_names_and_points(raw):
+    names, values = read_raw(raw)
 
     assert names == ["time", "v(in)", "v(out0)", "v(quiet)", "i(vin)", "i(vq)", "v(x1.mid)", "v(x2.mid)"]
     assert values.shape == (191, 8)
@@ -322,8 +332,8 @@ def test_raw_file_reads_names_and_points():
     np.testing.assert_allclose(values[:, 3], 0.9)
 
 
-def test_held_nodes_keep_the_moving_nodes_that_match():
-    names, values = read_raw(RAW)
+def test_held_nodes_keep_the_moving_nodes_that_match(raw):
+    names, values = read_raw(raw)
     held = held_nodes(names, values, PATTERN, 1e-9, 1e-3)
 
     assert sorted(held) == ["out0", "x1.mid"]
@@ -331,21 +341,21 @@ def test_held_nodes_keep_the_moving_nodes_that_match():
     assert held["x1.mid"] == values[-1, 6]
 
 
-def test_held_nodes_with_nothing_moving_raise():
-    names, values = read_raw(RAW)
+def test_held_nodes_with_nothing_moving_raise(raw):
+    names, values = read_raw(raw)
     with pytest.raises(ValueError, match="no node"):
         held_nodes(names, values, r"quiet|x2\..+", 1e-9, 1e-3)
 
 
-def test_held_nodes_need_a_whole_period():
-    names, values = read_raw(RAW)
+def test_held_nodes_need_a_whole_period(raw):
+    names, values = read_raw(raw)
     with pytest.raises(ValueError, match="one period"):
         held_nodes(names, values, PATTERN, 5e-9, 1e-3)
 
 
 @pytest.mark.parametrize("damage", ["truncated", "ascii", "complex", "missing", "header"])
-def test_damaged_raw_file_raises(damage, tmp_path):
-    data = RAW.read_bytes()
+def test_damaged_raw_file_raises(damage, raw, tmp_path):
+    data = raw.read_bytes()
     path = tmp_path / "state.raw"
     if damage == "truncated":
         path.write_bytes(data[:-100])

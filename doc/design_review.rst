@@ -195,7 +195,9 @@ tt, ss and ff, with the run that made them, are in the README.
        mirrors, buffer first stage 9/11 um, and a dummy hold device on every
        node.
      - phases bench, row phase_spacing, 10 fixed-seed samples at every
-       corner with the nominal spacing printed apart. tests/test_phases.py.
+       corner, each sample tuned by the calibration rules, with the spacing of
+       the circuit without mismatch printed apart by the first sample of each
+       corner. tests/test_phases.py.
    * - DR18
      - high
      - The top band reached 922 MHz at ss, which leaves no margin for the

@@ -4,6 +4,7 @@
 
 import datetime
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,8 +27,11 @@ from model.waves import (cycle_charge, divider_delay, hold_frequencies, reset_pu
 # START_PERIODS. Periods are counted at lower bounds of the frequencies. The
 # first run, at the top of the window, takes its floors from the rows on the
 # highest band at the high tap (816 MHz) and on the band step (1.15), and a
-# ceiling for its step. Each run below takes both from the run above, its
-# floors opened by SPAN_PER_VOLT of the voltage between them.
+# ceiling for its step. The runs below go side by side and take both from
+# the top run, their floors opened by SPAN_PER_VOLT of the voltage between
+# them. The band spans measured over the window are 1.49 to 1.68, inside the
+# 1.9 that SPAN_PER_VOLT gives across it, and a run that falls below its
+# floors fails.
 BAND_ORDER      = (7, 6, 5, 4, 3, 2, 1, 0)
 RING_ENABLE     = 0.5e-9
 START_PERIODS   = 40
@@ -57,6 +61,9 @@ DIVIDER_CLOCK   = 800e6
 DIVIDER_CODES   = (3, 3)
 DIVIDER_PERIODS = 3
 DIVIDER_STEP    = 25e-12
+
+# ngspice runs at once in one bench, one thread each
+PARALLEL_RUNS   = 6
 
 
 def supply():
@@ -179,19 +186,26 @@ def vctrl_run(index, vctrl, floors, ceiling):
     return frequencies, start
 
 
-def bands(taps):
-    """Every band's curve, from runs at each point of the window, the highest first."""
+def bands(taps, pool):
+    """Every band's curve, from runs at each point of the window.
+
+    The run at the top of the window goes first; the runs below it go side
+    by side in POOL, each with floors from the top run opened by
+    SPAN_PER_VOLT of the voltage between them, and its ceiling.
+    """
     points = band_points(taps)
+    top = len(points) - 1
     curves = np.empty((BANDS, len(points)))
     floors = TOP_FLOOR_HZ / FLOOR_STEP ** np.arange(BANDS - 1, -1, -1)
-    ceiling, above, starts = CEILING_HZ, None, []
-    for index in reversed(range(len(points))):
-        if above is not None:
-            floors = curves[:, above] / (1 + SPAN_PER_VOLT * (points[above] - points[index]))
-            ceiling = curves[:, above].max()
-        curves[:, index], start = vctrl_run(index, points[index], floors, ceiling)
+    curves[:, top], start = vctrl_run(top, points[top], floors, CEILING_HZ)
+    below = {index: pool.submit(vctrl_run, index, points[index],
+                                curves[:, top] / (1 + SPAN_PER_VOLT * (points[top] - points[index])),
+                                curves[:, top].max())
+             for index in range(top)}
+    starts = [start]
+    for index, job in below.items():
+        curves[:, index], start = job.result()
         starts.append(start)
-        above = index
     return points, curves, max(starts)
 
 
@@ -346,13 +360,23 @@ Cwfdiv    fdiv 0  10f
 # -----------------------------------------------------------------------------
 
 def measure_parameters(command):
-    """Every block run at the signoff corner, as a parameter table; COMMAND names the run."""
+    """Every block run at the signoff corner, as a parameter table; COMMAND names the run.
+
+    Runs that need no result of another go side by side, each ngspice on
+    one thread.
+    """
     vdd = supply()
-    taps, tap_settle = tap_run()
-    points, curves, ring_start = bands(taps)
-    up, down = pump_run(vdd)
-    r1, c1, c2 = filter_run(taps["mid"])
-    reset, charges = pfd_run(taps["mid"])
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        pump = pool.submit(pump_run, vdd)
+        divider = pool.submit(divider_run)
+        taps, tap_settle = tap_run()
+        loop_filter = pool.submit(filter_run, taps["mid"])
+        pfd = pool.submit(pfd_run, taps["mid"])
+        points, curves, ring_start = bands(taps, pool)
+        up, down = pump.result()
+        r1, c1, c2 = loop_filter.result()
+        reset, charges = pfd.result()
+        divider_delay_s = divider.result()
     units = (up + down) / 2 / (np.arange(CODES) + UNIT_OFFSET)[:, None]
     return {
         "corner":          os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -372,5 +396,5 @@ def measure_parameters(command):
         "pfd_reset_s":     reset,
         "offset_charge":   {"codes": list(OFFSET_CODES), "charge_c": charges},
         "ring_start_s":    ring_start,
-        "divider_delay_s": divider_run(),
+        "divider_delay_s": divider_delay_s,
     }

@@ -71,19 +71,24 @@ def settling(setup):
          f" on transistors, {SETTLING_TIME * 1e6:.1f} us")
     note(f"first phase error {errors[0] * 1e12:.1f} ps at {reference[0] * 1e9:.2f} ns;"
          f" lock window {report.window_start_s * 1e6:.3f} to {report.window_end_s * 1e6:.3f} us")
-    for reason in report.reasons:
-        note(f"settling run not locked: {reason}")
-    figure("settling_locked", int(report.locked))
-    if settle is None:
-        note("settling run: phase error still above 50 ps at its last reference edge")
-    else:
-        figure("settle_us", settle * 1e6)
-    figure("settling_phase_offset_ps", report.static_phase_offset_s * 1e12)
+    lock_figures(run, report, settle, "settling run", "settling_")
     figure("settling_drift_ps", report.drift_s * 1e12)
-    figure("settling_frequency_error_ppm", report.frequency_error * 1e6)
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "settling run")
     return run, report
+
+
+def lock_figures(run, report, settle, what, prefix=""):
+    """The lock test's verdict, settling time, phase offset and frequency error of one run."""
+    for reason in report.reasons:
+        note(f"{what} not locked: {reason}")
+    figure(f"{prefix}locked", int(report.locked))
+    if settle is None:
+        note(f"{what}: phase error still above 50 ps at its last reference edge")
+    else:
+        figure("settle_us", settle * 1e6)
+    figure(f"{prefix}phase_offset_ps", report.static_phase_offset_s * 1e12)
+    figure(f"{prefix}frequency_error_ppm", report.frequency_error * 1e6)
 
 
 def pump_timing(run, report, what, prefix=""):
@@ -223,15 +228,7 @@ def whole(n_div):
     span = f"{report.window_start_s * 1e6:.3f} to {report.window_end_s * 1e6:.3f} us"
     note(f"whole loop on transistors from vctrl {fit.lock_vctrl:.5f} V, first phase error"
          f" {errors[0] * 1e12:.1f} ps, {cycles} reference cycles; lock test over {span}")
-    for reason in report.reasons:
-        note(f"not locked: {reason}")
-    figure("locked", int(report.locked))
-    if settle is None:
-        note("phase error still above 50 ps at the last reference edge")
-    else:
-        figure("settle_us", settle * 1e6)
-    figure("phase_offset_ps", report.static_phase_offset_s * 1e12)
-    figure("frequency_error_ppm", report.frequency_error * 1e6)
+    lock_figures(run, report, settle, "whole loop run")
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "whole loop run", prefix="xcore.")
     spur_and_power(run, report, f"whole loop run, {span}")

@@ -48,9 +48,10 @@ SEARCH_LENGTH   = 6
 # error reads within 0.05 ps of its value over later periods.
 WINDOW_CYCLES   = 5
 SETTLE_FRACTION = 0.002
-NOMINAL_CYCLES  = 16
-SAMPLE_CYCLES   = 12
-PROBE_RANGE     = 1.15
+PHASE_CYCLES    = 16
+
+# The first sample of each corner also measures the circuit without mismatch.
+NOMINAL_SEED    = "1"
 
 HELD            = r"p\d|out\d|xring\..+|xbuf\d\..+|xsam\d\..+|xdum\d\..+"
 SWING           = 1e-3
@@ -63,7 +64,7 @@ MISMATCH        = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.IGNORECA
 # Runs
 # -----------------------------------------------------------------------------
 
-def ring_run(name, band, vctrl, start, commands, saves=()):
+def ring_run(name, band, vctrl, start, commands):
     """Oscillator enabled throughout, started from START, run through COMMANDS."""
     # The ring is enabled from the operating point, so no run waits out the
     # start-up after a rising enable. The .ic values hold only for the
@@ -74,7 +75,6 @@ def ring_run(name, band, vctrl, start, commands, saves=()):
         body += ".ic v(p0)=0 v(p4)={vdd}\n"
     else:
         body += "".join(f".ic v({node})={value:.6g}\n" for node, value in start.items())
-    body += "".join(f".save {vector}\n" for vector in saves)
     body += "\n".join([".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
                        "set wr_vecnames", "set filetype=binary", *commands, ".endc"]) + "\n"
     before = spice.cpu_seconds()
@@ -210,13 +210,10 @@ def calibrate(name, taps, start_frequency, state):
 # Phase runs
 # -----------------------------------------------------------------------------
 
-def phase_run(name, band, vctrl, state, cycles, saves=()):
+def phase_run(name, band, vctrl, state, cycles):
     """Spacing errors and frequency over the first settled stretch of a run of CYCLES periods."""
     step = 1 / (PHASE_STEPS * TARGET_HZ * (1 + TOLERANCE))
-    commands = transient(step, cycles / TARGET_HZ, f"{name}.txt")
-    if saves:
-        commands.append(f"write {name}.raw")
-    ring_run(name, band, vctrl, state, commands, saves)
+    ring_run(name, band, vctrl, state, transient(step, cycles / TARGET_HZ, f"{name}.txt"))
 
     edges = output_edges(f"{name}.txt")
     try:
@@ -229,36 +226,36 @@ def phase_run(name, band, vctrl, state, cycles, saves=()):
     return phases.spacing_errors(stretch, period), 1 / period
 
 
-def spacing_at_target(name, band, vctrl, gain, state, cycles, saves=()):
+def spacing_at_target(name, band, vctrl, gain, state, cycles):
     """Phase run at VCTRL, retuned once by GAIN if the ring misses 800 MHz by over 1 %."""
-    errors, frequency = phase_run(name, band, vctrl, state, cycles, saves)
+    errors, frequency = phase_run(name, band, vctrl, state, cycles)
     if abs(frequency / TARGET_HZ - 1) > TOLERANCE:
         vctrl += (TARGET_HZ - frequency) / gain
         name += "_again"
-        errors, frequency = phase_run(name, band, vctrl, state, cycles, saves)
+        errors, frequency = phase_run(name, band, vctrl, state, cycles)
     if abs(frequency / TARGET_HZ - 1) > TOLERANCE:
         raise spice.SimulationError(f"{name}: the ring runs at {frequency / 1e6:.1f} MHz, not 800 MHz")
     return errors, frequency, vctrl, name
 
 
 # -----------------------------------------------------------------------------
-# Nominal circuit
+# One circuit: search, then the phase run at 800 MHz
 # -----------------------------------------------------------------------------
 
-def nominal_search():
-    """Band, tuning voltage, spacing and end state of the circuit without mismatch."""
-    taps, start_frequency, start_state = start_run("nominal_start")
-    band, frequencies = calibrate("nominal", taps, start_frequency, start_state)
+def spacing_of(label):
+    """Band and tuning voltage searched on the circuit that the header gives, then its spacing.
+
+    Each circuit searches its own band and vctrl, as the loop would set them
+    for that ring; its phase run starts from the start run's state.
+    """
+    taps, start_frequency, start_state = start_run(f"{label}_start")
+    band, frequencies = calibrate(label, taps, start_frequency, start_state)
     voltages = [taps[tap] for tap in TAPS]
     vctrl = phases.tuning_voltage(voltages, frequencies, TARGET_HZ)
     gain = phases.tuning_gain(voltages, frequencies, vctrl)
-
-    # The samples start from the nominal run's end, so it keeps the start run's moving nodes.
-    saves = ["v(vdd)", *OUTPUTS, *[f"v({node})" for node in sorted(start_state)]]
-    errors, frequency, vctrl, name = spacing_at_target("nominal", band, vctrl, gain, start_state,
-                                                       NOMINAL_CYCLES, saves)
-    return {"band": band, "vctrl": vctrl, "gain": gain, "frequency": frequency,
-            "errors": [float(error) for error in errors], "state": end_state(f"{name}.raw")}
+    errors, frequency, vctrl, _ = spacing_at_target(label, band, vctrl, gain, start_state, PHASE_CYCLES)
+    report(label, errors, frequency, band, vctrl)
+    return errors, frequency, band, vctrl
 
 
 def nominal_header():
@@ -270,12 +267,6 @@ def nominal_header():
     nominal = run_dir / "nominal_header.spice"
     nominal.write_text(MISMATCH.sub(".param MC_MM_SWITCH=0", text))
     return nominal
-
-
-def nominal_of(header):
-    """The nominal result, searched again in every sample because benches keep no shared results."""
-    with models(header):
-        return nominal_search()
 
 
 @contextmanager
@@ -301,26 +292,21 @@ def report(label, errors, frequency, band, vctrl):
 
 def main():
     spice.corner()
-    sampled = bool(os.environ.get("SIGNOFF_SEED"))
-    nominal = nominal_of(nominal_header() if sampled else Path(os.environ["SIGNOFF_HEADER"]))
-    band, gain = nominal["band"], nominal["gain"]
-    report("nominal", nominal["errors"], nominal["frequency"], band, nominal["vctrl"])
-
-    errors, frequency, vctrl = nominal["errors"], nominal["frequency"], nominal["vctrl"]
-    if sampled:
-        # Mismatch moves most samples more than 1 % off 800 MHz, so a short
-        # frequency run sets vctrl before the phase run.
-        probe = frequency_run("sample_frequency", band, vctrl, nominal["state"],
-                              TARGET_HZ / PROBE_RANGE, TARGET_HZ * PROBE_RANGE)
-        if abs(probe / TARGET_HZ - 1) > TOLERANCE:
-            vctrl += (TARGET_HZ - probe) / gain
-        print(f"# sample_frequency: {probe / 1e6:.1f} MHz at the nominal vctrl, phase run at {vctrl:.4f} V",
-              file=sys.stderr)
-        errors, frequency, vctrl, _ = spacing_at_target("sample", band, vctrl, gain, nominal["state"], SAMPLE_CYCLES)
-        report("sample", errors, frequency, band, vctrl)
-
+    seed = os.environ.get("SIGNOFF_SEED")
+    errors, frequency, band, vctrl = spacing_of("sample" if seed else "nominal")
     spice.figure("spacing_error_ps", abs(phases.worst_spacing_error(errors)[1]) * 1e12)
-    spice.figure("nominal_spacing_error_ps", abs(phases.worst_spacing_error(nominal["errors"])[1]) * 1e12)
+
+    # The circuit without mismatch: the run without a seed is that circuit,
+    # and the first sample of each corner measures it beside its own.
+    if not seed:
+        nominal = errors
+    elif seed == NOMINAL_SEED:
+        with models(nominal_header()):
+            nominal = spacing_of("nominal")[0]
+    else:
+        nominal = None
+    if nominal is not None:
+        spice.figure("nominal_spacing_error_ps", abs(phases.worst_spacing_error(nominal)[1]) * 1e12)
     spice.figure("frequency_mhz", frequency / 1e6)
     spice.figure("band", band)
     spice.figure("vctrl_v", vctrl)

@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLER_LOAD = ROOT / "benches" / "sampler_load.sp"
 BAND_CELLS = ("bias", "v2i", "ring", "phase_buffer", "clock_dummy", "sky130_fd_sc_hd__inv_2")
+WARM_STEPS = 50
+COLD_STEPS = 100
 
 
 def kit_cells():
@@ -25,6 +27,21 @@ def __getattr__(name):
     if name == "INCLUDES":
         return (SAMPLER_LOAD, kit_cells())
     raise AttributeError(name)
+
+
+def frequency_steps():
+    """Maximum steps a ring period for frequency runs at the signoff corner's temperature.
+
+    Below 0 C a fiftieth of the period leaves the ring's fast edges to the
+    error control, which rejects many steps, so a hundredth runs about twice
+    as fast there (phases start run at ff, -40 C: 64 against 33 CPU s). Above
+    it a fiftieth is the faster (19 against 31 CPU s at tt).
+    """
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise RuntimeError("SIGNOFF_TEMP is not set to a number; run the bench through signoff") from None
+    return COLD_STEPS if temperature < 0 else WARM_STEPS
 
 
 def driver(source, out, supply="vdd"):

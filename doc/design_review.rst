@@ -280,8 +280,9 @@ tt, ss and ff, with the run that made them, are in the README.
      - The block benches took 4 to 23 CPU minutes a corner and the whole CI
        run 77 minutes.
      - One transient per band with vctrl stepped, KLU, a step of a
-       fiftieth of a period for frequency work, merged dummy devices, and
-       transistor runs sized from measured settling.
+       fiftieth of a period for frequency work (a hundredth below 0 C, where
+       it runs faster), merged dummy devices, and transistor runs sized from
+       measured settling.
      - Every command bench prints cpu_min. The CI time is given with its
        run.
    * - DR27

@@ -10,7 +10,7 @@ import numpy as np
 
 from alfa_lanes import measure, spice
 from alfa_lanes.calibration import BANDS, CODES, REFERENCE_HZ, UNIT_OFFSET
-from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep
+from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps
 from model.filter_fit import fit_filter
 from model.params import WINDOW
 from model.waves import (cycle_charge, divider_delay, hold_frequencies, reset_pulse, settling_time,
@@ -166,7 +166,7 @@ def vctrl_run(index, vctrl, floors, ceiling):
     name = f"bands{index}"
     vectors = ["v(out0)", "v(en)"]
     body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, RING_ENABLE)
-    analysis = f"tran 5p {time:.6g} 0 {1 / (50 * ceiling):.3g}"
+    analysis = f"tran 5p {time:.6g} 0 {1 / (frequency_steps() * ceiling):.3g}"
     wave = run(name, body + control(analysis, vectors, name), vectors, includes=(SAMPLER_LOAD,))
 
     edges = measure.crossings(wave["time"], wave["v(out0)"], vdd / 2)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from alfa_lanes import calibration, measure, phases, spice
-from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
+from alfa_lanes.ring_bench import SAMPLER_LOAD, frequency_steps, oscillator
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -22,7 +22,6 @@ from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
 N_DIV           = 16
 TARGET_HZ       = N_DIV * calibration.REFERENCE_HZ
 TOLERANCE       = 0.01
-FREQUENCY_STEPS = 50
 PHASE_STEPS     = 200
 
 # The first run starts the ring from p0 and p4 held apart and waits for the
@@ -129,7 +128,7 @@ def end_state(name):
 
 def start_run(name):
     """Taps, then the ring at the mid tap from p0 and p4 held apart; its frequency and end state."""
-    step = 1 / (FREQUENCY_STEPS * START_CEILING)
+    step = 1 / (frequency_steps() * START_CEILING)
     commands = ["op", *[f"set {tap} = $&v({tap})" for tap in TAPS], "echo taps $" + " $".join(TAPS),
                 "alter vctrl dc = $vtap_mid", *transient(step, START_STOP, f"{name}.txt", START_STOP - START_SAVED),
                 f"write {name}.raw"]
@@ -150,7 +149,7 @@ def start_run(name):
 
 def frequency_run(name, band, vctrl, state, floor, ceiling):
     """Frequency of one band at VCTRL from STATE, expected between FLOOR and CEILING."""
-    ring_run(name, band, vctrl, state, transient(1 / (FREQUENCY_STEPS * ceiling), SEARCH_LENGTH / floor,
+    ring_run(name, band, vctrl, state, transient(1 / (frequency_steps() * ceiling), SEARCH_LENGTH / floor,
                                                 f"{name}.txt"))
     return settled_frequency(name, f"{name}.txt", ceiling)
 
@@ -168,7 +167,7 @@ def tap_frequencies(name, band, voltages, middle, state):
     commands = []
     for index, vctrl in enumerate(voltages):
         commands += [f"alter vctrl dc = {vctrl:.6f}",
-                     *transient(1 / (FREQUENCY_STEPS * ceiling), SEARCH_LENGTH / floor, f"{name}_{index}.txt"),
+                     *transient(1 / (frequency_steps() * ceiling), SEARCH_LENGTH / floor, f"{name}_{index}.txt"),
                      "destroy all"]
     ring_run(name, band, voltages[0], state, commands)
     return [settled_frequency(f"{name} at {vctrl:.3f} V", f"{name}_{index}.txt", ceiling)

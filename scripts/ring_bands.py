@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from alfa_lanes import bands, calibration, measure, phases, power, spice
-from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, oscillator
+from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps, oscillator
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -32,7 +32,6 @@ START_PERIODS   = 20
 SETTLE_PERIODS  = 2
 PERIODS         = 2
 DWELL_PERIODS   = 5.2
-STEPS_A_PERIOD  = 50
 
 # A short run of band 7 at 1.35 V bounds the first sweep. TOP_FLOOR_HZ is a
 # lower bound on that band at every corner and sizes the short run, and
@@ -97,7 +96,7 @@ wrdata {name}.txt {' '.join(vectors)}
 def point_run(index, vctrl, vdd, floors, fastest):
     """Every band at one vctrl, stepped down from band 7; frequency, antiphase and power of each."""
     starts, settled, stop = plan(floors)
-    step = 1 / (STEPS_A_PERIOD * fastest)
+    step = 1 / (frequency_steps() * fastest)
     name = f"ring_bands_{index}"
     body = band_sweep(f"{vctrl:.6g}", BAND_ORDER, starts, vdd, ENABLE_AT) + transient(
         step, stop, name, ["v(p0)", "v(p4)", "v(vddr)", "i(vring)"])
@@ -129,7 +128,7 @@ def point_run(index, vctrl, vdd, floors, fastest):
 def top_frequency(vdd):
     """Band 7 at the top of the window, the bound for the first sweep."""
     stop = ENABLE_AT + (START_PERIODS + TOP_PERIODS + 1) / TOP_FLOOR_HZ
-    step = 1 / (STEPS_A_PERIOD * CEILING_HZ)
+    step = 1 / (frequency_steps() * CEILING_HZ)
     body = oscillator(f"{WINDOW[-1]:.6g}", 7, "{vdd}", f"pulse(0 {{vdd}} {ENABLE_AT:.4g} 100p 100p 1 2)") + transient(
         step, stop, "ring_bands_top", ["v(p0)"])
     spice.run("ring_bands_top", body, includes=[SAMPLER_LOAD])

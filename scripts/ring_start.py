@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from alfa_lanes import bands, measure, phases, spice
-from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
+from alfa_lanes.ring_bench import SAMPLER_LOAD, frequency_steps, oscillator
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -18,7 +18,6 @@ from alfa_lanes.ring_bench import SAMPLER_LOAD, oscillator
 
 BAND              = 3
 VCTRL             = 0.9
-STEPS_A_PERIOD    = 50
 TOLERANCE         = 0.01
 ANTIPHASE_LIMIT   = 0.1
 LAST_CYCLES       = 20
@@ -60,7 +59,7 @@ wrdata {name}.txt {' '.join(vectors)}
 def reference_frequency():
     """Band 3 at 0.9 V with the bias settled before the ring is enabled."""
     body = oscillator(VCTRL, BAND, "{vdd}", "pulse(0 {vdd} 0.5n 100p 100p 1 2)")
-    wave = transient("ring_start_reference", body, 1 / (STEPS_A_PERIOD * CEILING_HZ), REFERENCE_STOP,
+    wave = transient("ring_start_reference", body, 1 / (frequency_steps() * CEILING_HZ), REFERENCE_STOP,
                      ["v(p0)", "v(vddr)"])
     edges = measure.crossings(wave["time"], wave["v(p0)"], np.mean(wave["v(vddr)"]) / 2)
     if edges.size < REFERENCE_PERIODS + 1:
@@ -78,7 +77,7 @@ def reference_frequency():
 def start_from_rest(reference):
     """Every node at 0 with the supplies up; one enable for bias, V-to-I and ring."""
     body = oscillator(VCTRL, BAND, None, f"pulse(0 {{vdd}} {ENABLE_AT:.3g} 100p 100p 1 2)", v2i_enable="en")
-    step = 1 / (STEPS_A_PERIOD * OVERSHOOT * reference)
+    step = 1 / (frequency_steps() * OVERSHOOT * reference)
     return transient("ring_start", body, step, STOP, ["v(p0)", "v(p4)", "v(en)", "v(vddr)"], options="uic")
 
 

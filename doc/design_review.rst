@@ -354,10 +354,10 @@ case at ss_cold, which is kept as the row pump_net_charge_cold.
      - not run
      - not run
    * - ring_start
-     - not run
-     - not run
-     - not run
-     - not run
+     - starts in 38.0 ns, settles in 0.121 us, 464 MHz (band 3, 0.9 V)
+     - starts in 24.2 ns, settles in 0.094 us, 791 MHz
+     - starts in 30.5 ns, settles in 0.117 us, 698 MHz
+     - starts in 25.2 ns, settles in 0.089 us, 555 MHz
    * - model (trim in every band, N = 12 to 16)
      - **cal_error at N = 16**, band 7 short of 800 MHz at the high tap; N = 12 to 15 trim inside the table, bandwidth 1.39 to 1.71 MHz
      - every band and N trims inside the table, bandwidth 1.36 to 1.95 MHz, phase margin at least 57.7 deg, jitter estimate 10.2 ps

@@ -350,9 +350,9 @@ case at ss_cold, which is kept as the row pump_net_charge_cold.
      - no miscount, 1306 MHz clock
    * - ring_bands
      - **high tap 783.9 MHz** (missed), other rows met
-     - not run
-     - not run
-     - not run
+     - 460 to 1423 MHz, span 1.54 to 1.63, step at most 1.13, high tap 1360 MHz, gain 411 MHz/V
+     - **no figure**, no operating point in the top run (see below)
+     - 301 to 1188 MHz, span 1.62 to 1.81, step at most 1.145, high tap 1064 MHz, gain 505 MHz/V
    * - ring_start
      - starts in 38.0 ns, settles in 0.121 us, 464 MHz (band 3, 0.9 V)
      - starts in 24.2 ns, settles in 0.094 us, 791 MHz
@@ -368,6 +368,20 @@ case at ss_cold, which is kept as the row pump_net_charge_cold.
      - **2.00 to 6.86 ps** (missed)
      - **1.74 to 7.61 ps** (missed)
      - 1.66 to 5.33 ps
+
+The ring_start runs at every crossing and the ring_bands runs at the three
+crossings other than ss_cold were made the same way at 09:40 to 10:15 on
+2026-12-21, on the same ring and V-to-I. The oscillator gain row is judged
+at tt only, because the gain trim takes up the other corners, so the gains
+above are printed and not judged. At ss_passive_fast the operating point of the
+ring_bands top run (band 7, 1.35 V, ring disabled) and of the divider
+bench's ring-top run is not found: gmin and source stepping fail, and
+ngspice's transient operating point did not end within the bench's 20
+minutes. A hand run of the same deck found it by source stepping with
+gmin raised to 1e-11 S, and again with a 1e12 ohm shunt on every node
+(vbp 0.672 V, vbn 1.121 V), so a solution exists and the solver needs a
+start. The ring_start bench's reference run (band 3, 0.9 V) found its
+operating point there, and its start from zero volts needs none.
 
 The misses are listed in signoff/pending, each with its cause. At ss_cold
 the tap ladder's step shrinks with the bias current, so the high tap sits at

@@ -343,6 +343,44 @@ A hand run of the settling deck with and without the oscillator's analog
 copy (out0) took 41.2 and 43.1 CPU s for 0.4 us, so the bridge costs
 nothing and the run's cost is that of its transistor blocks.
 
+The transistor run's step was tried larger on 2026-12-21, in hand runs of
+the tt deck of the CI run of commit 7510f53 over its first 170 ns (edges 0
+to 4, locked, pump on). The next table gives the ring's mean period from
+60 to 165 ns and the phase error at edges 0 to 4. A 12.5 or 25 ps step
+moves the ring by 280 to 430 ppm, which the lock test's 100 ppm limit
+would see as a loop out of lock, and the shift does not fall steadily with
+the step, so the fit run cannot simply share it. The step stays at 6.25 ps.
+A tighter error control (trtol 1) at 6.25 ps read the same as the default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Maximum step
+     - CPU s for 170 ns
+     - Period (ps)
+     - Phase error at edges 0 to 4 (ps)
+   * - 6.25 ps (the bench)
+     - about 390
+     - 1249.98
+     - 0.4, 0.3, -0.1, -0.6, -1.2
+   * - 6.25 ps, trtol 1
+     - 300
+     - 1250.00
+     - 0.7, 0.9, 0.9, 0.5, -0.2
+   * - 12.5 ps
+     - about 220
+     - 1250.51
+     - 9.9, 19.5, 28.0, 35.7, 41.9
+   * - 25 ps
+     - about 170
+     - 1250.33
+     - 1.6, 5.4, 14.9, 19.6, 22.9
+
+The 12.5 and 25 ps rows come from whole 315 ns runs (403 and 317 CPU s)
+and the first row from the CI run's 12 CPU minutes, each scaled to 170 ns.
+Every run shared the machine with others, so the CPU times are rough.
+
 4 Static phase offset
 =====================
 

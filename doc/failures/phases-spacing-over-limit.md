@@ -155,3 +155,16 @@ Not fixed on the current ring and V-to-I. A fix has to shrink the slip between t
 - Cut the draws that feed the slip, largest first: the latch nfets (28 mV at 0.7/0.15), then the stage footers and headers, then the stage pfets.
 
 The bias lines need no change for this row. The buffers must be matched as well, because seed 2 still reads 5.07 ps with its alternating part taken out, about half of it from buffer 2.
+
+## A buffer that reads the pair crossing
+
+A two-input buffer was then tried in a copy of the repository, with no change to the product. Its first stage is a self-biased complementary receiver (nfet pair 6/0.15 um and pfet pair 2 and 8/0.15 um on 16/0.15 um tails, with a 1.5 um pfet holding part of the p tail on) whose inputs are p(k) and p(k+4), so that each ring node drives one buffer's in and the opposite buffer's inb. An inverter of 4/6 um restores the swing ahead of today's 10/20 um output stage. Driven rail to rail by the ring's slow edges, such a receiver fires at a weighted mix of the rise of p(k) and the fall of p(k+4), and the narrow in-side pfet and the fixed tail bring that weight near the half that cancels the slip. The symmetric receiver gave a weight of 0.85 and 6.21 ps on seed 9 at tt, an nfet pair with a mirror load about 1.0, and two inverters driving one node 0.79 to 0.86.
+
+The next table gives the phases bench on the copy, each sample searching its own band and vctrl, with `signoff sim signoff/pll.toml phases --corner CORNER` (20.4 CPU minutes at tt and 19.0 at ss).
+
+| Corner | Worst of 10 samples (ps) | Seed 9 (ps) | Nominal (ps) | Today's buffer, worst (ps) |
+|---|---|---|---|---|
+| tt | 3.96 (seed 3) | 1.31 | 0.06 | 6.30 |
+| ss | 4.44 (seed 3) | 1.71 | 0.10 | 7.51 (seed 9) |
+
+The ring runs 1.2 to 2.4 % faster in the searched bands and 3.2 % faster in band 7 at 1.35 V at ss (982.2 against 952.0 MHz), because the receiver's source nodes follow its inputs. The eight buffers draw 3.07 mA at 800 MHz at tt against 2.55 mA, about 0.9 mW more, which would put the loop near 10.5 mW against the 10 mW stretch goal (an estimate, the loop bench was not run). Only the rising edge of each output is placed by the crossing. The falling-edge spacing of seed 9 stays at 7.28 ps and the duty cycle moves from about 51 to 54.6 %. ff, the jitter of the new buffer, and the ring_bands, divider, loop and agreement benches were not run on it, and the blocks that drive one buffer from one clock (the model's divider run, the divider bench and the noise model's held ring) would need a complementary input.

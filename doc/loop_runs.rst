@@ -5,7 +5,7 @@ alfa-lanes closed-loop runs
 1 Loop bench
 ============
 
-The whole loop on transistors needs about two and a half CPU hours a
+The whole loop on transistors needs about two CPU hours a
 corner to settle from a phase error (section 5), well over the 30 minutes
 that the specification allows a corner. The loop bench (``scripts/loop.py``, bench
 ``loop`` of ``signoff/pll.toml``) therefore runs the specification's two
@@ -441,33 +441,91 @@ preset vctrl with the filter at rest and fdiv 500 ps early, and runs 120
 reference cycles (2.4 us) at a 6.25 ps step. The length follows the
 settling runs, which pass the lock test's stationarity limit only from
 about 1.8 us on. Lock is judged over the last 20 reference edges, and the
-spur, power and pulse timing come from that window. At 3.2 to 3.4 CPU s
-per simulated ns, a run costs about 2.5 CPU hours with its calibration.
+spur, power and pulse timing come from that window. At 2.4 to 2.7 CPU s
+per simulated ns, a run costs about two CPU hours with its calibration
+(1.8 to 2.0 in the runs below).
 
-The next table records the whole-loop runs on the present blocks. None has
-reached its lock window yet, so none gives a figure.
+The next table records the whole-loop runs on the present blocks, started
+at 09:38 on 2026-12-21 with ``make loop CORNER=C N=16``, one corner a copy of
+commit a135359 (the loop's blocks and scripts as in the CI run), three runs
+side by side on the 8-core machine. Each locked, and its lock test, spur,
+power and pump timing come from the last 20 reference edges.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 88
+   :widths: 28 24 24 24
 
-   * - Corner
-     - Run
-   * - tt
-     - Started at 05:45 on 2026-12-21 on the ring with held bank plates and
-       the V-to-I with doubled branches. It was stopped before it reached
-       its lock window and gave no figure.
-   * - ss
-     - Started at 06:27 on the same blocks and stopped during its
-       calibration runs. No figure.
-   * - ff
-     - Not started on the present blocks.
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, pump code
+     - 5, 4
+     - 7, 3
+     - 3, 4
+   * - preset vctrl (V)
+     - 0.9334
+     - 0.8922
+     - 0.8357
+   * - first phase error (ps)
+     - -496.2
+     - -509.1
+     - -485.3
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - settle_us (within 50 ps)
+     - 0.66
+     - 0.60
+     - 0.80
+   * - static phase offset (ps)
+     - -4.88
+     - -4.81
+     - -2.73
+   * - frequency error (ppm)
+     - 0.73
+     - 13.2
+     - 7.05
+   * - vctrl at lock (V)
+     - 0.9335
+     - 0.8922
+     - 0.8357
+   * - reference spur (dBc)
+     - -90.2
+     - -90.8
+     - -91.9
+   * - power (mW)
+     - 9.565
+     - 8.236
+     - 11.21
+   * - whole run (CPU min, CPU s a simulated ns)
+     - 102.2, 2.47
+     - 100.0, 2.41
+     - 111.6, 2.69
+   * - bench in all (CPU min, wall min)
+     - 111.0, 114.7
+     - 108.8, 112.4
+     - 122.4, 126.0
+
+The whole runs agree with the two-run bench of the CI run at every corner:
+the same band, code and lock vctrl, and a spur and power within a few
+tenths. Their static offset reads 3.5 to 4.7 ps more negative than the
+settling runs' (-1.35, -0.12 and +1.16 ps). The settling runs feed the PFD
+from the fitted divider through its bridge and the whole runs from the
+divider's transistors, and the runs made do not separate the two.
+
+``make loop`` still ends with exit status 2 at every corner. The rows
+loop_settling, loop_count and loop_correction are figures of the two-run
+scheme (settling_locked, count_errors and correction), which the whole run
+does not print, so ``signoff sim`` reports them not measured. The whole run
+should print its own count of oscillator edges in every fdiv period and its
+lock as settling_locked, and place the 50 ps step at its end, so that every
+loop row is judged on it too.
 
 The first loop's whole runs (blocks of the first review) locked at tt in
 56 CPU minutes for 1.8 us, were still pulling in at ss at the end of
-1.8 us, and stopped at the bench's 75-minute limit at ff. Each whole run
-on the present blocks needs about 2.5 CPU hours and is left to
-``make loop``.
+1.8 us, and stopped at the bench's 75-minute limit at ff.
 
 6 Open failures
 ===============

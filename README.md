@@ -115,7 +115,7 @@ drawn by scripts/plot_phase_noise.py).
 Two commands set up a fresh machine on first use and then run. `make loop`
 runs the whole loop on transistors at one corner (`make loop CORNER=ss N=16`),
 from preset codes and vctrl with a 500 ps phase error, for 2.4 us; it takes
-about 2.5 CPU hours. `make test` runs the project's pytest cases. Each
+about two CPU hours (doc/loop_runs.rst section 5). `make test` runs the project's pytest cases. Each
 installs the Python packages of requirements.txt into the `python3` on the
 path when it first runs.
 

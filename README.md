@@ -20,7 +20,7 @@ kit's devices.
 ## 1 Results
 
 Every figure below was printed by the CI run of `signoff run signoff/pll.toml`
-on commit 7510f53 in a clean clone on 2026-12-21 (the same benches as
+on commit ab0c1e3 in a clean clone on 2026-12-21 (the same benches as
 `signoff sim signoff/pll.toml BENCH --corner CORNER`). A figure marked schematic comes from transistors with estimated wire
 loads, a figure marked model from the sampled loop model whose parameters the
 model bench measures on transistors at the same corner, and a figure marked
@@ -33,21 +33,21 @@ The next table gives the rows of the specification.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 368.5 | 284 | 484.5 | schematic | ring_bands |
-| range_high | at least 800 MHz | 1190 | 951 | 1530 | schematic | ring_bands |
-| band_overlap | at least 10 % | 67.39 | 64.67 | 69.48 | schematic | ring_bands |
-| loop_bandwidth | 1 to 3 MHz | 1.417 to 1.753 | 1.407 to 1.746 | 1.461 to 1.757 | model | model |
-| phase_margin | at least 50 deg | 57.75 | 55.6 | 58.46 | model | model |
-| jitter | at most 12 ps | 8.416 | 10.59 | 7.878 | model | model |
-| jitter_stretch (stretch) | at most 9 ps | 8.416 | **10.59** | 7.878 | model | model |
+| range_low | at most 600 MHz | 368.5 | 284 | 484.7 | schematic | ring_bands |
+| range_high | at least 800 MHz | 1190 | 951 | 1532 | schematic | ring_bands |
+| band_overlap | at least 10 % | 67.39 | 64.67 | 69.35 | schematic | ring_bands |
+| loop_bandwidth | 1 to 3 MHz | 1.414 to 1.75 | 1.406 to 1.76 | 1.46 to 1.703 | model | model |
+| phase_margin | at least 50 deg | 57.77 | 55.49 | 58.47 | model | model |
+| jitter | at most 12 ps | 8.433 | 10.6 | 7.908 | model | model |
+| jitter_stretch (stretch) | at most 9 ps | 8.433 | **10.6** | 7.908 | model | model |
 | cold_start | at most 30 us | 16.76 | 16.76 | 16.12 | model | model |
-| model_agreement | at most 20 % | 5.543 | 7.85 | 3.755 | model and schematic | agreement |
+| model_agreement | at most 20 % | 6.301 | 7.868 | 3.803 | model and schematic | agreement |
 | lock_typical | at least 1 | 1 | - | - | schematic | loop |
 | lock | at least 1 | 1 | 1 | 1 | schematic | loop |
 | reference_spur | at most -32 dBc | -85.2 | -83.06 | -87.3 | schematic | loop |
 | power | at most 14 mW | 9.565 | - | - | schematic | loop |
 | power_stretch (stretch) | at most 10 mW | 9.565 | - | - | schematic | loop |
-| phase_spacing | at most 6 ps | **6.023** | **7.351** | 5.54 | schematic | phases |
+| phase_spacing | at most 6 ps | **6.304** | **7.511** | 5.595 | schematic | phases |
 | logic_bench | at most 0 | 0 | - | - | logic | logic |
 | logic_reset | at most 0 | 0 | - | - | logic | logic |
 | flow_slack | at least 0 ns | no figure | - | - | flow | flow |
@@ -57,18 +57,18 @@ The next table gives the project's own rows from the design review.
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | band_span | at least 1.45 | 1.521 | 1.492 | 1.567 | schematic | ring_bands |
-| band_step | at most 1.15 | 1.13 | 1.133 | 1.129 | schematic | ring_bands |
-| band_low_at_tap | at most 588 MHz | 401.9 | 290.4 | 558.2 | schematic | ring_bands |
-| band_high_at_tap | at least 816 MHz | 1115 | 912.1 | 1411 | schematic | ring_bands |
+| band_step | at most 1.15 | 1.13 | 1.133 | 1.128 | schematic | ring_bands |
+| band_low_at_tap | at most 588 MHz | 401.9 | 290.4 | 558.4 | schematic | ring_bands |
+| band_high_at_tap | at least 816 MHz | 1115 | 912.1 | 1412 | schematic | ring_bands |
 | ring_start | at least 1 | 1 | 1 | 1 | schematic | ring_start |
-| ring_settle | at most 1 us | 0.08736 | 0.1225 | 0.06189 | schematic | ring_start |
+| ring_settle | at most 1 us | 0.08736 | 0.1225 | 0.06192 | schematic | ring_start |
 | divider_count | at most 0 | 0 | 0 | 0 | schematic | divider |
 | pump_match | at most 5 % | 0.6855 | 0.8192 | 1.169 | schematic | pump_match |
 | pfd_reset | 150 to 300 ps | 210 | 276 | 162 | schematic | pfd_reset |
 | tap_settle | at most 0.5 us | 0.07644 | 0.09421 | 0.06672 | schematic | tap_settle |
 | tap_hold | at most 10 mV | 0.004596 | 0.08221 | 0.004314 | schematic | tap_settle |
 | oscillator_gain | 300 to 400 MHz/V | 393.4 | - | - | schematic | ring_bands |
-| ring_antiphase | at most 2 % | 0.04423 | 0.03538 | 0.04187 | schematic | ring_bands |
+| ring_antiphase | at most 2 % | 0.04423 | 0.03538 | 0.03971 | schematic | ring_bands |
 | pump_wake | at most 60 ns | 18 | 17.99 | 18 | schematic | pump_wake |
 | pump_net_charge | at most 0.1 fC | 0.02638 | 0.0454 | 0.02262 | schematic | pump_wake |
 | pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.1439** | - | schematic | pump_wake |
@@ -79,7 +79,11 @@ The next table gives the project's own rows from the design review.
 The rows that are missed stand in signoff/pending with their causes. The
 phase spacing misses at tt and ss on the present ring, whose held bank plates
 and quieter V-to-I brought the jitter estimate from 32 to 40 ps down to 8 to
-11 ps, where the ring before them met it at every corner. The pump's net
+11 ps, where the ring before them met it at every corner. Its errors come
+from the ring's own stage and latch devices, which let one of the ring's two
+transitions slip against the other, and a buffer that reads the crossing of
+each node with its opposite gave at most 4.44 ps in a study on a copy
+(doc/failures/phases-spacing-over-limit.md). The pump's net
 charge a cycle misses at ss and -40 C. The flow rows wait for the logic's
 flow. The runs at the crossings outside the CI corners are given in
 doc/design_review.rst section 4.
@@ -87,10 +91,14 @@ doc/design_review.rst section 4.
 At tt the bench chose band 5 and pump code 4 for N = 16, and the loop
 settled in its settling run with a static phase offset of -1.3 ps. The
 transistor cycles counted N oscillator edges in every fdiv period at every
-corner and corrected the 50 ps step with the right sign. The CI run's
-benches took about 390 CPU minutes (agreement 122, loop 87, phases 71,
-model 47). The whole run took 79 minutes on 8 cores, 55 of them for the
-rows and 24 for the three faults, each of which was caught.
+corner and corrected the 50 ps step with the right sign. The whole loop on
+transistors (`make loop`) locked at tt, ss and ff from a 500 ps phase error
+(doc/loop_runs.rst section 5). The CI run's benches took about 372 CPU
+minutes for the rows (agreement 127, loop 84, model 53, phases 50) and 42
+more for the model fault. The whole run took 70 minutes on 8 cores, 51 of
+them for the rows and 19 for the three faults, each of which was caught.
+That is over the 60 minutes and the 200 CPU minutes that CI is held to, and
+signoff/pending keeps it open.
 
 The loop bench runs the specification's two runs at each corner (N = 16):
 a settling run with an XSPICE oscillator and divider fitted at the corner and

@@ -71,14 +71,14 @@ def settling(setup):
          f" on transistors, {SETTLING_TIME * 1e6:.1f} us")
     note(f"first phase error {errors[0] * 1e12:.1f} ps at {reference[0] * 1e9:.2f} ns;"
          f" lock window {report.window_start_s * 1e6:.3f} to {report.window_end_s * 1e6:.3f} us")
-    lock_figures(run, report, settle, "settling run", "settling_")
+    lock_figures(report, settle, "settling run", "settling_")
     figure("settling_drift_ps", report.drift_s * 1e12)
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "settling run")
     return run, report
 
 
-def lock_figures(run, report, settle, what, prefix=""):
+def lock_figures(report, settle, what, prefix=""):
     """The lock test's verdict, settling time, phase offset and frequency error of one run."""
     for reason in report.reasons:
         note(f"{what} not locked: {reason}")
@@ -228,7 +228,7 @@ def whole(n_div):
     span = f"{report.window_start_s * 1e6:.3f} to {report.window_end_s * 1e6:.3f} us"
     note(f"whole loop on transistors from vctrl {fit.lock_vctrl:.5f} V, first phase error"
          f" {errors[0] * 1e12:.1f} ps, {cycles} reference cycles; lock test over {span}")
-    lock_figures(run, report, settle, "whole loop run")
+    lock_figures(report, settle, "whole loop run")
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "whole loop run", prefix="xcore.")
     spur_and_power(run, report, f"whole loop run, {span}")

@@ -95,7 +95,7 @@ Xring  vddr 0 en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7  ring
 * phase buffers, each with a sampler load and a prescaler dummy
 """
     for k in range(8):
-        text += (f"Xbuf{k}  vdd 0 p{k} out{k}  phase_buffer\n"
+        text += (f"Xbuf{k}  vdd 0 p{k} p{(k + 4) % 8} out{k}  phase_buffer\n"
                  f"Xsam{k}  vdd 0 out{k}  sampler_load\n"
                  f"Xdum{k}  vdd 0 out{k}  clock_dummy\n")
     return text

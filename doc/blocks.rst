@@ -31,8 +31,9 @@ decks. The next table lists the leaf blocks in port order.
      - Four pseudo-differential current-starved stages with pair latches,
        3-bit MIM bank a node whose open plates are held to the node
    * - phase_buffer
-     - vdd vss in out
-     - Non-inverting clock buffer into one lane-sampler load
+     - vdd vss in inb out
+     - Clock buffer into one lane-sampler load whose rising edge follows the
+       crossing of in with inb, the opposite ring node
    * - clock_dummy
      - vdd vss clk
      - The prescaler's clock-pin load, on buffers 1 to 7
@@ -119,6 +120,13 @@ reason.
      - With en low the PFD is held in reset and both pump currents flow into
        the dump, so the pump does not fight the forced tuning voltage during
        the gain trim and acts within one reference cycle of its enable.
+   * - phase_buffer gains inb
+     - A buffer that reads one node lets the slip of the ring's two
+       transitions against each other reach the lane clocks as an even-odd
+       spacing error (phase_spacing 6.30 ps at tt and 7.51 ps at ss). The
+       crossing of a node with the opposite one lies midway between the two
+       transitions, so the slip cancels there (failure note "Phase spacing
+       over 6 ps in some mismatch samples").
    * - clock_dummy added
      - Buffers 1 to 7 carry the prescaler's clock-pin load, so all eight
        ring nodes see the same load.

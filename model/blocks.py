@@ -4,7 +4,10 @@
 
 import datetime
 import os
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -62,8 +65,84 @@ DIVIDER_CODES   = (3, 3)
 DIVIDER_PERIODS = 3
 DIVIDER_STEP    = 25e-12
 
-# ngspice runs at once in one bench, one thread each
+# ngspice runs at once in one bench, one thread each. With idle_only, a run
+# goes beside another of the bench's runs only while the machine has an idle
+# core, read IDLE_READS times IDLE_WAIT apart, so that the bench takes no core
+# from the benches beside it in a sign-off run.
 PARALLEL_RUNS   = 6
+IDLE_READS      = 2
+IDLE_WAIT       = 2.0
+
+
+def idle_cores():
+    """Cores with nothing to run, from the kernel's count of runnable tasks less this one."""
+    try:
+        running = int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        raise spice.SimulationError("cannot read the count of runnable tasks in /proc/loadavg") from None
+    return len(os.sched_getaffinity(0)) - (running - 1)
+
+
+class SideBySide:
+    """Block runs side by side, up to PARALLEL_RUNS, each ngspice on one thread.
+
+    The run in the calling thread goes at once, as does a submitted one
+    while no other run of the bench is going. With IDLE_ONLY, a further
+    submitted run waits for an idle core; without it, each goes at once.
+    Only the order in time changes: every deck is the same.
+    """
+
+    def __init__(self, idle_only):
+        self.idle_only = idle_only
+        self.pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+        self.active = 0
+        self.lock = threading.Condition()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.pool.shutdown(wait=True)
+
+    def _idle_core(self):
+        for _ in range(IDLE_READS):
+            if idle_cores() < 1:
+                return False
+            time.sleep(IDLE_WAIT / IDLE_READS)
+        return True
+
+    def _enter(self, waits):
+        while True:
+            with self.lock:
+                if not (waits and self.idle_only) or self.active == 0:
+                    self.active += 1
+                    return
+            if self._idle_core():
+                with self.lock:
+                    self.active += 1
+                    return
+            with self.lock:
+                self.lock.wait(IDLE_WAIT)
+
+    def _leave(self):
+        with self.lock:
+            self.active -= 1
+            self.lock.notify_all()
+
+    def _run(self, waits, function, *args):
+        self._enter(waits)
+        try:
+            return function(*args)
+        finally:
+            self._leave()
+
+    def call(self, function, *args):
+        """FUNCTION(*ARGS) in this thread at once, the run that the others wait on."""
+        return self._run(False, function, *args)
+
+    def submit(self, function, *args):
+        """FUNCTION(*ARGS) beside the others, a future."""
+        return self.pool.submit(self._run, True, function, *args)
 
 
 def supply():
@@ -197,7 +276,7 @@ def bands(taps, pool):
     top = len(points) - 1
     curves = np.empty((BANDS, len(points)))
     floors = TOP_FLOOR_HZ / FLOOR_STEP ** np.arange(BANDS - 1, -1, -1)
-    curves[:, top], start = vctrl_run(top, points[top], floors, CEILING_HZ)
+    curves[:, top], start = pool.call(vctrl_run, top, points[top], floors, CEILING_HZ)
     below = {index: pool.submit(vctrl_run, index, points[index],
                                 curves[:, top] / (1 + SPAN_PER_VOLT * (points[top] - points[index])),
                                 curves[:, top].max())
@@ -330,14 +409,16 @@ def divider_run():
     modulus = 4 * programmed + swallowed
     period = 1 / DIVIDER_CLOCK
     clock = f"pulse(0 {{vdd}} 0 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    clockb = f"pulse({{vdd}} 0 0 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
     body = "Vdd  vdd  0  {vdd}\n"
     body += driven("clock", "clock_in", clock)
+    body += driven("clockb", "clock_inb", clockb)
     for bit in range(3):
         body += driven(f"p{bit}", f"p{bit}", level(programmed >> bit & 1))
     for bit in range(2):
         body += driven(f"s{bit}", f"s{bit}", level(swallowed >> bit & 1))
     body += """
-Xbuffer   vdd 0 clock_in clock  phase_buffer
+Xbuffer   vdd 0 clock_in clock_inb clock  phase_buffer
 Xsampler  vdd 0 clock  sampler_load
 Xpre      vdd 0 clock mc pclk  prescaler
 Xprog     vdd 0 pclk p0 p1 p2 load fdiv  program_counter
@@ -359,17 +440,17 @@ Cwfdiv    fdiv 0  10f
 # Whole table
 # -----------------------------------------------------------------------------
 
-def measure_parameters(command):
+def measure_parameters(command, idle_only=True):
     """Every block run at the signoff corner, as a parameter table; COMMAND names the run.
 
     Runs that need no result of another go side by side, each ngspice on
-    one thread.
+    one thread; with IDLE_ONLY, beyond the first only on idle cores.
     """
     vdd = supply()
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with SideBySide(idle_only) as pool:
         pump = pool.submit(pump_run, vdd)
         divider = pool.submit(divider_run)
-        taps, tap_settle = tap_run()
+        taps, tap_settle = pool.call(tap_run)
         loop_filter = pool.submit(filter_run, taps["mid"])
         pfd = pool.submit(pfd_run, taps["mid"])
         points, curves, ring_start = bands(taps, pool)

@@ -111,6 +111,19 @@ def part_name(device, name):
     return None
 
 
+def owners(names):
+    """Each vector of NAMES that is a part, under the names that it is a part of.
+
+    Same as asking part_name of every pair, read from the prefixes of each name.
+    """
+    known, parts = set(names), {}
+    for name in names:
+        for cut, letter in enumerate(name):
+            if letter in "._" and name[:cut] in known:
+                parts.setdefault(name[:cut], []).append(name)
+    return parts
+
+
 def read_noise(path):
     """Per-device noise of a density plot, split into white and flicker power.
 
@@ -130,7 +143,9 @@ def read_noise(path):
     frequency = column["frequency"]
 
     names = [n for n in column if n.startswith("onoise") and n != "onoise_spectrum"]
-    totals = [n for n in names if not any(part_name(m, n) for m in names)]
+    owned = owners(names)
+    is_part = {part for group in owned.values() for part in group}
+    totals = [n for n in names if n not in is_part]
     if not totals:
         raise NoiseError(f"{path}: no device contributions (the noise command needs its summary count)")
     for name in ["frequency", "onoise_spectrum"] + totals:
@@ -144,7 +159,7 @@ def read_noise(path):
             raise NoiseError(f"{path}: cannot read the device of {name}")
         device = match["path"]
         instances[device] = f"{match['kind']}.{device}"
-        own = {part_name(name, n): column[n] for n in names if part_name(name, n)}
+        own = {part_name(name, n): column[n] for n in owned.get(name, ())}
         bad = {part for part, value in own.items() if np.any(~np.isfinite(value) | (value < 0))}
         total = column[name] ** 2
         slow = sum((np.nan_to_num(value) ** 2 for part, value in own.items() if part.endswith(FLICKER)),
@@ -379,16 +394,19 @@ def logic_inputs(band, enable="{vdd}"):
 
 
 def held_ring(band, volts, vbn, vbp):
-    """Ring with its eight nodes and both gate lines held by sources, p0 loaded."""
+    """Ring with its eight nodes and both gate lines held by sources, p0 loaded by both its buffers."""
     text = "Vdd  vdd  0  {vdd}\n" + logic_inputs(band)
     # vbn carries the AC drive that .noise needs as its input
     text += f"Vvbn vbn 0 dc {vbn:.6f} ac 1\nVvbp vbp 0 dc {vbp:.6f} ac 0\n"
     for node, value in zip(NODES, volts):
         text += f"V{node} {node} 0 dc {value:.6f} ac 0\n"
     text += ("Xring  vdd 0 en vbp vbn b0 b1 b2 " + " ".join(NODES) + "  ring\n"
-             "Xbuf0  vdd 0 p0 out0  phase_buffer\n"
+             "Xbuf0  vdd 0 p0 p4 out0  phase_buffer\n"
              "Xsam0  vdd 0 out0  sampler_load\n"
              "Xdum0  vdd 0 out0  clock_dummy\n"
+             "Xbuf4  vdd 0 p4 p0 out4  phase_buffer\n"
+             "Xsam4  vdd 0 out4  sampler_load\n"
+             "Xdum4  vdd 0 out4  clock_dummy\n"
              "Hsense sense 0 Vp0 1\n")
     return text
 

@@ -68,9 +68,11 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def clock_source(frequency):
+def clock_source(frequency, inverted=False):
+    """Square wave at FREQUENCY from 0, or its complement, for the buffer's two inputs."""
     period = 1 / frequency
-    return f"pulse(0 {{vdd}} 0 100p 100p {period / 2 - 100e-12:.4g} {period:.6g})"
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    return f"pulse({low} {high} 0 100p 100p {period / 2 - 100e-12:.4g} {period:.6g})"
 
 
 def code_source(bits, starts):
@@ -95,7 +97,8 @@ def divider(clock, supply):
 
 def clock_path(frequency):
     return (driven("clock", "clock_in", clock_source(frequency))
-            + "Xbuffer  vdd  0  clock_in  clock  phase_buffer\n"
+            + driven("clockb", "clock_inb", clock_source(frequency, inverted=True))
+            + "Xbuffer  vdd  0  clock_in  clock_inb  clock  phase_buffer\n"
             + "Xsampler  vdd  0  clock  sampler_load\n")
 
 
@@ -134,7 +137,7 @@ def ring_top_frequency():
     body += "Xv2i   vdd  0  en_bias  vctrl  ib_v2i  vbp  vbn  v2i\n"
     body += "Xring  vdd  0  en_ring  vbp  vbn  b0  b1  b2  " + "  ".join(f"p{k}" for k in range(8)) + "  ring\n"
     for k in range(8):
-        body += f"Xbuffer{k}  vdd  0  p{k}  out{k}  phase_buffer\n"
+        body += f"Xbuffer{k}  vdd  0  p{k}  p{(k + 4) % 8}  out{k}  phase_buffer\n"
         body += f"Xsampler{k}  vdd  0  out{k}  sampler_load\n"
         body += f"Xdummy{k}  vdd  0  out{k}  clock_dummy\n"
 

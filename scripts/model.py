@@ -176,7 +176,9 @@ def main():
         command = " ".join(["python3", "scripts/model.py", *sys.argv[1:]])
         if options.write_params and "--write-params" not in command:
             command += " --write-params"
-        table = blocks.measure_parameters(command)
+        # The agreement's transistor run is the longest in the sign-off, so
+        # its block runs go side by side on any core; the model's take idle ones.
+        table = blocks.measure_parameters(command, idle_only=not options.agreement)
         parameters = parameters_from_table(table, "block runs")
         if options.write_params:
             path = TABLES / f"{parameters.corner}.json"

@@ -16,14 +16,14 @@ Xv2i    vdd vss en_bias vctrl ib_v2i vbp vbn  v2i
 
 * oscillator and phase buffers
 Xring   vdd vss en_ring vbp vbn band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7  ring
-Xbuf0   vdd vss ph0 out0  phase_buffer
-Xbuf1   vdd vss ph1 out1  phase_buffer
-Xbuf2   vdd vss ph2 out2  phase_buffer
-Xbuf3   vdd vss ph3 out3  phase_buffer
-Xbuf4   vdd vss ph4 out4  phase_buffer
-Xbuf5   vdd vss ph5 out5  phase_buffer
-Xbuf6   vdd vss ph6 out6  phase_buffer
-Xbuf7   vdd vss ph7 out7  phase_buffer
+Xbuf0   vdd vss ph0 ph4 out0  phase_buffer
+Xbuf1   vdd vss ph1 ph5 out1  phase_buffer
+Xbuf2   vdd vss ph2 ph6 out2  phase_buffer
+Xbuf3   vdd vss ph3 ph7 out3  phase_buffer
+Xbuf4   vdd vss ph4 ph0 out4  phase_buffer
+Xbuf5   vdd vss ph5 ph1 out5  phase_buffer
+Xbuf6   vdd vss ph6 ph2 out6  phase_buffer
+Xbuf7   vdd vss ph7 ph3 out7  phase_buffer
 
 * prescaler load copies on buffers 1 to 7
 Xdum1   vdd vss out1  clock_dummy

@@ -251,3 +251,16 @@ def test_repair_leaves_devices_outside_the_counted_blocks(monkeypatch, tmp_path)
 
     assert noise.repair_channels("bound", "", [((), table)], ["xbias"], "ac dec 1 1e4 1e6", "v(sense)") == {}
     assert decks == [] and MOS in table.faulty
+
+
+def test_owners_reads_parts_by_prefix():
+    from model.noise import owners, part_name
+    names = ["onoise_m.x1.m1", "onoise_m.x1.m1_id", "onoise_m.x1.m1_1overf", "onoise_m.x1.m10",
+             "onoise_m.x1.m10_id", "onoise_r.x2.r1"]
+    parts = owners(names)
+    assert sorted(parts) == ["onoise_m.x1.m1", "onoise_m.x1.m10"]
+    assert parts["onoise_m.x1.m1"] == ["onoise_m.x1.m1_id", "onoise_m.x1.m1_1overf"]
+    assert parts["onoise_m.x1.m10"] == ["onoise_m.x1.m10_id"]
+    # the same answer as asking part_name of every pair
+    for owner in names:
+        assert parts.get(owner, []) == [name for name in names if part_name(owner, name)]

@@ -193,7 +193,11 @@ tt, ss and ff, with the run that made them, are in the README.
        over 6 ps, and only p0 and p4 carried hold devices.
      - Headers and footers at about twice minimum length with matched
        mirrors, buffer first stage 9/11 um, and a dummy hold device on every
-       node.
+       node. Later the row was missed again at tt and ss (6.30 and 7.51 ps):
+       the ring's stage and latch devices let its two transitions slip
+       against each other. Each buffer now switches at the crossing of its
+       node with the opposite one, where the slip cancels (failure note
+       "Phase spacing over 6 ps in some mismatch samples").
      - phases bench, row phase_spacing, 10 fixed-seed samples at every
        corner, each sample tuned by the calibration rules, with the spacing of
        the circuit without mismatch printed apart by the first sample of each

@@ -381,6 +381,16 @@ The 12.5 and 25 ps rows come from whole 315 ns runs (403 and 317 CPU s)
 and the first row from the CI run's 12 CPU minutes, each scaled to 170 ns.
 Every run shared the machine with others, so the CPU times are rough.
 
+Three more settings were tried by hand on the agreement bench's transistor
+deck of the CI run of commit ab0c1e3 at tt, and none was taken up (the
+attempt record "CI cost, attempt 2"). ngspice's device bypass cut the run by
+a third but ran the ring 1.0 % fast. A tighter error control (trtol 1) took
+more points than the bench's fixed step at 6.67, 13.3 and 26.7 ps. The
+agreement bench with both its runs at a hundredth of the period saved about
+a sixth of its transistor run on a loaded machine, moved its phase errors by
+up to 2.6 ps of the 500 ps step and its model_error_pct from 6.30 to 5.37 %,
+and costs the ring about 500 ppm of accuracy, so it keeps the two-hundredth.
+
 4 Static phase offset
 =====================
 

@@ -168,3 +168,19 @@ The next table gives the phases bench on the copy, each sample searching its own
 | ss | 4.44 (seed 3) | 1.71 | 0.10 | 7.51 (seed 9) |
 
 The ring runs 1.2 to 2.4 % faster in the searched bands and 3.2 % faster in band 7 at 1.35 V at ss (982.2 against 952.0 MHz), because the receiver's source nodes follow its inputs. The eight buffers draw 3.07 mA at 800 MHz at tt against 2.55 mA, about 0.9 mW more, which would put the loop near 10.5 mW against the 10 mW stretch goal (an estimate, the loop bench was not run). Only the rising edge of each output is placed by the crossing. The falling-edge spacing of seed 9 stays at 7.28 ps and the duty cycle moves from about 51 to 54.6 %. ff, the jitter of the new buffer, and the ring_bands, divider, loop and agreement benches were not run on it, and the blocks that drive one buffer from one clock (the model's divider run, the divider bench and the noise model's held ring) would need a complementary input.
+
+## Fix
+
+The two-input buffer is the product's phase_buffer (ports vdd vss in inb
+out), with its four input devices 1.1 times the study's (nfet pair
+6.6/0.15 um, pfet pair 2.2 and 8.8/0.15 um), so that each ring node carries
+the load of the single-input buffer and the band plan holds (failure note
+"Two-input phase buffer at its study sizes"). Buffer k takes p(k) and
+p(k+4) in the core, in the ring benches and in the noise model's held ring,
+and the divider runs drive the buffer from a clock and its complement. The
+phases bench with `signoff sim signoff/pll.toml phases --corner CORNER`
+(hand runs of 2026-12-21 on the circuit of commit 0962620) read a worst spacing error
+of 3.90 ps at tt, 4.32 ps at ss and 3.58 ps at ff over the ten samples, with
+0.09, 0.11 and 0.11 ps for the circuit without mismatch. The falling edges are not
+placed by the crossing, and the lane samplers take the rising edge. The
+crossings ff_hot_low and ss_passive_fast were not rerun on this buffer.

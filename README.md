@@ -20,7 +20,7 @@ kit's devices.
 ## 1 Results
 
 Every figure below was printed by the CI run of `signoff run signoff/pll.toml`
-on commit ab0c1e3 in a clean clone on 2026-12-21 (the same benches as
+on commit aef21f1 in a clean clone on 2026-12-21 (the same benches as
 `signoff sim signoff/pll.toml BENCH --corner CORNER`). A figure marked schematic comes from transistors with estimated wire
 loads, a figure marked model from the sampled loop model whose parameters the
 model bench measures on transistors at the same corner, and a figure marked
@@ -33,88 +33,93 @@ The next table gives the rows of the specification.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 368.5 | 284 | 484.7 | schematic | ring_bands |
-| range_high | at least 800 MHz | 1190 | 951 | 1532 | schematic | ring_bands |
-| band_overlap | at least 10 % | 67.39 | 64.67 | 69.35 | schematic | ring_bands |
-| loop_bandwidth | 1 to 3 MHz | 1.414 to 1.75 | 1.406 to 1.76 | 1.46 to 1.703 | model | model |
-| phase_margin | at least 50 deg | 57.77 | 55.49 | 58.47 | model | model |
-| jitter | at most 12 ps | 8.433 | 10.6 | 7.908 | model | model |
-| jitter_stretch (stretch) | at most 9 ps | 8.433 | **10.6** | 7.908 | model | model |
-| cold_start | at most 30 us | 16.76 | 16.76 | 16.12 | model | model |
-| model_agreement | at most 20 % | 6.301 | 7.868 | 3.803 | model and schematic | agreement |
+| range_low | at most 600 MHz | 363.8 | 280.6 | 477.7 | schematic | ring_bands |
+| range_high | at least 800 MHz | 1189 | 950.6 | 1533 | schematic | ring_bands |
+| band_overlap | at least 10 % | 67.49 | 64.93 | 69.44 | schematic | ring_bands |
+| loop_bandwidth | 1 to 3 MHz | 1.429 to 1.731 | 1.405 to 1.806 | 1.427 to 1.717 | model | model |
+| phase_margin | at least 50 deg | 57.85 | 55.15 | 58.42 | model | model |
+| jitter | at most 12 ps | 9.182 | 10.68 | 7.998 | model | model |
+| jitter_stretch (stretch) | at most 9 ps | **9.182** | **10.68** | 7.998 | model | model |
+| cold_start | at most 30 us | 15.48 | 17.4 | 16.12 | model | model |
+| model_agreement | at most 20 % | 5.707 | 8.497 | 4.267 | model and schematic | agreement |
 | lock_typical | at least 1 | 1 | - | - | schematic | loop |
 | lock | at least 1 | 1 | 1 | 1 | schematic | loop |
-| reference_spur | at most -32 dBc | -85.2 | -83.06 | -87.3 | schematic | loop |
-| power | at most 14 mW | 9.565 | - | - | schematic | loop |
-| power_stretch (stretch) | at most 10 mW | 9.565 | - | - | schematic | loop |
-| phase_spacing | at most 6 ps | **6.304** | **7.511** | 5.595 | schematic | phases |
+| reference_spur | at most -32 dBc | -87.75 | -82.82 | -83.92 | schematic | loop |
+| power | at most 14 mW | 10.61 | - | - | schematic | loop |
+| power_stretch (stretch) | at most 10 mW | **10.61** | - | - | schematic | loop |
+| phase_spacing | at most 6 ps | 3.898 | 4.324 | 3.577 | schematic | phases |
 | logic_bench | at most 0 | 0 | - | - | logic | logic |
 | logic_reset | at most 0 | 0 | - | - | logic | logic |
 | flow_slack | at least 0 ns | no figure | - | - | flow | flow |
 | flow_violations | at most 0 | no figure | - | - | flow | flow |
+
 The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| band_span | at least 1.45 | 1.521 | 1.492 | 1.567 | schematic | ring_bands |
-| band_step | at most 1.15 | 1.13 | 1.133 | 1.128 | schematic | ring_bands |
-| band_low_at_tap | at most 588 MHz | 401.9 | 290.4 | 558.4 | schematic | ring_bands |
-| band_high_at_tap | at least 816 MHz | 1115 | 912.1 | 1412 | schematic | ring_bands |
+| band_span | at least 1.45 | 1.527 | 1.497 | 1.574 | schematic | ring_bands |
+| band_step | at most 1.15 | 1.13 | 1.134 | 1.129 | schematic | ring_bands |
+| band_low_at_tap | at most 588 MHz | 396.9 | 286.9 | 551 | schematic | ring_bands |
+| band_high_at_tap | at least 816 MHz | 1111 | 910.1 | 1407 | schematic | ring_bands |
 | ring_start | at least 1 | 1 | 1 | 1 | schematic | ring_start |
-| ring_settle | at most 1 us | 0.08736 | 0.1225 | 0.06192 | schematic | ring_start |
+| ring_settle | at most 1 us | 0.08778 | 0.1228 | 0.0619 | schematic | ring_start |
 | divider_count | at most 0 | 0 | 0 | 0 | schematic | divider |
 | pump_match | at most 5 % | 0.6855 | 0.8192 | 1.169 | schematic | pump_match |
 | pfd_reset | 150 to 300 ps | 210 | 276 | 162 | schematic | pfd_reset |
 | tap_settle | at most 0.5 us | 0.07644 | 0.09421 | 0.06672 | schematic | tap_settle |
 | tap_hold | at most 10 mV | 0.004596 | 0.08221 | 0.004314 | schematic | tap_settle |
-| oscillator_gain | 300 to 400 MHz/V | 393.4 | - | - | schematic | ring_bands |
-| ring_antiphase | at most 2 % | 0.04423 | 0.03538 | 0.03971 | schematic | ring_bands |
+| oscillator_gain | 300 to 400 MHz/V | 399.2 | - | - | schematic | ring_bands |
+| ring_antiphase | at most 2 % | 0.04345 | 0.05376 | 0.04931 | schematic | ring_bands |
 | pump_wake | at most 60 ns | 18 | 17.99 | 18 | schematic | pump_wake |
 | pump_net_charge | at most 0.1 fC | 0.02638 | 0.0454 | 0.02262 | schematic | pump_wake |
 | pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.1439** | - | schematic | pump_wake |
 | loop_settling | at least 1 | 1 | 1 | 1 | schematic, XSPICE oscillator and divider | loop |
 | loop_count | at most 0 | 0 | 0 | 0 | schematic | loop |
 | loop_correction | at least 1 | 1 | 1 | 1 | schematic | loop |
-| loop_vctrl | 0.45 to 1.35 V | 0.9334 | 0.8922 | 0.8357 | schematic | loop |
-The rows that are missed stand in signoff/pending with their causes. The
-phase spacing misses at tt and ss on the present ring, whose held bank plates
-and quieter V-to-I brought the jitter estimate from 32 to 40 ps down to 8 to
-11 ps, where the ring before them met it at every corner. Its errors come
-from the ring's own stage and latch devices, which let one of the ring's two
-transitions slip against the other, and a buffer that reads the crossing of
-each node with its opposite gave at most 4.44 ps in a study on a copy
-(doc/failures/phases-spacing-over-limit.md). The pump's net
-charge a cycle misses at ss and -40 C. The flow rows wait for the logic's
-flow. The runs at the crossings outside the CI corners are given in
-doc/design_review.rst section 4.
+| loop_vctrl | 0.45 to 1.35 V | 0.9548 | 0.9067 | 0.8593 | schematic | loop |
 
-At tt the bench chose band 5 and pump code 4 for N = 16, and the loop
-settled in its settling run with a static phase offset of -1.3 ps. The
+The rows that are missed stand in signoff/pending with their causes. Each
+phase buffer now switches at the crossing of its ring node with the opposite
+one, which cancels the slip of the ring's two transitions against each other
+that had put the phase spacing over 6 ps at tt and ss (failure note "Phase
+spacing over 6 ps in some mismatch samples"). Those buffers draw about 1 mW
+more, which puts the loop over the 10 mW stretch goal, and the jitter
+estimate at tt over its 9 ps stretch goal. The oscillator gain at tt, 399.2
+MHz/V, is inside its row by under 1 MHz/V. The pump's net charge a cycle
+misses at ss and -40 C. The flow rows wait for the logic's flow. The runs at
+the crossings outside the CI corners are given in doc/design_review.rst
+section 4.
+
+At tt the bench chose band 5 and pump code 3 for N = 16, and the loop
+settled in its settling run with a static phase offset of -0.3 ps. The
 transistor cycles counted N oscillator edges in every fdiv period at every
 corner and corrected the 50 ps step with the right sign. The whole loop on
 transistors (`make loop`) locked at tt, ss and ff from a 500 ps phase error
-(doc/loop_runs.rst section 5). The CI run's benches took about 372 CPU
-minutes for the rows (agreement 127, loop 84, model 53, phases 50) and 42
-more for the model fault. The whole run took 70 minutes on 8 cores, 51 of
-them for the rows and 19 for the three faults, each of which was caught.
-That is over the 60 minutes and the 200 CPU minutes that CI is held to, and
-signoff/pending keeps it open.
+on the single-input phase buffers (doc/loop_runs.rst section 5); it was not
+run again on the present ones. The first CI run of this circuit (commit
+0962620) printed about 560 CPU minutes for its rows, 77 minutes of them on 8
+cores, and ended with ERROR when ring_bands at ff ran past its time-out, on
+a machine that ran about half as slow again as in the run before. That is
+far over the 60 minutes and the 200 CPU minutes that CI is held to, and
+signoff/pending keeps it open with the analysis and three recorded attempts
+(doc/attempts).
 
 The loop bench runs the specification's two runs at each corner (N = 16):
 a settling run with an XSPICE oscillator and divider fitted at the corner and
 the PFD, pump, filter, tune_force and bias on transistors, then ten reference
 cycles on every block's transistors, started in lock, with a 50 ps reference
 step at edge 5. doc/loop_runs.rst describes both runs, their cost and the
-static phase offset. The plot below shows both runs at tt (loop bench run of
-2026-12-21, drawn by scripts/plot_lock.py).
+static phase offset. The plot below shows both runs at tt (the loop bench
+at tt in the CI run of commit 0962620, whose circuit is that of aef21f1,
+drawn by scripts/plot_lock.py).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 Random jitter is an estimate: the ring's impulse sensitivity from charge
 kicks in a transient, and the device noise of the ring, V-to-I, bias, pump and
 R1 from .noise at the cycle's bias points, shaped by the loop model. The plot
-below gives the phase noise by source at tt (model bench run of 2026-12-21,
-drawn by scripts/plot_phase_noise.py).
+below gives the phase noise by source at tt (the model bench at tt in the CI
+run of commit 0962620, drawn by scripts/plot_phase_noise.py).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

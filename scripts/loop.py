@@ -214,23 +214,54 @@ def two_runs(n_div):
 
 
 def whole(n_div):
+    """The whole loop on transistors from a placed phase error, then the reference step.
+
+    The loop settles for WHOLE_TIME from SETTLING_ERROR; the lock test
+    takes the last SETTLING_WINDOW edges before the step, and the same
+    50 ps step as the transistor run of the two-run scheme follows, with
+    LOCKED_EDGES reference edges to correct it.
+    """
     setup = prepared(n_div)
     codes, fit = setup.codes, setup.fit
-    cycles = int(round(WHOLE_TIME / REFERENCE_PERIOD))
+    settle_edges = int(round(WHOLE_TIME / REFERENCE_PERIOD))
+    edges = settle_edges + LOCKED_EDGES
     started = spice.cpu_seconds()
     run = loop_bench.transistor_run(codes, loop_bench.StartState.settled(fit.lock_vctrl), SETTLING_ERROR,
-                                    cycles, name="loop_whole")
+                                    edges, name="loop_whole", step_edge=settle_edges, phase_step=TRANSISTOR_STEP)
     cost("whole loop run", started, simulated_span(run))
     reference, errors = run.phase_errors()
-    report = lock_report(run.reference, run.fdiv, run.vco, codes.n_div, calibration.REFERENCE_HZ,
+    reference, errors = reference[:edges + 1], errors[:edges + 1]
+    report = lock_report(reference[:settle_edges], run.fdiv, run.vco, codes.n_div, calibration.REFERENCE_HZ,
                          cycles=SETTLING_WINDOW)
-    settle = loop_bench.settle_time(reference, errors, reference[0])
+    settle = loop_bench.settle_time(reference[:settle_edges], errors[:settle_edges], reference[0])
     span = f"{report.window_start_s * 1e6:.3f} to {report.window_end_s * 1e6:.3f} us"
     note(f"whole loop on transistors from vctrl {fit.lock_vctrl:.5f} V, first phase error"
-         f" {errors[0] * 1e12:.1f} ps, {cycles} reference cycles; lock test over {span}")
-    lock_figures(report, settle, "whole loop run")
+         f" {errors[0] * 1e12:.1f} ps, {settle_edges} reference cycles; lock test over {span}")
+    lock_figures(report, settle, "whole loop run", "settling_")
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "whole loop run", prefix="xcore.")
+
+    # count over every cycle, correction of the step from the locked phase
+    counts = loop_bench.cycle_counts(run.fdiv, run.vco, reference[0] - REFERENCE_PERIOD / 2,
+                                     reference[-1] + REFERENCE_PERIOD / 2)
+    vctrl = np.array([run.value_at("v(vctrl)", edge - 1e-9) for edge in reference[settle_edges:]])
+    locked_phase = float(np.mean(errors[settle_edges - LOCKED_EDGES:settle_edges]))
+    fix = loop_bench.correction(errors[settle_edges:] - locked_phase, vctrl)
+    note(f"phase errors (ps) from edge {settle_edges - LOCKED_EDGES}: "
+         + " ".join(f"{value * 1e12:.1f}" for value in errors[settle_edges - LOCKED_EDGES:]))
+    note(f"fdiv periods counted: {counts.size}, oscillator edges in each: {sorted(set(counts.tolist()))}")
+    note(f"correction over reference edges {settle_edges} to {edges}, the reference stepping"
+         f" {-TRANSISTOR_STEP * 1e12:.0f} ps later at edge {settle_edges},"
+         f" from the locked phase of {locked_phase * 1e12:.1f} ps")
+    figure("step_start_ps", fix.first_error_s * 1e12)
+    figure("step_end_ps", fix.last_error_s * 1e12)
+    figure("step_remaining", fix.remaining)
+    figure("vctrl_step_mv", fix.vctrl_step_v * 1e3)
+    figure("correction", int(fix.falls and fix.right_sign))
+    note(f"count over the fdiv periods of reference edges 0 to {edges}")
+    figure("count_errors", int(np.count_nonzero(counts != codes.n_div)))
+    note("locked: lock test passed before the step, every count N and the step corrected")
+    figure("locked", int(report.locked and fix.falls and fix.right_sign and not np.any(counts != codes.n_div)))
     spur_and_power(run, report, f"whole loop run, {span}")
 
 

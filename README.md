@@ -20,14 +20,16 @@ kit's devices.
 ## 1 Results
 
 Every figure below was printed by the CI run of `signoff run signoff/pll.toml`
-on commit aef21f1 in a clean clone on 2026-12-21 (the same benches as
-`signoff sim signoff/pll.toml BENCH --corner CORNER`). A figure marked schematic comes from transistors with estimated wire
-loads, a figure marked model from the sampled loop model whose parameters the
-model bench measures on transistors at the same corner, and a figure marked
-logic from the RTL in Icarus. No figure comes from an extracted layout yet.
-Where a row holds several values at a corner (every band, N or sample), the
-table gives the worst, or the range for a row with two limits. A figure in
-bold misses its limit. The model figures of jitter are estimates.
+on commit 8f0c339 in a clean clone on 2026-12-21, started at 19:00 (the same
+benches as `signoff sim signoff/pll.toml BENCH --corner CORNER`). The CI run
+of commit 0962620, whose decks are the same, printed the same figures. A
+figure marked schematic comes from transistors with estimated wire loads, a
+figure marked model from the sampled loop model whose parameters the model
+bench measures on transistors at the same corner, and a figure marked logic
+from the RTL in Icarus. No figure comes from an extracted layout yet. Where a
+row holds several values at a corner (every band, N or sample), the table
+gives the worst, or the range for a row with two limits. A figure in bold
+misses its limit. The model figures of jitter are estimates.
 
 The next table gives the rows of the specification.
 
@@ -90,19 +92,17 @@ misses at ss and -40 C. The flow rows wait for the logic's flow. The runs at
 the crossings outside the CI corners are given in doc/design_review.rst
 section 4.
 
-At tt the bench chose band 5 and pump code 3 for N = 16, and the loop
-settled in its settling run with a static phase offset of -0.3 ps. The
-transistor cycles counted N oscillator edges in every fdiv period at every
-corner and corrected the 50 ps step with the right sign. The whole loop on
-transistors (`make loop`) locked at tt, ss and ff from a 500 ps phase error
-on the single-input phase buffers (doc/loop_runs.rst section 5); it was not
-run again on the present ones. The first CI run of this circuit (commit
-0962620) printed about 560 CPU minutes for its rows, 77 minutes of them on 8
-cores, and ended with ERROR when ring_bands at ff ran past its time-out, on
-a machine that ran about half as slow again as in the run before. That is
-far over the 60 minutes and the 200 CPU minutes that CI is held to, and
-signoff/pending keeps it open with the analysis and three recorded attempts
-(doc/attempts).
+At tt the bench chose band 5 and pump code 3 for N = 16, and the loop settled
+in its settling run with a static phase offset of -0.3 ps. The transistor
+cycles counted N oscillator edges in every fdiv period at every corner and
+corrected the 50 ps step with the right sign. The whole loop on transistors
+(`make loop`) locked at tt, ss and ff from a 500 ps phase error on the
+single-input phase buffers (doc/loop_runs.rst section 5); it was not run again
+on the present ones. The CI run of commit 8f0c339 took 94 minutes on 8 cores,
+68 of them for the rows and 25 for the faults, and its benches printed about
+528 CPU minutes. That is far over the 60 minutes and the 200 CPU minutes that
+CI is held to, and signoff/pending keeps it open with the analysis and three
+recorded attempts (doc/attempts).
 
 The loop bench runs the specification's two runs at each corner (N = 16):
 a settling run with an XSPICE oscillator and divider fitted at the corner and

@@ -64,3 +64,17 @@ therefore out of reach with these benches on this simulator, and so are 60
 minutes on 8 cores: the agreement run at ff starts behind the first eight
 runs and needs about 40 minutes of one core, and the model fault then runs
 the model bench at two corners and then the third.
+
+## The same decks again, with the time-outs raised
+
+Commit aef21f1 raised the command benches' time-outs to about twice the
+longest wall time seen (ring_bands 45 minutes), and changed no deck. Its
+CI run was cut off when the machine was shut down. The CI run of commit
+8f0c339, in a clean clone with an empty HOME, started at 19:00 on
+2026-12-21 and ended with SIGNOFF OPEN (exit 0) after 5646 s, 94 minutes:
+68 for the rows and 25 for the faults. Its rows printed the same figures
+as the run of commit 0962620. Its benches printed about 468 CPU minutes
+for the rows (agreement 154, loop 106, phases 75, model 57, ring_bands 27,
+ring_start 16, pump_wake 16, divider 16; the deck benches print none) and
+60 more for the model fault at three corners. From 20:16 on, three whole
+loop runs (`make loop`) shared the machine with the fault stage.

@@ -369,9 +369,15 @@ case at ss_cold, which is kept as the row pump_net_charge_cold.
      - not run
    * - phases (3 samples)
      - **no figure**, no band reaches 800 MHz at the high tap
-     - **2.00 to 6.86 ps** (missed)
-     - **1.74 to 7.61 ps** (missed)
-     - 1.66 to 5.33 ps
+     - 2.58 to 3.59 ps (two-input phase buffers; 2.00 to 6.86 ps before them)
+     - 3.03 to 4.11 ps (two-input phase buffers; 1.74 to 7.61 ps before them)
+     - 2.57 to 3.69 ps (two-input phase buffers; 1.66 to 5.33 ps before them)
+
+The phases runs at ff_hot_low, ss_passive_fast and ff_passive_slow were
+made again at 20:37 to 21:05 on 2026-12-21 on the two-input phase buffers
+(commit 3660c45), with the same three seeds, and met the 6 ps of the
+phase_spacing row in every sample. The phases run at ss_cold was not made
+again, because no band reaches 800 MHz at the high tap there.
 
 The ring_start runs at every crossing and the ring_bands runs at the three
 crossings other than ss_cold were made the same way at 09:40 to 10:15 on

@@ -450,12 +450,104 @@ through ``signoff sim``. It calibrates as in section 1.1, starts at the
 preset vctrl with the filter at rest and fdiv 500 ps early, and runs 120
 reference cycles (2.4 us) at a 6.25 ps step. The length follows the
 settling runs, which pass the lock test's stationarity limit only from
-about 1.8 us on. Lock is judged over the last 20 reference edges, and the
-spur, power and pulse timing come from that window. At 2.4 to 2.7 CPU s
-per simulated ns, a run costs about two CPU hours with its calibration
-(1.8 to 2.0 in the runs below).
+about 1.8 us on. Lock is judged over the last 20 reference edges before
+edge 120, and the spur, power and pulse timing come from that window. At
+edge 120 the reference steps 50 ps later, as in the transistor run of the
+two-run scheme, and five more edges show the correction. The oscillator
+edges are counted in every fdiv period of the run. So every row of the loop
+bench is judged on the whole run too. At 2.4 to 3.2 CPU s per simulated ns,
+a run costs two to two and a half CPU hours with its calibration.
+
+5.1 Runs on the two-input phase buffers
+---------------------------------------
 
 The next table records the whole-loop runs on the present blocks, started
+at 20:16 on 2026-12-21 with ``make loop CORNER=C N=16``, one corner a clone
+of commit 3660c45, three runs side by side on the 8-core machine with the
+fault stage of a CI run and, from 20:37, model and phases runs beside them.
+Each exited 0 with every row of the loop bench met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, pump code
+     - 5, 3
+     - 7, 3
+     - 3, 4
+   * - preset vctrl (V)
+     - 0.9548
+     - 0.9067
+     - 0.8593
+   * - first phase error (ps)
+     - -496.4
+     - -509.1
+     - -485.1
+   * - settling_locked (lock test before the step)
+     - 1
+     - 1
+     - 1
+   * - settle_us (within 50 ps)
+     - 0.82
+     - 0.58
+     - 0.80
+   * - static phase offset (ps)
+     - -2.68
+     - -5.69
+     - -3.34
+   * - frequency error (ppm)
+     - 15.1
+     - 9.69
+     - 1.80
+   * - vctrl at lock (V)
+     - 0.9548
+     - 0.9067
+     - 0.8593
+   * - count_errors (fdiv periods counted)
+     - 0 (125)
+     - 0 (125)
+     - 0 (125)
+   * - step: error from the locked phase at edges 120 and 125 (ps), vctrl move (mV)
+     - -50.0, -33.6, -0.43
+     - -50.0, -32.6, -0.52
+     - -50.1, -30.5, -0.41
+   * - correction, locked
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - reference spur (dBc)
+     - -90.5
+     - -84.4
+     - -95.6
+   * - power (mW)
+     - 10.61
+     - 9.146
+     - 12.32
+   * - whole run (CPU min, CPU s a simulated ns)
+     - 136.5, 3.17
+     - 129.8, 3.01
+     - 146.9, 3.41
+   * - bench in all (CPU min, wall min)
+     - 148.3, 152.1
+     - 141.0, 144.9
+     - 161.8, 165.4
+
+The whole runs chose the same band, code and lock vctrl as the two-run
+bench of the CI run of commit 8f0c339 at every corner, and read the same
+power (10.61, 9.146 and 12.32 mW). Their spurs read 2.7, 1.6 and 11.7 dB
+below the CI run's, from a window of 20 edges against 5. After the step the
+error from the locked phase fell from 50 ps to 31 to 34 ps in five edges,
+with vctrl 0.41 to 0.52 mV lower, at every corner.
+
+5.2 Runs on the single-input phase buffers
+-------------------------------------------
+
+The next table records the whole-loop runs on the single-input phase
+buffers, started
 at 09:38 on 2026-12-21 with ``make loop CORNER=C N=16``, one corner a copy of
 commit a135359 (the loop's blocks and scripts as in the CI run), three runs
 side by side on the 8-core machine. Each locked, and its lock test, spur,
@@ -525,13 +617,10 @@ settling runs' (-1.35, -0.12 and +1.16 ps). The settling runs feed the PFD
 from the fitted divider through its bridge and the whole runs from the
 divider's transistors, and the runs made do not separate the two.
 
-``make loop`` still ends with exit status 2 at every corner. The rows
-loop_settling, loop_count and loop_correction are figures of the two-run
-scheme (settling_locked, count_errors and correction), which the whole run
-does not print, so ``signoff sim`` reports them not measured. The whole run
-should print its own count of oscillator edges in every fdiv period and its
-lock as settling_locked, and place the 50 ps step at its end, so that every
-loop row is judged on it too.
+Those runs ended with exit status 2, because the whole run did not print
+the figures of the rows loop_settling, loop_count and loop_correction. It
+prints them now (failure note "Whole loop run: three loop rows not
+printed").
 
 The first loop's whole runs (blocks of the first review) locked at tt in
 56 CPU minutes for 1.8 us, were still pulling in at ss at the end of

@@ -96,13 +96,14 @@ At tt the bench chose band 5 and pump code 3 for N = 16, and the loop settled
 in its settling run with a static phase offset of -0.3 ps. The transistor
 cycles counted N oscillator edges in every fdiv period at every corner and
 corrected the 50 ps step with the right sign. The whole loop on transistors
-(`make loop`) locked at tt, ss and ff from a 500 ps phase error on the
-single-input phase buffers (doc/loop_runs.rst section 5); it was not run again
-on the present ones. The CI run of commit 8f0c339 took 94 minutes on 8 cores,
-68 of them for the rows and 25 for the faults, and its benches printed about
-528 CPU minutes. That is far over the 60 minutes and the 200 CPU minutes that
-CI is held to, and signoff/pending keeps it open with the analysis and three
-recorded attempts (doc/attempts).
+(`make loop`, commit 3660c45) locked at tt, ss and ff from a 500 ps phase
+error and met every row of the loop bench, the 50 ps step's correction among
+them, in 148, 141 and 162 CPU minutes (doc/loop_runs.rst section 5.1). The CI
+run of commit 8f0c339 took 94 minutes on 8 cores, 68 of them for the rows and
+25 for the faults, and its benches printed about 528 CPU minutes. That is far
+over the 60 minutes and the 200 CPU minutes that CI is held to, and
+signoff/pending keeps it open with the analysis and three recorded attempts
+(doc/attempts).
 
 The loop bench runs the specification's two runs at each corner (N = 16):
 a settling run with an XSPICE oscillator and divider fitted at the corner and
@@ -127,10 +128,11 @@ run of commit 0962620, drawn by scripts/plot_phase_noise.py).
 
 Two commands set up a fresh machine on first use and then run. `make loop`
 runs the whole loop on transistors at one corner (`make loop CORNER=ss N=16`),
-from preset codes and vctrl with a 500 ps phase error, for 2.4 us; it takes
-about two CPU hours (doc/loop_runs.rst section 5). `make test` runs the project's pytest cases. Each
-installs the Python packages of requirements.txt into the `python3` on the
-path when it first runs.
+from preset codes and vctrl with a 500 ps phase error, for 2.4 us, then a 50
+ps reference step and five more reference cycles; it takes two to three CPU
+hours (doc/loop_runs.rst section 5). `make test` runs the project's pytest
+cases. Each installs the Python packages of requirements.txt into the
+`python3` on the path when it first runs.
 
 The next table lists the other targets.
 

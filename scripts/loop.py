@@ -110,6 +110,32 @@ def pump_timing(run, report, what, prefix=""):
 # transistor cycles started in lock
 # -----------------------------------------------------------------------------
 
+def count_and_step(run, n_div, reference, errors, step_edge):
+    """Oscillator edges in every fdiv period over REFERENCE, and the step's correction.
+
+    The step falls at reference edge STEP_EDGE; its correction is read from
+    the mean phase of the LOCKED_EDGES edges before it, with vctrl just
+    before each edge from STEP_EDGE on.
+    """
+    counts = loop_bench.cycle_counts(run.fdiv, run.vco, reference[0] - REFERENCE_PERIOD / 2,
+                                     reference[-1] + REFERENCE_PERIOD / 2)
+    vctrl = np.array([run.value_at("v(vctrl)", edge - 1e-9) for edge in reference[step_edge:]])
+    locked_phase = float(np.mean(errors[step_edge - LOCKED_EDGES:step_edge]))
+    return counts, locked_phase, loop_bench.correction(errors[step_edge:] - locked_phase, vctrl)
+
+
+def step_and_count_figures(fix, counts, n_div, what, last_edge):
+    """The step's figures and the count's; whether the step was corrected and every count was N_DIV."""
+    figure("step_start_ps", fix.first_error_s * 1e12)
+    figure("step_end_ps", fix.last_error_s * 1e12)
+    figure("step_remaining", fix.remaining)
+    figure("vctrl_step_mv", fix.vctrl_step_v * 1e3)
+    figure("correction", int(fix.falls and fix.right_sign))
+    note(f"count over the fdiv periods of the {what}'s reference edges 0 to {last_edge}")
+    figure("count_errors", int(np.count_nonzero(counts != n_div)))
+    return fix.falls and fix.right_sign and not np.any(counts != n_div)
+
+
 def transistor(setup, settling_run, settling_report):
     """Locked edges for the lock test, spur and power, then a phase step and its correction.
 
@@ -124,7 +150,6 @@ def transistor(setup, settling_run, settling_report):
                                     step_edge=LOCKED_EDGES, phase_step=TRANSISTOR_STEP)
     reference, errors = run.phase_errors()
     reference, errors = reference[:edges + 1], errors[:edges + 1]
-    vctrl = np.array([run.value_at("v(vctrl)", edge - 1e-9) for edge in reference])
 
     # free ring over the last fdiv period before the pump is enabled
     paired = reference[0] + errors[0]
@@ -137,11 +162,7 @@ def transistor(setup, settling_run, settling_report):
     locked_span = f"reference edges 0 to {LOCKED_EDGES - 1}"
     step_span = f"reference edges {LOCKED_EDGES} to {edges}"
 
-    # count over every cycle, correction from the locked phase
-    counts = loop_bench.cycle_counts(run.fdiv, run.vco, reference[0] - REFERENCE_PERIOD / 2,
-                                     reference[-1] + REFERENCE_PERIOD / 2)
-    locked_phase = float(np.mean(errors[:LOCKED_EDGES]))
-    fix = loop_bench.correction(errors[LOCKED_EDGES:] - locked_phase, vctrl[LOCKED_EDGES:])
+    counts, locked_phase, fix = count_and_step(run, codes.n_div, reference, errors, LOCKED_EDGES)
 
     note(f"transistor run: every block on transistors from the settling run's vctrl {start.vctrl:.5f} V,"
          f" placed at its offset of {offset * 1e12:.1f} ps; the reference steps {-TRANSISTOR_STEP * 1e12:.0f} ps"
@@ -157,14 +178,7 @@ def transistor(setup, settling_run, settling_report):
     figure("phase_offset_ps", report.static_phase_offset_s * 1e12)
     figure("frequency_error_ppm", report.frequency_error * 1e6)
     note(f"correction over the transistor run's {step_span}, from the locked phase of {locked_phase * 1e12:.1f} ps")
-    figure("step_start_ps", fix.first_error_s * 1e12)
-    figure("step_end_ps", fix.last_error_s * 1e12)
-    figure("step_remaining", fix.remaining)
-    figure("vctrl_step_mv", fix.vctrl_step_v * 1e3)
-    figure("correction", int(fix.falls and fix.right_sign))
-    note(f"count over the fdiv periods of the transistor run's reference edges 0 to {edges}")
-    figure("count_errors", int(np.count_nonzero(counts != codes.n_div)))
-    passed = report.locked and fix.falls and fix.right_sign and not np.any(counts != codes.n_div)
+    passed = step_and_count_figures(fix, counts, codes.n_div, "transistor run", edges) and report.locked
     return run, report, passed, locked_span
 
 
@@ -241,27 +255,16 @@ def whole(n_div):
     figure("vctrl_lock_v", run.value_at("v(vctrl)", report.window_end_s - 1e-9))
     pump_timing(run, report, "whole loop run", prefix="xcore.")
 
-    # count over every cycle, correction of the step from the locked phase
-    counts = loop_bench.cycle_counts(run.fdiv, run.vco, reference[0] - REFERENCE_PERIOD / 2,
-                                     reference[-1] + REFERENCE_PERIOD / 2)
-    vctrl = np.array([run.value_at("v(vctrl)", edge - 1e-9) for edge in reference[settle_edges:]])
-    locked_phase = float(np.mean(errors[settle_edges - LOCKED_EDGES:settle_edges]))
-    fix = loop_bench.correction(errors[settle_edges:] - locked_phase, vctrl)
+    counts, locked_phase, fix = count_and_step(run, codes.n_div, reference, errors, settle_edges)
     note(f"phase errors (ps) from edge {settle_edges - LOCKED_EDGES}: "
          + " ".join(f"{value * 1e12:.1f}" for value in errors[settle_edges - LOCKED_EDGES:]))
     note(f"fdiv periods counted: {counts.size}, oscillator edges in each: {sorted(set(counts.tolist()))}")
     note(f"correction over reference edges {settle_edges} to {edges}, the reference stepping"
          f" {-TRANSISTOR_STEP * 1e12:.0f} ps later at edge {settle_edges},"
          f" from the locked phase of {locked_phase * 1e12:.1f} ps")
-    figure("step_start_ps", fix.first_error_s * 1e12)
-    figure("step_end_ps", fix.last_error_s * 1e12)
-    figure("step_remaining", fix.remaining)
-    figure("vctrl_step_mv", fix.vctrl_step_v * 1e3)
-    figure("correction", int(fix.falls and fix.right_sign))
-    note(f"count over the fdiv periods of reference edges 0 to {edges}")
-    figure("count_errors", int(np.count_nonzero(counts != codes.n_div)))
+    passed = step_and_count_figures(fix, counts, codes.n_div, "whole loop run", edges)
     note("locked: lock test passed before the step, every count N and the step corrected")
-    figure("locked", int(report.locked and fix.falls and fix.right_sign and not np.any(counts != codes.n_div)))
+    figure("locked", int(report.locked and passed))
     spur_and_power(run, report, f"whole loop run, {span}")
 
 

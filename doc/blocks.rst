@@ -21,7 +21,8 @@ decks. The next table lists the leaf blocks in port order.
      - Function
    * - bias
      - vdd vss en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi
-     - Beta multiplier on res_high_po with start-up; current sinks; tune taps
+     - Beta multiplier with start-up plus a VGS/R share, both on res_high_po,
+       for a temperature-flat unit current; current sinks; tune taps
    * - v2i
      - vdd vss en vctrl ib_v2i vbp vbn
      - Tuning current from vctrl plus a self-biased fixed share with its own
@@ -78,21 +79,25 @@ next table.
      - Current
      - Used by
    * - ib_pump
-     - 2 uA
+     - 2.4 uA
      - charge_pump unit current Iu
    * - ib_amp
-     - 10 uA
+     - 9.4 uA
      - charge_pump replica amplifier
    * - ib_v2i
-     - 20 uA
+     - 18.8 uA
      - v2i reference for the fixed share
    * - ib_force
-     - 10 uA
+     - 9.4 uA
      - tune_force tap buffer
 
 The taps are high-impedance outputs of a res_high_po ladder. The mid tap sits
 near vdd/2, and the low and high taps lie one ladder step below and above it,
-set by a copy of Iu, so the step is about 0.3 V at the typical corner. Only
+set by a copy of Iu. Iu times the ladder is a ratio of segment counts times a
+voltage that hardly moves with temperature, so the step is 0.34 V at tt and
+read 0.32 to 0.37 V in operating points of the bias alone at tt, ss, ff and
+both crossings of devices and passives, at -40, 27 and 125 C and 1.71, 1.8
+and 1.89 V (commit be920ce). Only
 the buffer in tune_force loads them. The band code counts up with frequency
 (band 0 is the slowest band, band 7 the fastest). The pump code c2..c0 sets
 Icp = (2 + code) x Iu. The ring's complementary pairs are (p0, p4), (p1, p5),

@@ -46,7 +46,7 @@ XMN1  vbn_ptat  vbn_ptat  vss    vss  sky130_fd_pr__nfet_01v8  w=2.5   l=2      
 XMN2  vbp       vbn_ptat  degen  vss  sky130_fd_pr__nfet_01v8  w=22.5  l=2  nf=9  ad=3.625  as=3.625  pd=27.9   ps=27.9   $ K = 9
 XMP1  vbn_ptat  vbp       vdd    vdd  sky130_fd_pr__pfet_01v8  w=10    l=2        ad=2.9    as=2.9    pd=20.58  ps=20.58
 XMP2  vbp       vbp       vdd    vdd  sky130_fd_pr__pfet_01v8  w=10    l=2        ad=2.9    as=2.9    pd=20.58  ps=20.58
-XRB1   degen   degen1  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
+XRB1   degen   degen1  vss  sky130_fd_pr__res_high_po_0p35  l=12.3  $ eight segments with K = 9 give 0.78 uA at tt
 XRB2   degen1  degen2  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
 XRB3   degen2  degen3  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
 XRB4   degen3  degen4  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
@@ -57,7 +57,7 @@ XRB8   degen7  vss     vss  sky130_fd_pr__res_high_po_0p35  l=12.3
 
 * start-up
 XMSK  vbp   kick      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMSU  kick  enb       vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=16       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weaker than the sense copy at every corner
+XMSU  kick  enb       vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=16       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ under 1 uA, weaker than the four-unit sense copy at every corner
 XMSS  kick  vbn_ptat  vss  vss  sky130_fd_pr__nfet_01v8  w=10    l=2  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 XMSD  kick  enb       vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
@@ -65,15 +65,15 @@ XMSD  kick  enb       vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15     ad=0
 * The beta multiplier's own current biases XMC1, so this share starts with it
 * and needs no start-up of its own. The source segments lower XMC1's gain,
 * because without them the loop through gate_ctat and ref_ctat rang for
-* microseconds at ss.
-XMPC  gate_ctat  vbp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=10  l=2        ad=2.9    as=2.9    pd=20.58  ps=20.58
+* microseconds at ss and -40 C.
+XMPC  gate_ctat  vbp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=10  l=2        ad=2.9    as=2.9    pd=20.58  ps=20.58  $ copy of the rising share
 XMC1  gate_ctat  ref_ctat   src_ctat  vss  sky130_fd_pr__nfet_01v8      w=30  l=2  nf=3  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ low density, so its VGS falls steeply with temperature
 XMC2  vbp_ctat   gate_ctat  ref_ctat  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=2        ad=2.9    as=2.9    pd=20.58  ps=20.58  $ lvt for headroom at 1.71 V, -40 C
 XMCP  vbp_ctat   vbp_ctat   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=4        ad=2.9    as=2.9    pd=20.58  ps=20.58  $ lvt for headroom; long, so its copies match at unequal drain voltages
 XRS1   src_ctat  src1  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
 XRS2   src1      src2  vss  sky130_fd_pr__res_high_po_0p35  l=12.3
 XRS3   src2      vss   vss  sky130_fd_pr__res_high_po_0p35  l=12.3
-XRC1   ref_ctat  ref1  vss  bias_five_segments
+XRC1   ref_ctat  ref1  vss  bias_five_segments  $ 25 segments give 1.62 uA at tt
 XRC2   ref1      ref2  vss  bias_five_segments
 XRC3   ref2      ref3  vss  bias_five_segments
 XRC4   ref3      ref4  vss  bias_five_segments
@@ -87,13 +87,13 @@ XMNS  vbn  vbn       vss  vss  sky130_fd_pr__nfet_01v8      w=2.5  l=2  ad=0.725
 * pump unit current, 2.4 uA
 XMPUMP  ib_pump  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2.5  l=2  ad=0.725  as=0.725  pd=5.58   ps=5.58
 
-* pump amplifier, 10 uA
+* pump amplifier, 9.4 uA
 XMAMP  ib_amp  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=2  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 
-* V-to-I reference, 20 uA
+* V-to-I reference, 18.8 uA
 XMV2I  ib_v2i  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=2  nf=8  ad=2.9    as=3.625  pd=22.32  ps=27.9
 
-* tap buffer, 10 uA
+* tap buffer, 9.4 uA
 XMFORCE  ib_force  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=2  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 
 * tap ladder on a copy of Iu

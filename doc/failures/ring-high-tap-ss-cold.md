@@ -17,3 +17,11 @@ Not fixed. The ring cannot simply be made faster at ss, because the
 oscillator gain at tt is within 2 % of its 400 MHz/V limit and rises with
 the speed of band 5 at the mid tap. A wider tap step at low temperature in
 the bias, or a faster ring with a smaller span, are the options left.
+
+## Rerun on the temperature-flat bias
+
+With Iu set by a beta multiplier and a VGS/R share together (bias of commit
+be920ce, ring unchanged), the same command read the high tap at 1.201 V and
+band 7 there at 818.9 MHz, which meets band_high_at_tap by 2.9 MHz. The
+other rows held (span 1.511 to 1.537, step 1.096 to 1.130, band 0 at the
+low tap 268.3 MHz, gain 336.8 MHz/V). The run took 4.57 CPU minutes.

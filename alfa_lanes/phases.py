@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from alfa_lanes.measure import positive_number, rising_times
+from alfa_lanes.measure import crossings, positive_number, rising_times, waveform
 
 PHASES = 8
+SWING_SHARE = 0.5
 
 
 # -----------------------------------------------------------------------------
@@ -101,6 +102,89 @@ def stretch_edges(edges, first, last):
     margin = (stop - start) / (last - first) / (2 * PHASES)
     return [np.asarray(train, dtype=float)[(train >= start - margin) & (train < stop + margin)]
             for train in edges]
+
+
+# -----------------------------------------------------------------------------
+# Ring node pairs
+# -----------------------------------------------------------------------------
+
+def pair_crossings(time, positive, negative, minimum=1):
+    """Times at which POSITIVE less NEGATIVE rises through zero."""
+    time, positive = waveform(time, positive)
+    _, negative = waveform(time, negative)
+    return crossings(time, positive - negative, 0.0, minimum=minimum)
+
+
+def ring_phase_edges(time, nodes):
+    """Phase k of the ring at each rising crossing of p(k) with p(k + 4).
+
+    NODES holds the waveforms of p0 to p7 in order. The crossing lies
+    midway between the rise of one node and the fall of its opposite, so
+    a slip of the ring's rising against its falling transitions cancels.
+    """
+    if len(nodes) != PHASES:
+        raise ValueError(f"the ring has {PHASES} nodes, not {len(nodes)}")
+
+    # A node stuck near mid-rail still crosses its partner, at the partner's own edge.
+    swings = [np.ptp(waveform(time, node)[1]) for node in nodes]
+    for k, swing in enumerate(swings):
+        if swing < SWING_SHARE * max(swings):
+            raise ValueError(f"p{k} swings {swing:.3g} V against {max(swings):.3g} V on the widest node")
+    return [pair_crossings(time, nodes[k], nodes[(k + PHASES // 2) % PHASES], minimum=3)
+            for k in range(PHASES)]
+
+
+def window_spacing(edges, cycles, fraction, end=-1):
+    """Spacing errors and period over the CYCLES periods of phase 0 that end at its edge END.
+
+    END counts from the last edge when negative. The window's periods must
+    agree within FRACTION of their mean. Phase 0's first and last edges of
+    the window are returned with the errors.
+    """
+    reference = rising_times(edges[0], "phase 0 edges")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles must be a whole number of 1 or more")
+    fraction = positive_number(fraction, "fraction")
+    last = reference.size + end if end < 0 else end
+    first = last - int(cycles)
+    if first < 0 or last >= reference.size:
+        raise ValueError(f"phase 0 has {reference.size} edges, too few for {cycles} cycles ending at edge {end}")
+
+    periods = np.diff(reference[first:last + 1])
+    if np.ptp(periods) > fraction * np.mean(periods):
+        raise ValueError(f"phase 0's periods spread by {np.ptp(periods) / np.mean(periods):.3%} "
+                         f"over edges {first} to {last}, above {fraction:.3%}")
+    stretch = stretch_edges(edges, first, last)
+    period = common_period(stretch)
+    return spacing_errors(stretch, period), period, (first, last)
+
+
+def ring_spacing(time, nodes, cycles, fraction, end=-1):
+    """window_spacing of the crossings of p(k) with p(k + 4)."""
+    return window_spacing(ring_phase_edges(time, nodes), cycles, fraction, end)
+
+
+def node_edge_spacing(time, nodes, cycles, fraction, end=-1):
+    """window_spacing of the nodes' own rising edges at mid-swing, node k for phase k.
+
+    These edges carry the slip that the crossings cancel, so the two
+    readings side by side show its size. Each node's mid-swing is taken
+    over the window itself, because a start leaves the nodes' early swings
+    wider or narrower than their settled ones.
+    """
+    if len(nodes) != PHASES:
+        raise ValueError(f"the ring has {PHASES} nodes, not {len(nodes)}")
+    nodes = [waveform(time, node)[1] for node in nodes]
+    time = np.asarray(time, dtype=float)
+
+    def edges_at(window):
+        return [crossings(time, node, (node[window].max() + node[window].min()) / 2, minimum=3) for node in nodes]
+
+    # whole run first, to find the window
+    edges = edges_at(np.ones(time.shape, dtype=bool))
+    _, _, (first, last) = window_spacing(edges, cycles, fraction, end)
+    window = (time >= edges[0][first]) & (time <= edges[0][last])
+    return window_spacing(edges_at(window), cycles, fraction, end)
 
 
 # -----------------------------------------------------------------------------

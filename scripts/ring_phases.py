@@ -51,9 +51,10 @@ SEARCH_FRACTION = 0.003
 SEARCH_LENGTH   = 6
 
 # Spacing is read over the last WINDOW_CYCLES periods of phase 0, which must
-# agree within SETTLE_FRACTION. The slip of the ring's two transitions
-# settles more slowly than its period after a change of band or current, so
-# the crossings' errors over the window before must agree within AGREE.
+# agree within SETTLE_FRACTION. After a change of band or current the ring
+# still creeps past its first settled periods (failure note "Ring-alone start
+# run not settled at ss"), so the errors must also agree within AGREE with
+# those of the window before.
 WINDOW_CYCLES   = 5
 SETTLE_FRACTION = 0.002
 AGREE           = 0.05e-12

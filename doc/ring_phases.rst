@@ -1,0 +1,240 @@
+=====================================
+alfa-lanes ring phases
+=====================================
+
+1 Phase definition
+==================
+
+Phase k of the ring is the instant at which v(p(k)) - v(p(k+4)) rises
+through zero, for k = 0 to 7 with the indices taken mod 8. Phase buffer k
+takes p(k) and p(k+4) and switches at that crossing. Under mismatch the
+ring's two transitions slip against each other, which moves the rising edges
+of the odd nodes against those of the even nodes. The crossing lies midway
+between the rise of one node and the fall of the opposite one, so the slip
+cancels there (failure note "Phase spacing over 6 ps in some mismatch
+samples").
+
+The spacing error of phase k is the mean delay from phase k to phase k+1,
+less one eighth of the mean period. The figure is the largest of the eight
+in magnitude. The ring's own row, ring_spacing, holds that figure to at most
+6 ps at 800 MHz in each of 10 fixed-seed samples at tt, ss and ff, on the
+extracted ring alone with equal node loads and no trim.
+
+2 Bench
+=======
+
+2.1 Circuit
+-----------
+
+The ring_phases bench (scripts/ring_phases.py) takes the ring from the cell
+netlist that signoff hands it, so the extracted ring can replace the
+schematic. The next table lists the parts of its deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 58 24
+
+   * - Part
+     - Circuit
+     - Mismatch
+   * - ring
+     - The ring of the cell netlist, enabled from the operating point
+     - the sample's draws
+   * - node loads
+     - On each node the in of one phase_buffer and the inb of the opposite
+       one. Each buffer drives a sampler_load and a clock_dummy, as in the
+       core.
+     - none
+   * - bench mirror
+     - A current ibench into a copy of the V-to-I's vbn diode (nfet 64/2.4
+       um with six pairs of res_high_po_5p73 of 2.01 um), and its copy into
+       the vbp diode (pfet_01v8_lvt 24/0.7 um)
+     - none
+   * - tap currents
+     - The bias and V-to-I at their operating point, vctrl at each tap
+     - none
+
+The bench parts take a local mc_mm_switch of 0, which the kit's device
+models read in place of the header's. Every node then carries exactly the
+same load, and the figure belongs to the ring alone. The buffers' own
+mismatch is judged in the core by the phases bench (row phase_spacing).
+The bench devices still take their draws, so the ring's draws do not depend
+on them.
+
+2.2 Band and bench current
+--------------------------
+
+The bench current stands for vctrl. The bias and V-to-I give the vbn diode's
+current with vctrl at the low, mid and high taps, and the band is the one
+that the calibration rules pick for N = 16 with those three currents in
+place of the taps. This is the band in which the ring runs at 800 MHz in the
+loop, at its stage current there. A slower extracted ring will pick its own
+band by the same rule. A quadratic through the band's three points gives the
+current for 800 MHz, and a phase run that misses 800 MHz by over 1 % is
+retuned once.
+
+2.3 Runs
+--------
+
+The first run holds p0 and p4 apart for the operating point, runs band 4 at
+the mid tap's current for 40 ns, and must hold its last five periods within
+0.2 %. Its end state starts every later run. The phase run lasts 22 periods
+at a maximum step of 1/200 of the period. It is read over the last five
+periods of phase 0, which must agree within 0.2 %, and its eight errors must
+agree within 0.05 ps with those of the five periods before. A simulation
+error, a missing or garbled waveform, an unsettled run or a band search
+without a result ends the bench with a non-zero exit.
+
+2.4 Figures
+-----------
+
+The next table lists what the bench prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - spacing_error_ps
+     - Worst spacing error of the eight crossings (row ring_spacing)
+   * - node_edge_error_ps
+     - The same for the nodes' own rising edges at mid-swing, which carry
+       the slip. No row holds it.
+   * - nominal_spacing_error_ps
+     - spacing_error_ps of the circuit without mismatch, printed by the
+       first sample of a corner and by a run without a seed
+   * - spacing_ps
+     - One eighth of the measured period
+   * - frequency_mhz
+     - Frequency of the phase run
+   * - band, bench_current_ua
+     - Band and bench current of the phase run
+   * - cpu_min
+     - Simulator CPU time of the bench
+
+3 Use
+=====
+
+The ring's sign-off configuration is not written yet. Until then
+benches/ring_schematic.toml includes signoff/ring.limits.toml, lists the
+ring with its schematic and no layout, and runs the bench on the schematic.
+The next command runs the 10 samples at one corner, one at a time.
+
+.. code-block:: text
+
+   signoff sim -j 1 benches/ring_schematic.toml ring_phases --corner tt
+
+4 Results on the schematic ring
+===============================
+
+The bench of commit 3724024 was run once at each corner on the schematic
+ring, phase buffers, bias and V-to-I of commit 0962620, with ``signoff sim
+-j 1 benches/ring_schematic.toml ring_phases --corner CORNER``, one sample
+at a time, between 02:11 and 02:36 UTC on 22 December 2026. The machine was
+running other simulations at the same time, so the CPU times are high by an
+unknown share. The next table gives each sample's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 1
+     - 2.13
+     - 1.92
+     - 2.26
+   * - 2
+     - 1.00
+     - 1.19
+     - 0.92
+   * - 3
+     - 1.20
+     - 1.51
+     - 1.15
+   * - 4
+     - 1.18
+     - 1.23
+     - 1.15
+   * - 5
+     - 1.21
+     - 1.42
+     - 1.08
+   * - 6
+     - 1.37
+     - 1.17
+     - 1.53
+   * - 7
+     - 0.97
+     - 1.24
+     - 0.70
+   * - 8
+     - 0.88
+     - 0.82
+     - 0.86
+   * - 9
+     - 0.98
+     - 1.11
+     - 0.84
+   * - 10
+     - 1.40
+     - 1.72
+     - 1.82
+
+The next table gives the other figures of the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 5
+     - 7
+     - 3
+   * - bench current (uA)
+     - 275.2 to 277.0
+     - 225.1 to 226.7
+     - 314.8 to 316.3
+   * - frequency (MHz)
+     - 797.7 to 802.2
+     - 797.0 to 800.0
+     - 801.0 to 803.9
+   * - spacing (ps)
+     - 155.8 to 156.7
+     - 156.2 to 156.8
+     - 155.5 to 156.1
+   * - nominal spacing error (ps)
+     - 0.06
+     - 0.07
+     - 0.05
+   * - nominal circuit's frequency (MHz)
+     - 798.9
+     - 796.8
+     - 801.6
+   * - node edges, worst sample (ps)
+     - 5.34
+     - 6.85
+     - 4.88
+   * - CPU minutes a sample
+     - 0.56 to 0.67
+     - 0.53 to 0.80
+     - 0.80 to 1.07
+   * - CPU minutes, sample 1 with the nominal circuit
+     - 1.26
+     - 1.21
+     - 2.15
+
+Every sample meets the 6 ps row at every corner, with 2.26 ps the worst
+(ff, seed 1), and the band at each corner is the one that the loop bench
+takes there. The nodes' own rising edges read up to 5.34, 6.85 and 4.88 ps
+in the same runs. In every phase run the eight errors over the last five
+periods agreed with those over the five before within 0.017 ps. Seed
+numbers name draws of this deck only, and they are not the same devices'
+draws as in the phases bench.

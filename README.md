@@ -161,12 +161,19 @@ The run checks three planted faults (a loop-filter resistor segment drawn at a
 tenth of its length, a PFD reset pull-up at minimum width and a lock detector
 that accepts one count off), each a patch in tests/faults/.
 
+The ring is the block to be drawn, and its own row, ring_spacing in
+signoff/ring.limits.toml, reads the ring alone. Until the ring's
+configuration is written, `signoff sim -j 1 benches/ring_schematic.toml
+ring_phases --corner tt` runs that row's ten samples on the schematic ring.
+doc/ring_phases.rst defines the ring's phases at the crossings of opposite
+nodes and gives the bench and its figures.
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and pll_core.sp that places them |
-| benches/ | ngspice decks, the lane-sampler load, the loop's settling run and the crossing corners |
+| benches/ | ngspice decks, the lane-sampler load, the loop's settling run, the crossing corners and the ring's schematic configuration |
 | scripts/ | Command benches and plot generators |
 | alfa_lanes/ | Measurements, calibration rules and ngspice runs, with tests in tests/ |
 | model/ | Sampled loop model, its parameter runs and the jitter estimate |

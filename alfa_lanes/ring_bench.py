@@ -3,7 +3,10 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
+
+from alfa_lanes import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLER_LOAD = ROOT / "benches" / "sampler_load.sp"
@@ -121,3 +124,43 @@ def band_sweep(vctrl, bands, starts, vdd, enable_at):
         stepped = steps([vdd if band >> bit & 1 else 0.0 for band in bands], starts)
         text = text.replace(f"Vb{bit}    b{bit}_src    0  {first}", f"Vb{bit}    b{bit}_src    0  {stepped}")
     return text
+
+
+# -----------------------------------------------------------------------------
+# runs shared by the ring benches
+# -----------------------------------------------------------------------------
+
+TAPS = ("vtap_lo", "vtap_mid", "vtap_hi")
+
+
+def bias_taps(name):
+    """Supply and trim taps from the bias block's operating point."""
+    body = oscillator(0.9, 0, "{vdd}", "0") + """
+.control
+set num_threads=1
+op
+print v(vdd) v(vtap_lo) v(vtap_mid) v(vtap_hi)
+.endc
+"""
+    log = spice.run(name, body, includes=[SAMPLER_LOAD])
+    values = {}
+    for node in ("vdd", *TAPS):
+        hit = re.search(rf"^v\({node}\)\s*=\s*(\S+)", log, re.MULTILINE)
+        if not hit:
+            raise spice.SimulationError(f"operating point gave no v({node})")
+        values[node] = float(hit[1])
+    return values
+
+
+def transient(step, stop, name, vectors):
+    """Control block of one transient that writes VECTORS to NAME.txt."""
+    return f"""
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {name}.txt {' '.join(vectors)}
+.endc
+"""

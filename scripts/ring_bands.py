@@ -2,7 +2,6 @@
 # ring_bands.py    ring frequency of every band across the tuning window
 # -----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from alfa_lanes import bands, calibration, measure, phases, power, spice
-from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps, oscillator
+from alfa_lanes.ring_bench import (SAMPLER_LOAD, TAPS, band_sweep, bias_taps, frequency_steps, oscillator,
+                                   transient)
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -19,7 +19,6 @@ from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps, osc
 
 # The mid tap stands for the middle of the window (vdd/2, near 0.9 V).
 WINDOW          = (0.45, 1.35)
-TAPS            = ("vtap_lo", "vtap_mid", "vtap_hi")
 BAND_ORDER      = (7, 6, 5, 4, 3, 2, 1, 0)
 TARGETS         = {12: 12 * calibration.REFERENCE_HZ, 16: 16 * calibration.REFERENCE_HZ}
 GAIN_N          = 16
@@ -50,25 +49,6 @@ SPAN_BOUND      = 1.9
 # Runs
 # -----------------------------------------------------------------------------
 
-def operating_point():
-    """Supply and trim taps from the bias block's operating point."""
-    body = oscillator(0.9, 0, "{vdd}", "0") + """
-.control
-set num_threads=1
-op
-print v(vdd) v(vtap_lo) v(vtap_mid) v(vtap_hi)
-.endc
-"""
-    log = spice.run("ring_bands_op", body, includes=[SAMPLER_LOAD])
-    values = {}
-    for name in ("vdd", *TAPS):
-        hit = re.search(rf"^v\({name}\)\s*=\s*(\S+)", log, re.MULTILINE)
-        if not hit:
-            raise spice.SimulationError(f"operating point gave no v({name})")
-        values[name] = float(hit[1])
-    return values
-
-
 def plan(floors):
     """Start of each band's window, its reading start, and the run's end, for lower bounds on the frequencies."""
     settled = ENABLE_AT + START_PERIODS / floors[BAND_ORDER[0]]
@@ -77,20 +57,6 @@ def plan(floors):
         starts.append(time)
         time += DWELL_PERIODS / floors[band]
     return starts, settled, time
-
-
-def transient(step, stop, name, vectors):
-    """Control block of one transient that writes VECTORS to NAME.txt."""
-    return f"""
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {name}.txt {' '.join(vectors)}
-.endc
-"""
 
 
 def point_run(index, vctrl, vdd, floors, fastest):
@@ -189,7 +155,7 @@ def trimmed_band(frequency, n_div):
 
 def main():
     spice.corner()
-    taps = operating_point()
+    taps = bias_taps("ring_bands_op")
     vdd = taps["vdd"]
     named = {**{f"{v:g}": v for v in WINDOW}, **{tap: taps[tap] for tap in TAPS}}
     points = sorted(set(named.values()), reverse=True)

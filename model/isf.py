@@ -231,48 +231,85 @@ def oscillator_body(band, vctrl, state=None):
     return ring_bench.oscillator(vctrl, band, "{vdd}", "{vdd}") + "\n" + initial_conditions(state)
 
 
-def settle_ring(band, vctrl, period, name="jitter_settle"):
-    """Ring run from its enable until its period holds still.
+def band_alters(band, vdd):
+    """Control lines that set the band code of an oscillator_body deck."""
+    return [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0:g}" for bit in range(3)]
 
-    The rail switches kick vbp and vbn at the enable, and the ring takes
-    tens of cycles to recover. Each run continues from the state of the
-    one before until the last SETTLED_WINDOWS windows agree.
+
+def settle_rings(points, period, vdd, name="jitter_settle"):
+    """Ring runs from the enable until each point's period holds still.
+
+    POINTS lists (band, vctrl). The rail switches kick vbp and vbn at the
+    enable, and the ring takes tens of cycles to recover. The first run of
+    every point goes in one deck, each from its own operating point, and a
+    point that has not settled continues from its own state, one run a deck,
+    until its last SETTLED_WINDOWS windows agree. Returns a Settling for
+    each point.
     """
     # At ff and -40 C a step of a fiftieth of the period takes twice the
     # Newton iterations of a hundredth, so the finer step is the cheaper.
     max_step = period / SETTLE_STEPS
     _, _, run_dir = spice.corner()
-    state, edges, offset, largest = None, [], 0.0, math.inf
-    for index in range(SETTLE_RUNS):
-        run = f"{name}_{index}"
-        stop = (SETTLE_CYCLES if index == 0 else MORE_CYCLES) * period
-        body = oscillator_body(band, vctrl, state) + f"""
+    if not points:
+        raise ValueError("no ring to settle")
+
+    # first runs, one deck
+    stop = SETTLE_CYCLES * period
+    steps = []
+    for index, (band, vctrl) in enumerate(points):
+        if index:
+            steps += band_alters(band, vdd) + [f"alter vctrl dc={vctrl:.10g}"]
+        run = f"{name}_b{band}_0"
+        steps += [f"tran {stop / STATE_ROWS:.4e} {stop:.4e} 0 {max_step:.4e}",
+                  f"wrdata {run}.txt v(p0) v(vddr)",
+                  "linearize",
+                  f"wrdata {run}_state.txt all",
+                  "destroy all"]
+    band, vctrl = points[0]
+    spice.run(f"{name}_0", oscillator_body(band, vctrl) + settle_control(steps), includes=ring_bench.INCLUDES)
+
+    settled_points = []
+    for band, vctrl in points:
+        train, offset, state = read_settling(run_dir / f"{name}_b{band}_0", [], 0.0)
+        done, largest = settled(np.concatenate(train))
+        runs = 1
+        while not done and runs < SETTLE_RUNS:
+            run = f"{name}_b{band}_{runs}"
+            stop = MORE_CYCLES * period
+            spice.run(run, oscillator_body(band, vctrl, state) + settle_control([
+                f"tran {stop / STATE_ROWS:.4e} {stop:.4e} 0 {max_step:.4e}",
+                f"wrdata {run}.txt v(p0) v(vddr)",
+                "linearize",
+                f"wrdata {run}_state.txt all"]), includes=ring_bench.INCLUDES)
+            train, offset, state = read_settling(run_dir / run, train, offset)
+            done, largest = settled(np.concatenate(train))
+            runs += 1
+        edges = np.concatenate(train)
+        if not done:
+            raise ValueError(f"band {band}: the ring has not settled by the end of its {SETTLE_RUNS} settling "
+                             f"runs ({edges.size} cycles): its mean period still changes {largest * 100:.2g} % "
+                             f"from one {WINDOW}-cycle window to the next")
+        steady = float(np.mean(np.diff(edges[-SETTLED_WINDOWS * WINDOW - 1:])))
+        settled_points.append(Settling(state, edges.size, largest, steady, runs))
+    return settled_points
+
+
+def settle_control(steps):
+    return """
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {stop / STATE_ROWS:.4e} {stop:.4e} 0 {max_step:.4e}
-wrdata {run}.txt v(p0) v(vddr)
-linearize
-wrdata {run}_state.txt all
-.endc
-"""
-        spice.run(run, body, includes=ring_bench.INCLUDES)
-        wave = spice.read_wrdata(run_dir / f"{run}.txt", names=["time", "v(p0)", "v(vddr)"])
-        level = float(np.mean(wave["v(vddr)"])) / 2
-        edges.append(offset + measure.crossings(wave["time"], wave["v(p0)"], level, minimum=0))
-        offset += float(wave["time"][-1])
-        state = read_state(run_dir / f"{run}_state.txt")
+""" + "\n".join(steps) + "\n.endc\n"
 
-        train = np.concatenate(edges)
-        done, largest = settled(train)
-        if done:
-            steady = float(np.mean(np.diff(train[-SETTLED_WINDOWS * WINDOW - 1:])))
-            return Settling(state, train.size, largest, steady, index + 1)
-    raise ValueError(f"the ring has not settled by the end of its {SETTLE_RUNS} settling runs "
-                     f"({train.size} cycles): its mean period still changes {largest * 100:.2g} % from one "
-                     f"{WINDOW}-cycle window to the next")
+
+def read_settling(stem, train, offset):
+    """Rising p0 edges of one settling run added to TRAIN, the next run's time offset and the end state."""
+    wave = spice.read_wrdata(f"{stem}.txt", names=["time", "v(p0)", "v(vddr)"])
+    level = float(np.mean(wave["v(vddr)"])) / 2
+    train = train + [offset + measure.crossings(wave["time"], wave["v(p0)"], level, minimum=0)]
+    return train, offset + float(wave["time"][-1]), read_state(f"{stem}_state.txt")
 
 
 def oscillator_deck(band, vctrl, stop, max_step, name, state, kick_at=(), charge=0.0):

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +15,7 @@ import numpy as np
 
 from alfa_lanes import measure, spice
 from alfa_lanes.calibration import REFERENCE_HZ
-from model import isf, noise
+from model import isf, noise, trim
 
 ROOT               = Path(__file__).resolve().parents[1]
 BAND_HZ            = (1e4, 25e6)
@@ -206,57 +207,128 @@ def device_label(path):
 
 
 # -----------------------------------------------------------------------------
-# estimate at one corner
+# bands that calibration can leave at the target
 # -----------------------------------------------------------------------------
 
-@dataclass
-class Estimate:
-    figures: dict
-    notes: list
-    spectra: dict = field(default_factory=dict)
-    cpu_s: float = 0.0
+@dataclass(frozen=True)
+class BandPoint:
+    band:          int
+    vctrl:         float
+    pump_code:     int
+    transfers:     dict
+    gain_hz_per_v: float = None
+    chosen:        bool = False
 
 
-def measure_ring(band, vctrl, carrier_hz):
-    """ISF from the unkicked and kicked runs, with the frozen ring's noise and gains.
+def window_points(parameters, n_div):
+    """Trim points of every band that locks at N x 50 MHz between the low and high taps.
 
-    Both runs restart from the state in which the settling runs left the
-    ring, so they are identical up to the first kick.
+    A search count one off leaves calibration in the neighbouring band, and
+    the trim keeps any band whose taps bracket the target, so the loop can
+    run in each of them. A band there whose trim fails has no operating
+    point, and fails the estimate.
+    """
+    low, high = parameters.taps["low"], parameters.taps["high"]
+    points = [point for point in trim.trim_points(parameters, n_div) if low <= point.vctrl <= high]
+    if not points:
+        raise JitterError(f"no band locks at {n_div} x 50 MHz between the low tap ({low:.3f} V) "
+                          f"and the high tap ({high:.3f} V)")
+    for point in points:
+        if point.code is None:
+            raise JitterError(f"band {point.band} locks at {point.vctrl:.3f} V between the taps, "
+                              f"and its trim fails ({point.error})")
+    return points
+
+
+# -----------------------------------------------------------------------------
+# ring runs of every band
+# -----------------------------------------------------------------------------
+
+class CpuLog:
+    """CPU seconds of the simulator runs, by stage."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    @contextmanager
+    def count(self, key):
+        start = spice.cpu_seconds()
+        try:
+            yield
+        finally:
+            self.seconds[key] = self.seconds.get(key, 0.0) + spice.cpu_seconds() - start
+
+    @property
+    def total(self):
+        return sum(self.seconds.values())
+
+
+def measure_rings(points, carrier_hz, vdd, cpu):
+    """ISF from the unkicked and kicked runs, with the frozen ring's noise and gains, by band.
+
+    Each band's free and kicked runs restart from the state in which its
+    settling runs left the ring, so they are identical up to the first
+    kick. The first settling run of every band goes in one deck, as do
+    the frozen rings.
     """
     period = 1 / carrier_hz
-    settling = isf.settle_ring(band, vctrl, period)
     max_step = period / isf.STEPS_PER_CYCLE
-    stop = isf.run_length(settling.period)
-    free = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_free", settling.state)
-    level = float(np.mean(free["v(vddr)"])) / 2
-    rising = measure.crossings(free["time"], free["v(p0)"], level, minimum=3)
-    steady, change = isf.settled(rising, windows=None)
-    if not steady:
-        raise JitterError(f"the restarted ring's mean period changes {change * 100:.2g} % from one "
-                          f"{isf.WINDOW}-cycle window to the next, so it is not running steadily")
-    running = measure.frequency_hz(rising)
-    if abs(running / carrier_hz - 1) > FREQUENCY_MATCH:
-        raise JitterError(f"the ring runs at {running / 1e6:.1f} MHz at band {band}, "
-                          f"vctrl {vctrl:.3f} V, not near {carrier_hz / 1e6:.0f} MHz")
-
     grid = (np.arange(isf.KICKS) + 0.5) / isf.KICKS
-    volts = np.array([isf.folded_cycle(free["time"], free[f"v({node})"], rising, grid)
-                      for node in isf.NODES]).T
-    vbn = float(np.mean(isf.folded_cycle(free["time"], free["v(vbn)"], rising, grid)))
-    vbp = float(np.mean(isf.folded_cycle(free["time"], free["v(vbp)"], rising, grid)))
-    frozen = noise.frozen_ring(band, volts, vbn, vbp, running)
+    with cpu.count("settling"):
+        settlings = isf.settle_rings([(point.band, point.vctrl) for point in points], period, vdd)
 
-    swing = float(np.ptp(volts[:, 0]))
-    charge = isf.KICK_SHARE * float(np.mean(frozen.capacitance)) * swing
-    times = isf.kick_times(rising, grid, isf.LEAD * period)
-    kicked = isf.oscillator_deck(band, vctrl, stop, max_step, "jitter_kicked", settling.state, times, charge)
-    delays = isf.kick_delays(isf.crossing_trains(free, level), isf.crossing_trains(kicked, level),
-                             times, 1 / running)
-    kicked_rising = measure.crossings(kicked["time"], kicked["v(p0)"], level, minimum=3)
-    phases = isf.kick_phases(kicked_rising, times, 1 / running)
-    values = isf.periodic_resample(phases, delays / charge, grid)
-    return dict(running=running, frozen=frozen, isf=values, charge=charge, swing=swing,
-                settling=settling, change=change)
+    # unkicked runs
+    runs = {}
+    for point, settling in zip(points, settlings):
+        band = point.band
+        stop = isf.run_length(settling.period)
+        with cpu.count(("free", band)):
+            free = isf.oscillator_deck(band, point.vctrl, stop, max_step, f"jitter_free_b{band}", settling.state)
+        level = float(np.mean(free["v(vddr)"])) / 2
+        rising = measure.crossings(free["time"], free["v(p0)"], level, minimum=3)
+        steady, change = isf.settled(rising, windows=None)
+        if not steady:
+            raise JitterError(f"band {band}: the restarted ring's mean period changes {change * 100:.2g} % "
+                              f"from one {isf.WINDOW}-cycle window to the next, so it is not running steadily")
+        running = measure.frequency_hz(rising)
+        if abs(running / carrier_hz - 1) > FREQUENCY_MATCH:
+            raise JitterError(f"the ring runs at {running / 1e6:.1f} MHz at band {band}, "
+                              f"vctrl {point.vctrl:.3f} V, not near {carrier_hz / 1e6:.0f} MHz")
+        volts = np.array([isf.folded_cycle(free["time"], free[f"v({node})"], rising, grid)
+                          for node in isf.NODES]).T
+        vbn = float(np.mean(isf.folded_cycle(free["time"], free["v(vbn)"], rising, grid)))
+        vbp = float(np.mean(isf.folded_cycle(free["time"], free["v(vbp)"], rising, grid)))
+        runs[band] = dict(free=free, level=level, rising=rising, running=running, change=change,
+                          volts=volts, vbn=vbn, vbp=vbp, stop=stop, settling=settling)
+
+    with cpu.count("frozen"):
+        frozen = noise.frozen_rings([noise.HeldPoint(band, run["volts"], run["vbn"], run["vbp"], run["running"])
+                                     for band, run in runs.items()], vdd)
+
+    # kicked runs
+    rings = {}
+    for point, held in zip(points, frozen):
+        band, run = point.band, runs[point.band]
+        swing = float(np.ptp(run["volts"][:, 0]))
+        charge = isf.KICK_SHARE * float(np.mean(held.capacitance)) * swing
+        times = isf.kick_times(run["rising"], grid, isf.LEAD * period)
+        with cpu.count(("kicked", band)):
+            kicked = isf.oscillator_deck(band, point.vctrl, run["stop"], max_step, f"jitter_kicked_b{band}",
+                                         run["settling"].state, times, charge)
+        delays = isf.kick_delays(isf.crossing_trains(run["free"], run["level"]),
+                                 isf.crossing_trains(kicked, run["level"]), times, 1 / run["running"])
+        kicked_rising = measure.crossings(kicked["time"], kicked["v(p0)"], run["level"], minimum=3)
+        phases = isf.kick_phases(kicked_rising, times, 1 / run["running"])
+        values = isf.periodic_resample(phases, delays / charge, grid)
+        rings[band] = dict(running=run["running"], frozen=held, isf=values, charge=charge, swing=swing,
+                           settling=run["settling"], change=run["change"])
+    return rings
+
+
+def gate_weights(ring):
+    """Fractional frequency change per volt on vbn and on vbp, from the ISF and the held ring's gains."""
+    frozen, h = ring["frozen"], ring["isf"]
+    return (-NODES * float(np.mean(h * frozen.gain_vbn)), -NODES * float(np.mean(h * frozen.gain_vbp)))
 
 
 def output_noise(frequency, carrier_hz, fractional, current, r1_ohm, temperature_k, transfers):
@@ -343,41 +415,39 @@ def judge_replaced(replaced, device_ps, total_ps, limit=REPLACED_SHARE):
     return notes
 
 
-def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
-             gain_hz_per_v=None, run=None):
-    """Random jitter at N x 50 MHz, in ps rms from 10 kHz to 25 MHz, by source.
+@dataclass
+class Estimate:
+    point:    BandPoint
+    figures:  dict
+    notes:    list      # the band's operating point, ISF and gain
+    devices:  list      # the sources by device
+    replaced: list      # a note on each device whose channel noise was replaced
+    leader:   str
+    spectra:  dict = field(default_factory=dict)
 
-    BAND, VCTRL and PUMP_CODE are the trimmed operating point that the
-    calibration rules give at this corner. TRANSFERS maps each name of
-    TRANSFERS to a python-control system (or a function of frequency in Hz)
-    of the loop at that point. R1_OHM is the measured filter resistor,
-    RESET_S the PFD's reset pulse, GAIN_HZ_PER_V the measured oscillator gain
-    at the lock point, which the ISF must reproduce. RUN names the run for
-    the plot. The figures are jitter_ps and jitter_<source>_ps for each of
-    SOURCES.
+
+def band_estimate(point, ring, gates, pump, r1_ohm, reset_s, n_div, temperature):
+    """Random jitter of one band from its runs, in ps rms from 10 kHz to 25 MHz, by source.
+
+    POINT gives the band, lock vctrl and pump code with the loop's transfers
+    there (each name of TRANSFERS, a python-control system or a function of
+    frequency in Hz) and the measured oscillator gain, which the ISF must
+    reproduce. RING, GATES and PUMP are the band's runs, R1_OHM the
+    measured filter resistor and RESET_S the PFD's reset pulse. The
+    figures are jitter_ps and jitter_<source>_ps for each of SOURCES.
     """
+    transfers = point.transfers
     missing = [name for name in TRANSFERS if name not in transfers]
     if missing:
         raise JitterError(f"no transfer function for {', '.join(missing)}")
-    r1_ohm = measure.positive_number(r1_ohm, "R1")
-    reset_s = measure.positive_number(reset_s, "reset pulse")
     carrier = n_div * REFERENCE_HZ
-    temperature = noise.temperature_k()
-    cpu_start, started = spice.cpu_seconds(), time.time()
-
-    # ring, its gate lines and the pump
-    ring = measure_ring(band, vctrl, carrier)
     frozen, h = ring["frozen"], ring["isf"]
-    weight_vbn = -NODES * float(np.mean(h * frozen.gain_vbn))
-    weight_vbp = -NODES * float(np.mean(h * frozen.gain_vbp))
-    gates = noise.gate_noise(band, vctrl, weight_vbn, weight_vbp)
     isf_gain = gates.gain * ring["running"]
-    if gain_hz_per_v is not None:
-        ratio = isf_gain / measure.positive_number(gain_hz_per_v, "oscillator gain")
+    if point.gain_hz_per_v is not None:
+        ratio = isf_gain / measure.positive_number(point.gain_hz_per_v, "oscillator gain")
         if not GAIN_MATCH[0] <= ratio <= GAIN_MATCH[1]:
-            raise JitterError(f"the ISF gives an oscillator gain of {isf_gain / 1e6:.0f} MHz/V "
-                              f"against {gain_hz_per_v / 1e6:.0f} MHz/V measured")
-    pump = noise.pump_noise(pump_code, vctrl)
+            raise JitterError(f"band {point.band}: the ISF gives an oscillator gain of {isf_gain / 1e6:.0f} "
+                              f"MHz/V against {point.gain_hz_per_v / 1e6:.0f} MHz/V measured")
 
     # sources through the loop
     frequency = frequency_grid()
@@ -413,11 +483,9 @@ def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
                 + judge_replaced(pump.replaced, pump_share, total))
     leader, _ = largest(shares)
     settling = ring["settling"]
-    cpu = spice.cpu_seconds() - cpu_start
+    picked = ", the band that calibration picks" if point.chosen else ""
     notes = [
-        f"Jitter estimate at N = {n_div} ({carrier / 1e6:.0f} MHz), band {band}, vctrl {vctrl:.3f} V, "
-        f"pump code {pump_code}. ngspice has no periodic noise analysis, so every jitter figure here "
-        f"is an estimate from simulated sensitivities and device noise, not a simulated jitter.",
+        f"Band {point.band}{picked}: vctrl {point.vctrl:.3f} V, pump code {point.pump_code}.",
         f"The ring settled {settling.cycles} cycles after its enable, in {settling.runs} run(s) at "
         f"{isf.SETTLE_STEPS} steps a cycle, when its mean period changed at most "
         f"{settling.change * 100:.2g} % from one {isf.WINDOW}-cycle window to the next over the last "
@@ -425,31 +493,117 @@ def estimate(band, vctrl, pump_code, transfers, r1_ohm, reset_s, n_div=16,
         f"steps a cycle, and there the change is at most {ring['change'] * 100:.2g} %.",
         f"Ring ISF from {isf.KICKS} kicks of {ring['charge'] * 1e15:.2f} fC ({isf.KICK_SHARE * 100:.1f} % of "
         f"the node's charge swing) into p0 at {ring['running'] / 1e6:.1f} MHz, read against an unkicked "
-        f"run. The other seven nodes are taken as p0 shifted by their phase. "
-        f"Gamma_rms {np.sqrt(np.mean(gamma ** 2)):.3f}, Gamma_dc {np.mean(gamma):+.4f}.",
+        f"run. Gamma_rms {np.sqrt(np.mean(gamma ** 2)):.3f}, Gamma_dc {np.mean(gamma):+.4f}.",
         f"Oscillator gain from the ISF and the V-to-I {isf_gain / 1e6:.0f} MHz/V"
-        + (f", measured {gain_hz_per_v / 1e6:.0f} MHz/V." if gain_hz_per_v is not None else "."),
-        f"Ring devices from .noise with the ring held at {isf.KICKS} points of its cycle, white noise at "
-        f"the oscillator frequency and flicker through the ISF's DC term. {white_ps:.2f} ps of the "
-        f"ring's {shares['ring']:.2f} ps is white. Largest: {top_names(ring_share)}.",
-        f"V-to-I and bias from .noise through the ring's gate lines. Largest: {top_names(gate_share)}.",
-        f"Pump and replica amplifier from .noise with both sources on for the reset pulse's share of "
-        f"the cycle ({reset_s * REFERENCE_HZ * 100:.2f} %). R1 of {r1_ohm / 1e3:.1f} kOhm as 4kTR at "
-        f"{temperature - 273.15:.0f} C. Reference at a {REFERENCE_FLOOR} dBc/Hz floor. Divider and "
-        f"PFD device noise are not included.",
+        + (f", measured {point.gain_hz_per_v / 1e6:.0f} MHz/V." if point.gain_hz_per_v is not None else "."),
+        f"Largest source: {leader}.",
     ]
-    notes += replaced or ["No noise part of a counted device reads negative or NaN."]
-    notes.append(f"Largest source: {leader}. The jitter runs took {cpu / 60:.2f} CPU min.")
-
+    devices = [
+        f"Ring devices: {white_ps:.2f} ps of the ring's {shares['ring']:.2f} ps is white. "
+        f"Largest: {top_names(ring_share)}.",
+        f"V-to-I and bias through the ring's gate lines. Largest: {top_names(gate_share)}.",
+        f"Pump and replica amplifier. Largest: {top_names(pump_share)}.",
+    ]
     spectra = {
         "frequency_hz": frequency.tolist(),
         "output_dbc": {name: dbc(output[name]).tolist() for name in SOURCES},
         "total_dbc": dbc(sum(output.values())).tolist(),
         "free_running_dbc": dbc(oscillator_phase(frequency, sum(fractional.values()), carrier)).tolist(),
     }
-    result = Estimate(figures, notes, spectra, cpu)
-    write_spectra(result, band, vctrl, pump_code, n_div, run, started)
+    return Estimate(point, figures, notes, devices, replaced, leader, spectra)
+
+
+def worst(estimates):
+    """The estimate with the most jitter; the first of equals."""
+    if not estimates:
+        raise JitterError("no band was estimated")
+    for estimate in estimates:
+        value = estimate.figures.get("jitter_ps")
+        if value is None or not (math.isfinite(value) and value >= 0):
+            raise JitterError(f"band {estimate.point.band}: jitter_ps is not a finite value of zero or more")
+    return max(estimates, key=lambda estimate: estimate.figures["jitter_ps"])
+
+
+@dataclass
+class BandsEstimate:
+    estimates: list
+    worst:     Estimate
+    notes:     list
+    cpu:       CpuLog
+
+
+def estimate_bands(points, r1_ohm, reset_s, n_div=16, run=None):
+    """Random jitter at N x 50 MHz in each band of POINTS, a BandPoint each.
+
+    The runs that serve every band go in one deck each: the first settling
+    run, the frozen rings, the gate lines and the pump. RUN names the run
+    for the plot.
+    """
+    if not points:
+        raise JitterError("no band to estimate")
+    bands = [point.band for point in points]
+    if len(set(bands)) != len(bands):
+        raise JitterError(f"a band is listed twice in {bands}")
+    r1_ohm = measure.positive_number(r1_ohm, "R1")
+    reset_s = measure.positive_number(reset_s, "reset pulse")
+    carrier = n_div * REFERENCE_HZ
+    temperature = noise.temperature_k()
+    vdd = supply_volts()
+    cpu, started = CpuLog(), time.time()
+
+    rings = measure_rings(points, carrier, vdd, cpu)
+    with cpu.count("gates"):
+        gates = noise.gate_noise([(point.band, point.vctrl, *gate_weights(rings[point.band])) for point in points],
+                                 vdd)
+    with cpu.count("pump"):
+        pumps = noise.pump_noise([(point.pump_code, point.vctrl) for point in points], vdd)
+    estimates = [band_estimate(point, rings[point.band], gate, pump, r1_ohm, reset_s, n_div, temperature)
+                 for point, gate, pump in zip(points, gates, pumps)]
+    highest = worst(estimates)
+
+    notes = [
+        f"Jitter estimate at N = {n_div} ({carrier / 1e6:.0f} MHz) in {join(bands)}, every band that "
+        f"locks there between the low and high taps, each at its lock vctrl with the pump code of its "
+        f"trim. ngspice has no periodic noise analysis, so every jitter figure here is an estimate from "
+        f"simulated sensitivities and device noise, not a simulated jitter.",
+        f"Ring ISF from kicks into p0, the other seven nodes taken as p0 shifted by their phase. Ring "
+        f"devices from .noise with the ring held at {isf.KICKS} points of its cycle, white noise at the "
+        f"oscillator frequency and flicker through the ISF's DC term. V-to-I and bias from .noise "
+        f"through the ring's gate lines. Pump and replica amplifier from .noise with both sources on for "
+        f"the reset pulse's share of the cycle ({reset_s * REFERENCE_HZ * 100:.2f} %). R1 of "
+        f"{r1_ohm / 1e3:.1f} kOhm as 4kTR at {temperature - 273.15:.0f} C. Reference at a "
+        f"{REFERENCE_FLOOR} dBc/Hz floor. Divider and PFD device noise are not included.",
+        cost_note(cpu, bands),
+    ]
+    result = BandsEstimate(estimates, highest, notes, cpu)
+    for estimate in estimates:
+        write_spectra(estimate, f"jitter_phase_noise_b{estimate.point.band}.json", n_div, run, started)
+    write_spectra(highest, "jitter_phase_noise.json", n_div, run, started)
     return result
+
+
+def join(bands):
+    names = [str(band) for band in bands]
+    return f"band {names[0]}" if len(names) == 1 else "bands " + ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def cost_note(cpu, bands):
+    """CPU of the jitter runs, shared and by band."""
+    own = {band: cpu.seconds.get(("free", band), 0.0) + cpu.seconds.get(("kicked", band), 0.0) for band in bands}
+    shared = cpu.total - sum(own.values())
+    each = ", ".join(f"band {band} {seconds / 60:.2f}" for band, seconds in own.items())
+    stages = ", ".join(f"{name} {cpu.seconds.get(name, 0.0) / 60:.2f}"
+                       for name in ("settling", "frozen", "gates", "pump"))
+    return (f"The jitter runs took {cpu.total / 60:.2f} CPU min, {cpu.total / 60 / len(bands):.2f} a band. "
+            f"The free and kicked runs of each band took {each}, and the decks that serve every band "
+            f"{shared / 60:.2f} ({stages}).")
+
+
+def supply_volts():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise JitterError("SIGNOFF_VDD is not set to a number, so the bench did not come through signoff") from None
 
 
 def top_names(shares, count=TOP_DEVICES):
@@ -457,8 +611,8 @@ def top_names(shares, count=TOP_DEVICES):
     return ", ".join(f"{name} ({shares[name]:.2f} ps)" for name in ranked)
 
 
-def write_spectra(result, band, vctrl, pump_code, n_div, run, started):
-    """Spectra and figures of one estimate beside the run, for the plot."""
+def write_spectra(estimate, file_name, n_div, run, started):
+    """Spectra and figures of one band's estimate beside the run, for the plot."""
     _, _, run_dir = spice.corner()
     run_dir = Path(run_dir).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", run_dir.name)
@@ -468,15 +622,32 @@ def write_spectra(result, band, vctrl, pump_code, n_div, run, started):
         except ValueError:
             folder = run_dir.name
         run = f"{run_dir.parent.name} bench at {corner}, {folder}"
+    point = estimate.point
     content = dict(corner=corner, run=run, started=time.strftime("%Y-%m-%d %H:%M", time.gmtime(started)),
-                   band=band, vctrl=vctrl, pump_code=pump_code, n_div=n_div,
-                   figures=result.figures, notes=result.notes, **result.spectra)
-    (run_dir / "jitter_phase_noise.json").write_text(json.dumps(content, indent=1))
+                   band=point.band, vctrl=point.vctrl, pump_code=point.pump_code, n_div=n_div,
+                   figures=estimate.figures, notes=estimate.notes + estimate.devices + estimate.replaced,
+                   **estimate.spectra)
+    (run_dir / file_name).write_text(json.dumps(content, indent=1))
 
 
 def report(result):
-    """Print an estimate as the model bench does: notes as comments, then the figures."""
-    for line in result.notes:
+    """Print every band as the model bench does, notes as comments, then the worst band by device."""
+    for line in result.notes[:2]:
         print(f"# {line}", flush=True)
-    for name, value in result.figures.items():
-        spice.figure(name, value)
+    for estimate in result.estimates:
+        for line in estimate.notes:
+            print(f"# {line}", flush=True)
+        for name, value in estimate.figures.items():
+            spice.figure(name, value)
+    highest = result.worst
+    print(f"# Worst band: {highest.point.band}, {highest.figures['jitter_ps']:.2f} ps, "
+          f"largest source {highest.leader}. Its sources by device:", flush=True)
+    for line in highest.devices:
+        print(f"# {line}", flush=True)
+    replaced = [(estimate.point.band, line) for estimate in result.estimates for line in estimate.replaced]
+    for band, line in replaced:
+        print(f"# Band {band}: {line}", flush=True)
+    if not replaced:
+        print("# No noise part of a counted device reads negative or NaN in any band.", flush=True)
+    for line in result.notes[2:]:
+        print(f"# {line}", flush=True)

@@ -411,63 +411,93 @@ def held_ring(band, volts, vbn, vbp):
     return text
 
 
-def frozen_ring(band, volts, vbn, vbp, frequency, name="jitter_frozen"):
-    """Noise, gate transconductance and capacitance at p0, the ring held at each phase.
+@dataclass
+class HeldPoint:
+    band:      int
+    volts:     np.ndarray       # V, eight node voltages for each phase, shape (phases, 8)
+    vbn:       float            # V
+    vbp:       float            # V
+    frequency: float            # Hz, the oscillator's
 
-    VOLTS holds the eight node voltages for each phase, shape (phases, 8).
-    White noise is read at the oscillator's FREQUENCY, because the band
-    switches reach p0 through their capacitors, and flicker at two low
-    frequencies. Only the ring's own devices count as its noise.
+
+def frozen_rings(points, vdd, name="jitter_frozen"):
+    """Noise, gate transconductance and capacitance at p0, each ring held at each phase.
+
+    POINTS lists a HeldPoint for each band, and every point goes in one
+    deck. White noise is read at the oscillator's frequency, because the
+    band switches reach p0 through their capacitors, and flicker at two
+    low frequencies. Only the ring's own devices count as its noise.
+    Returns a FrozenRing for each point.
     """
-    volts = np.asarray(volts, dtype=float)
-    if volts.ndim != 2 or volts.shape[1] != len(NODES):
-        raise ValueError("volts must hold eight node voltages a phase")
+    if not points:
+        raise ValueError("no ring to hold")
+    for point in points:
+        point.volts = np.asarray(point.volts, dtype=float)
+        if point.volts.ndim != 2 or point.volts.shape[1] != len(NODES):
+            raise ValueError("volts must hold eight node voltages a phase")
 
     # A noise run over two points leaves its integrated plot current, so
     # the densities are read one plot back.
-    steps = []
-    for index, point in enumerate(volts):
-        steps += [f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, point)]
-        steps += [f"noise v(sense) vvbn lin 1 {frequency:.6g} {frequency:.6g} 1",
-                  f"wrdata {name}_{index}_white.txt all",
-                  f"noise v(sense) vvbn lin 2 {FLICKER_LOW:g} {FLICKER_HIGH:g} 1",
-                  "setplot previous",
-                  f"wrdata {name}_{index}_flicker.txt all"]
-        steps += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
-                  f"wrdata {name}_{index}_vbn.txt i(vp0)",
-                  "alter vvbn ac=0",
-                  "alter vvbp ac=1",
-                  f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
-                  f"wrdata {name}_{index}_vbp.txt i(vp0)",
-                  "alter vvbp ac=0",
-                  "alter vp0 ac=1",
-                  f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                  f"wrdata {name}_{index}_cap.txt i(vp0)",
-                  "alter vp0 ac=0",
-                  "alter vvbn ac=1",
-                  "destroy all"]
-    circuit = held_ring(band, volts[0], vbn, vbp)
-    spice.run(name, circuit + """
+    setups, steps = [], []
+    for point in points:
+        band_setup = [f"alter vb{bit}_src dc={vdd if point.band >> bit & 1 else 0:g}" for bit in range(3)]
+        band_setup += [f"alter vvbn dc={point.vbn:.6f}", f"alter vvbp dc={point.vbp:.6f}"]
+        setups.append([band_setup + [f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, phase)]
+                       for phase in point.volts])
+        for index, setup in enumerate(setups[-1]):
+            stem = f"{name}_b{point.band}_{index}"
+            steps += setup
+            steps += [f"noise v(sense) vvbn lin 1 {point.frequency:.6g} {point.frequency:.6g} 1",
+                      f"wrdata {stem}_white.txt all",
+                      f"noise v(sense) vvbn lin 2 {FLICKER_LOW:g} {FLICKER_HIGH:g} 1",
+                      "setplot previous",
+                      f"wrdata {stem}_flicker.txt all"]
+            steps += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                      f"wrdata {stem}_vbn.txt i(vp0)",
+                      "alter vvbn ac=0",
+                      "alter vvbp ac=1",
+                      f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                      f"wrdata {stem}_vbp.txt i(vp0)",
+                      "alter vvbp ac=0",
+                      "alter vp0 ac=1",
+                      f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                      f"wrdata {stem}_cap.txt i(vp0)",
+                      "alter vp0 ac=0",
+                      "alter vvbn ac=1",
+                      "destroy all"]
+    first = points[0]
+    circuit = held_ring(first.band, first.volts[0], first.vbn, first.vbp)
+    spice.run(name, circuit + control(steps), includes=ring_bench.INCLUDES)
+    _, _, run_dir = spice.corner()
+    return [read_frozen(run_dir, f"{name}_b{point.band}", point, circuit, setup)
+            for point, setup in zip(points, setups)]
+
+
+def control(steps):
+    return """
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-""" + "\n".join(steps) + "\n.endc\n", includes=ring_bench.INCLUDES)
-    _, _, run_dir = spice.corner()
+""" + "\n".join(steps) + "\n.endc\n"
+
+
+def read_frozen(run_dir, stem, point, circuit, setups):
+    """FrozenRing of one point from its files, any faulty channel part replaced."""
+    phases = point.volts.shape[0]
 
     # white noise with any faulty channel part replaced
-    whites = [read_noise(run_dir / f"{name}_{index}_white.txt") for index in range(volts.shape[0])]
-    setups = [[f"alter v{node} dc={value:.6f}" for node, value in zip(NODES, point)] for point in volts]
-    replaced = repair_channels(f"{name}_bound", circuit, list(zip(setups, whites)), ["xring"],
-                               f"ac lin 1 {frequency:.6g} {frequency:.6g}", "v(sense)",
+    whites = [read_noise(run_dir / f"{stem}_{index}_white.txt") for index in range(phases)]
+    replaced = repair_channels(f"{stem}_bound", circuit, list(zip(setups, whites)), ["xring"],
+                               f"ac lin 1 {point.frequency:.6g} {point.frequency:.6g}", "v(sense)",
                                quiet=["alter vvbn ac=0"])
 
     capacitance, gain_vbn, gain_vbp, white, low, high = [], [], [], [], [], []
     devices = None
-    for index in range(volts.shape[0]):
-        slow = read_noise(run_dir / f"{name}_{index}_flicker.txt")
+    for index in range(phases):
+        slow = read_noise(run_dir / f"{stem}_{index}_flicker.txt")
         if not np.allclose(slow.frequency, [FLICKER_LOW, FLICKER_HIGH], rtol=1e-6):
-            raise NoiseError(f"{name}_{index}_flicker.txt: not read at {FLICKER_LOW:g} and {FLICKER_HIGH:g} Hz")
+            raise NoiseError(f"{stem}_{index}_flicker.txt: not read at {FLICKER_LOW:g} and {FLICKER_HIGH:g} Hz")
         ring = sorted(whites[index].blocks("xring"))
         if not ring:
             raise NoiseError("no noise from the ring's devices")
@@ -478,9 +508,9 @@ set wr_vecnames
         white.append([whites[index].white[d][0] for d in devices])
         low.append([slow.flicker[d][0] for d in devices])
         high.append([slow.flicker[d][1] for d in devices])
-        gain_vbn.append(read_response(run_dir / f"{name}_{index}_vbn.txt")[0].real)
-        gain_vbp.append(read_response(run_dir / f"{name}_{index}_vbp.txt")[0].real)
-        admittance = -read_response(run_dir / f"{name}_{index}_cap.txt")[0]
+        gain_vbn.append(read_response(run_dir / f"{stem}_{index}_vbn.txt")[0].real)
+        gain_vbp.append(read_response(run_dir / f"{stem}_{index}_vbp.txt")[0].real)
+        admittance = -read_response(run_dir / f"{stem}_{index}_cap.txt")[0]
         capacitance.append(admittance.imag / (2 * math.pi * CAP_FREQUENCY))
 
     # a device with no flicker keeps a nominal slope, which multiplies zero
@@ -515,56 +545,68 @@ def sweep_transfer():
     return f"ac dec {points} {start:g} {stop:g}"
 
 
-def gate_noise(band, vctrl, weight_vbn, weight_vbp, name="jitter_gates"):
-    """Fractional frequency noise from the devices that drive vbn and vbp.
+def gate_noise(points, vdd, name="jitter_gates"):
+    """Fractional frequency noise from the devices that drive vbn and vbp, at each point.
 
-    The ring is disabled, so that the bias and V-to-I settle to a plain
-    operating point while its gates still load vbn and vbp. WEIGHT_VBN and
-    WEIGHT_VBP are the ring's fractional frequency change per volt on each
-    gate line, from its ISF, and noiseless controlled sources add them up.
+    POINTS lists (band, vctrl, weight_vbn, weight_vbp), and every point
+    goes in one deck. The ring is disabled, so that the bias and V-to-I
+    settle to a plain operating point while its gates still load vbn and
+    vbp. The weights are the ring's fractional frequency change per volt
+    on each gate line, from its ISF, and noiseless controlled sources add
+    them up. Returns a GateNoise for each point.
     """
+    if not points:
+        raise ValueError("no gate lines to run")
+    band, vctrl, weight_vbn, weight_vbp = points[0]
     circuit = ring_bench.oscillator(vctrl, band, "{vdd}", "0") + f"""
 * fractional frequency from the gate lines
 Eyn   yn  0   vbn 0  {weight_vbn:.6e}
 Ey    y   yn  vbp 0  {weight_vbp:.6e}
 """
-    body = circuit + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-alter vctrl ac=1
-{sweep_command("v(y)", "vctrl")}
-setplot noise1
-wrdata {name}_noise.txt all
-ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}
-wrdata {name}_gain.txt v(y)
-.endc
-"""
-    spice.run(name, body, includes=ring_bench.INCLUDES)
+    setups, steps = [], []
+    for band, vctrl, weight_vbn, weight_vbp in points:
+        setups.append([f"alter vb{bit} dc={vdd if band >> bit & 1 else 0:g}" for bit in range(3)]
+                      + [f"alter vctrl dc={vctrl:.10g}", f"alter eyn gain={weight_vbn:.6e}",
+                         f"alter ey gain={weight_vbp:.6e}"])
+        steps += setups[-1] + ["alter vctrl ac=1",
+                               sweep_command("v(y)", "vctrl"),
+                               "setplot previous",
+                               f"wrdata {name}_b{band}_noise.txt all",
+                               f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                               f"wrdata {name}_b{band}_gain.txt v(y)",
+                               "alter vctrl ac=0",
+                               "destroy all"]
+    spice.run(name, circuit + control(steps), includes=ring_bench.INCLUDES)
     _, _, run_dir = spice.corner()
-    table = read_noise(run_dir / f"{name}_noise.txt")
-    table.replaced = repair_channels(f"{name}_bound", circuit, [((), table)], ["xv2i", "xbias"],
-                                     sweep_transfer(), "v(y)")
-    return GateNoise(table, read_response(run_dir / f"{name}_gain.txt")[0].real)
+    gates = []
+    for (band, *_), setup in zip(points, setups):
+        table = read_noise(run_dir / f"{name}_b{band}_noise.txt")
+        table.replaced = repair_channels(f"{name}_bound_b{band}", circuit, [(setup, table)], ["xv2i", "xbias"],
+                                         sweep_transfer(), "v(y)")
+        gates.append(GateNoise(table, read_response(run_dir / f"{name}_b{band}_gain.txt")[0].real))
+    return gates
 
 
 # -----------------------------------------------------------------------------
 # charge pump at the lock point
 # -----------------------------------------------------------------------------
 
-def pump_noise(code, vctrl, name="jitter_pump"):
-    """Output current noise of the pump with both sources on, vctrl held.
+def pump_noise(points, vdd, name="jitter_pump"):
+    """Output current noise of the pump with both sources on, vctrl held, at each point.
 
-    The bias feeds the pump and its replica amplifier, and its other
-    outputs go to diode loads.
+    POINTS lists (code, vctrl), and every point goes in one deck. The bias
+    feeds the pump and its replica amplifier, and its other outputs go to
+    diode loads. Returns a DeviceNoise for each point.
     """
+    if not points:
+        raise ValueError("no pump point to run")
+    code, vctrl = points[0]
     text = "Vdd  vdd  0  {vdd}\n"
     levels = {"en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
     levels.update({f"c{bit}": code >> bit & 1 for bit in range(3)})
     for node, bit in levels.items():
         text += f"V{node}_src {node}_src 0 {'{vdd}' if bit else '0'}\n" + ring_bench.driver(f"{node}_src", node)
-    text += f"""
+    circuit = text + f"""
 Xbias  vdd 0 en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
 XLV    ib_v2i   ib_v2i   vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLF    ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -574,20 +616,20 @@ Xpump  vdd 0 en ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl  charge_pump
 Vhold  vctrl 0 dc {vctrl:.6f} ac 1
 Hsense sense 0 Vhold 1
 """
-    circuit = text
-    text += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{sweep_command("v(sense)", "vhold")}
-setplot noise1
-wrdata {name}_noise.txt all
-.endc
-"""
-    spice.run(name, text, includes=ring_bench.INCLUDES)
+    setups, steps = [], []
+    for index, (code, vctrl) in enumerate(points):
+        setups.append([f"alter vc{bit}_src dc={vdd if code >> bit & 1 else 0:g}" for bit in range(3)]
+                      + [f"alter vhold dc={vctrl:.6f}"])
+        steps += setups[-1] + [sweep_command("v(sense)", "vhold"),
+                               "setplot previous",
+                               f"wrdata {name}_{index}_noise.txt all",
+                               "destroy all"]
+    spice.run(name, circuit + control(steps), includes=ring_bench.INCLUDES)
     _, _, run_dir = spice.corner()
-    table = read_noise(run_dir / f"{name}_noise.txt")
-    table.replaced = repair_channels(f"{name}_bound", circuit, [((), table)], ["xpump", "xbias"],
-                                     sweep_transfer(), "v(sense)", quiet=["alter vhold ac=0"])
-    return table
+    tables = []
+    for index, setup in enumerate(setups):
+        table = read_noise(run_dir / f"{name}_{index}_noise.txt")
+        table.replaced = repair_channels(f"{name}_bound_{index}", circuit, [(setup, table)], ["xpump", "xbias"],
+                                         sweep_transfer(), "v(sense)", quiet=["alter vhold ac=0"])
+        tables.append(table)
+    return tables

@@ -113,15 +113,13 @@ def print_parameters(parameters):
 
 
 def jitter_figures(parameters):
-    """Random jitter estimate at N = 16 on the operating point that calibration gives."""
-    trimmed = calibrated(parameters, JITTER_N)
-    if trimmed is None:
-        raise ValueError(f"calibration fails at N = {JITTER_N}, so there is no operating point for jitter")
-    loop = Loop(parameters, trimmed.band, JITTER_N, trimmed.pump_code)
-    result = jitter.estimate(trimmed.band, loop.vctrl, trimmed.pump_code, loop.transfers(),
-                             parameters.r1_ohm, parameters.pfd_reset_s, n_div=JITTER_N,
-                             gain_hz_per_v=loop.kvco_hz_per_v)
-    jitter.report(result)
+    """Random jitter estimate at N = 16 in every band between the trim taps, each at its own trim."""
+    points = []
+    for point in jitter.window_points(parameters, JITTER_N):
+        loop = Loop(parameters, point.band, JITTER_N, point.code, vctrl=point.vctrl)
+        points.append(jitter.BandPoint(point.band, point.vctrl, point.code, loop.transfers(),
+                                       loop.kvco_hz_per_v, point.chosen))
+    jitter.report(jitter.estimate_bands(points, parameters.r1_ohm, parameters.pfd_reset_s, n_div=JITTER_N))
 
 
 def agreement_figures(parameters):

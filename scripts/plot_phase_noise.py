@@ -44,7 +44,7 @@ def load(path):
 def main():
     parser = argparse.ArgumentParser(description="Plot the estimated output phase noise by source.")
     parser.add_argument("spectra", type=Path, nargs="?", default=DEFAULT,
-                        help="jitter_phase_noise.json from a model bench run")
+                        help="jitter_phase_noise.json (the worst band) from a model bench run")
     parser.add_argument("output", type=Path, nargs="?", default=ROOT / "doc/plots/phase_noise_tt.png")
     arguments = parser.parse_args()
 
@@ -67,7 +67,8 @@ def main():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
     # The run's folder is a local build path, so the title keeps the bench and corner alone.
-    axes.set_title(f"Output phase noise by source at {corner}, N = {content['n_div']} (estimate, model)\n"
+    band = f", band {content['band']}" if "band" in content else ""
+    axes.set_title(f"Output phase noise by source at {corner}, N = {content['n_div']}{band} (estimate, model)\n"
                    f"{run.split(',')[0]}, {content['started']} UTC", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)

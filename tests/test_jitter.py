@@ -2,14 +2,20 @@
 # test_jitter.py    phase noise integration and shaping of the jitter estimate
 # -----------------------------------------------------------------------------
 
+import json
 import math
 import re
+from pathlib import Path
 
 import control
 import numpy as np
 import pytest
 
 from model import jitter
+from model.params import parameters_from_table
+from model.trim import TrimPoint, trim_points
+
+CASES = Path(__file__).parent / "cases"
 
 CARRIER = 800e6
 LOW, HIGH = jitter.BAND_HZ
@@ -261,71 +267,146 @@ def test_device_label_drops_the_kit_model():
 # the estimate on stand-in runs
 # -----------------------------------------------------------------------------
 
-def fake_runs(monkeypatch, tmp_path, gain_from_isf=5.9e8, ring_replaced=None, pump_replaced=None):
-    """Ring, gate and pump results with known content in place of the simulator runs."""
+def fake_runs(monkeypatch, tmp_path, gain_from_isf=5.9e8, ring_replaced=None, pump_replaced=None, louder=None,
+              ring_white=1e-24):
+    """Ring, gate and pump results with known content in place of the simulator runs.
+
+    LOUDER maps a band to the factor on its V-to-I noise power.
+    """
     from model import noise
 
     phases = 24
     isf = np.where(np.arange(phases) < phases // 2, 1e12, -1e12)
     frozen = noise.FrozenRing(capacitance=np.full(phases, 70e-15), gain_vbn=np.full(phases, -1e-3),
-                              gain_vbp=np.zeros(phases), white=np.full((phases, 1), 1e-24),
+                              gain_vbp=np.zeros(phases), white=np.full((phases, 1), ring_white),
                               flicker=np.zeros((phases, 1)), slope=np.ones(1), devices=["xring.xs4b.xmf.m"],
                               replaced=ring_replaced or {})
     sweep = np.array([1e4, 1e6, 3e7])
-    gates = noise.GateNoise(noise.DeviceNoise(sweep, np.full(3, 2e-16),
-                                              {"xv2i.xmdn.m": np.full(3, 1e-16), "xbias.xmn1.m": np.full(3, 1e-16)},
-                                              {"xv2i.xmdn.m": np.zeros(3), "xbias.xmn1.m": np.zeros(3)}, {}),
-                            gain_from_isf / 800e6)
+
+    def gates(band):
+        power = 1e-16 * (louder or {}).get(band, 1.0)
+        return noise.GateNoise(noise.DeviceNoise(sweep, np.full(3, power + 1e-16),
+                                                 {"xv2i.xmdn.m": np.full(3, power), "xbias.xmn1.m": np.full(3, 1e-16)},
+                                                 {"xv2i.xmdn.m": np.zeros(3), "xbias.xmn1.m": np.zeros(3)}, {}),
+                               gain_from_isf / 800e6)
     pump = noise.DeviceNoise(sweep, np.full(3, 1e-23), {"xpump.xmu1.m": np.full(3, 1e-23)},
                              {"xpump.xmu1.m": np.zeros(3)}, {}, replaced=pump_replaced or {})
     settling = jitter.isf.Settling(state={"p0": 0.0}, cycles=50, change=4e-4, period=1.25e-9, runs=1)
-    monkeypatch.setattr(jitter, "measure_ring", lambda band, vctrl, carrier: dict(
-        running=800e6, frozen=frozen, isf=isf, charge=1e-15, swing=1.8, settling=settling, change=2e-4))
-    monkeypatch.setattr(jitter.noise, "gate_noise", lambda *arguments: gates)
-    monkeypatch.setattr(jitter.noise, "pump_noise", lambda *arguments: pump)
+    calls = []
+
+    def rings(points, carrier, vdd, cpu):
+        calls.append(("rings", [point.band for point in points], vdd))
+        return {point.band: dict(running=800e6, frozen=frozen, isf=isf, charge=1e-15, swing=1.8,
+                                 settling=settling, change=2e-4) for point in points}
+
+    def gate_noise(points, vdd):
+        calls.append(("gates", [point[0] for point in points]))
+        return [gates(point[0]) for point in points]
+
+    def pump_noise(points, vdd):
+        calls.append(("pump", list(points)))
+        return [pump for _ in points]
+    monkeypatch.setattr(jitter, "measure_rings", rings)
+    monkeypatch.setattr(jitter.noise, "gate_noise", gate_noise)
+    monkeypatch.setattr(jitter.noise, "pump_noise", pump_noise)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return calls
+
+
+def band_point(band=6, vctrl=0.9, code=1, transfers=None, gain=None, chosen=False):
+    return jitter.BandPoint(band, vctrl, code, transfers or standin_transfers(flat(1.0)), gain, chosen)
 
 
 def test_estimate_figures_notes_and_spectra(monkeypatch, tmp_path, capsys):
-    fake_runs(monkeypatch, tmp_path)
-    transfers = standin_transfers(flat(1.0))
+    calls = fake_runs(monkeypatch, tmp_path)
 
-    result = jitter.estimate(6, 0.9, 1, transfers, 26e3, 220e-12, gain_hz_per_v=5.6e8)
+    result = jitter.estimate_bands([band_point(gain=5.6e8, chosen=True)], 26e3, 220e-12)
 
+    estimate = result.estimates[0]
     frequency = jitter.frequency_grid()
     ring = 1e12 * math.sqrt(8 * 1e24 * 1e-24 * (1 / LOW - 1 / HIGH)) / (2 * math.pi)
     gates = 1e12 * math.sqrt(1e-16 * (1 / LOW - 1 / HIGH)) / (2 * math.pi)
-    assert list(result.figures) == ["jitter_ps"] + [f"jitter_{name}_ps" for name in jitter.SOURCES]
-    assert result.figures["jitter_ring_ps"] == pytest.approx(ring, rel=1e-6)
-    assert result.figures["jitter_v2i_ps"] == pytest.approx(gates, rel=1e-6)
-    assert result.figures["jitter_ps"] == pytest.approx(jitter.quadrature(
-        [result.figures[f"jitter_{name}_ps"] for name in jitter.SOURCES]))
+    assert list(estimate.figures) == ["jitter_ps"] + [f"jitter_{name}_ps" for name in jitter.SOURCES]
+    assert estimate.figures["jitter_ring_ps"] == pytest.approx(ring, rel=1e-6)
+    assert estimate.figures["jitter_v2i_ps"] == pytest.approx(gates, rel=1e-6)
+    assert estimate.figures["jitter_ps"] == pytest.approx(jitter.quadrature(
+        [estimate.figures[f"jitter_{name}_ps"] for name in jitter.SOURCES]))
+    assert result.worst is estimate
     assert "estimate" in result.notes[0] and "not a simulated jitter" in result.notes[0]
-    assert "settled 50 cycles after its enable" in result.notes[1]
-    assert "No noise part of a counted device reads negative or NaN." in result.notes
-    assert (tmp_path / "jitter_phase_noise.json").is_file()
-    assert len(result.spectra["total_dbc"]) == frequency.size
+    assert estimate.notes[0] == "Band 6, the band that calibration picks: vctrl 0.900 V, pump code 1."
+    assert "settled 50 cycles after its enable" in estimate.notes[1]
+    assert estimate.replaced == []
+    assert calls == [("rings", [6], 1.8), ("gates", [6]), ("pump", [(1, 0.9)])]
+    assert (tmp_path / "jitter_phase_noise.json").is_file() and (tmp_path / "jitter_phase_noise_b6.json").is_file()
+    assert len(estimate.spectra["total_dbc"]) == frequency.size
 
     jitter.report(result)
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith("# Jitter estimate")
-    assert f"jitter_ps = {result.figures['jitter_ps']:.4g}" in printed
+    assert printed[0].startswith("# Jitter estimate at N = 16 (800 MHz) in band 6,")
+    assert f"jitter_ps = {estimate.figures['jitter_ps']:.4g}" in printed
+    assert "# No noise part of a counted device reads negative or NaN in any band." in printed
+    assert any(line.startswith("# Worst band: 6,") for line in printed)
 
 
-def test_estimate_prints_each_replaced_part(monkeypatch, tmp_path):
+@pytest.mark.parametrize("bands", [(4, 5, 6), (6, 5, 4), (5, 6, 4)])
+def test_worst_band_is_named_in_any_order(monkeypatch, tmp_path, capsys, bands):
+    # band 5's V-to-I noise is four times the others' in power, and the ring is quiet
+    fake_runs(monkeypatch, tmp_path, louder={5: 4.0}, ring_white=0.0)
+    points = [band_point(band=band, vctrl=0.7 + 0.1 * band, chosen=band == 6) for band in bands]
+
+    result = jitter.estimate_bands(points, 26e3, 220e-12)
+    jitter.report(result)
+
+    assert result.worst.point.band == 5
+    figures = {estimate.point.band: estimate.figures for estimate in result.estimates}
+    assert figures[5]["jitter_v2i_ps"] == pytest.approx(2 * figures[4]["jitter_v2i_ps"], rel=1e-9)
+    assert figures[4]["jitter_ps"] == pytest.approx(figures[6]["jitter_ps"], rel=1e-12)
+    printed = capsys.readouterr().out.splitlines()
+    values = [line for line in printed if line.startswith("jitter_ps = ")]
+    assert values == [f"jitter_ps = {figures[band]['jitter_ps']:.4g}" for band in bands]
+    assert sum(line.startswith("jitter_v2i_ps = ") for line in printed) == 3
+    assert any(line.startswith("# Worst band: 5,") for line in printed)
+    assert sum(line.startswith("# V-to-I and bias through the ring's gate lines") for line in printed) == 1
+    stored = json.loads((tmp_path / "jitter_phase_noise.json").read_text())
+    assert stored["band"] == 5 and stored["figures"] == figures[5]
+
+
+@pytest.mark.parametrize("values", [(3.0, 5.0), (5.0, 3.0)])
+def test_worst_of_two_in_either_order(values):
+    estimates = [jitter.Estimate(band_point(band=band), {"jitter_ps": value}, [], [], [], "v2i")
+                 for band, value in zip((4, 5), values)]
+
+    assert jitter.worst(estimates).figures["jitter_ps"] == 5.0
+    assert jitter.worst(estimates).point.band == (4, 5)[values.index(5.0)]
+
+
+@pytest.mark.parametrize("figures", [[], [{"jitter_ps": math.nan}], [{"jitter_ps": 1.0}, {}]])
+def test_worst_of_missing_or_bad_figures_raises(figures):
+    estimates = [jitter.Estimate(band_point(band=band), values, [], [], [], "v2i")
+                 for band, values in enumerate(figures)]
+
+    with pytest.raises(jitter.JitterError):
+        jitter.worst(estimates)
+
+
+def test_estimate_prints_each_replaced_part(monkeypatch, tmp_path, capsys):
     fake_runs(monkeypatch, tmp_path, pump_replaced={"xpump.xmu1.m": jitter.noise.Replacement((0.5, 0.52), 0.004)})
 
-    result = jitter.estimate(6, 0.9, 1, standin_transfers(flat(1.0)), 26e3, 220e-12)
+    result = jitter.estimate_bands([band_point()], 26e3, 220e-12)
 
-    printed = [line for line in result.notes if line.startswith("The kit gives xpump.xmu1.m")]
-    assert len(printed) == 1
-    assert "|vds| at most 4.0 mV" in printed[0] and "gds 0.5 S" in printed[0]
-    assert re.search(r"carries \S+ % of the jitter's power, within the 1 %", printed[0])
-    assert not any("No noise part" in line for line in result.notes)
+    replaced = result.estimates[0].replaced
+    assert len(replaced) == 1 and replaced[0].startswith("The kit gives xpump.xmu1.m")
+    assert "|vds| at most 4.0 mV" in replaced[0] and "gds 0.5 S" in replaced[0]
+    assert re.search(r"carries \S+ % of the jitter's power, within the 1 %", replaced[0])
+    jitter.report(result)
+    printed = capsys.readouterr().out.splitlines()
+    assert f"# Band 6: {replaced[0]}" in printed
+    assert not any("No noise part" in line for line in printed)
 
 
 def test_estimate_fails_on_a_replaced_device_that_matters(monkeypatch, tmp_path):
@@ -333,7 +414,7 @@ def test_estimate_fails_on_a_replaced_device_that_matters(monkeypatch, tmp_path)
     fake_runs(monkeypatch, tmp_path, ring_replaced={"xring.xs4b.xmf.m": jitter.noise.Replacement((0.5, 0.5), 0.004)})
 
     with pytest.raises(jitter.JitterError, match="xring.xs4b.xmf.m: the kit's channel noise was replaced"):
-        jitter.estimate(6, 0.9, 1, standin_transfers(flat(1.0)), 26e3, 220e-12)
+        jitter.estimate_bands([band_point()], 26e3, 220e-12)
 
 
 def test_judge_replaced_against_the_total():
@@ -357,8 +438,8 @@ def test_judge_replaced_against_the_total():
 def test_estimate_refuses_an_isf_that_misses_the_measured_gain(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, gain_from_isf=2.0e8)
 
-    with pytest.raises(jitter.JitterError, match="oscillator gain"):
-        jitter.estimate(6, 0.9, 1, standin_transfers(flat(1.0)), 26e3, 220e-12, gain_hz_per_v=5.6e8)
+    with pytest.raises(jitter.JitterError, match="band 6: the ISF gives an oscillator gain"):
+        jitter.estimate_bands([band_point(gain=5.6e8)], 26e3, 220e-12)
 
 
 def test_estimate_needs_every_transfer(monkeypatch, tmp_path):
@@ -367,4 +448,61 @@ def test_estimate_needs_every_transfer(monkeypatch, tmp_path):
     del transfers["r1_voltage"]
 
     with pytest.raises(jitter.JitterError, match="r1_voltage"):
-        jitter.estimate(6, 0.9, 1, transfers, 26e3, 220e-12)
+        jitter.estimate_bands([band_point(transfers=transfers)], 26e3, 220e-12)
+
+
+@pytest.mark.parametrize("points", [[], [band_point(), band_point(vctrl=0.8)]])
+def test_estimate_needs_distinct_bands(monkeypatch, tmp_path, points):
+    fake_runs(monkeypatch, tmp_path)
+
+    with pytest.raises(jitter.JitterError):
+        jitter.estimate_bands(points, 26e3, 220e-12)
+
+
+# -----------------------------------------------------------------------------
+# bands between the trim taps
+# -----------------------------------------------------------------------------
+
+def linear_parameters(**taps):
+    table = json.loads((CASES / "model_params_linear.json").read_text())
+    table["taps"].update(taps)
+    return parameters_from_table(table)
+
+
+def test_bands_between_the_taps_keep_their_trim():
+    # lock points at N = 16: band 2 1.175 V, 3 1.008 V, 4 0.857 V, 5 0.719 V, 6 0.593 V
+    points = jitter.window_points(linear_parameters(), 16)
+
+    assert [point.band for point in points] == [2, 3, 4, 5]
+    trimmed = {point.band: point for point in trim_points(linear_parameters(), 16)}
+    assert all(point == trimmed[point.band] for point in points)
+    assert [point.chosen for point in points] == [False, False, True, False]
+
+
+def test_bands_outside_the_taps_are_left_out_at_both_ends():
+    points = jitter.window_points(linear_parameters(low=0.6, high=1.1), 16)
+
+    assert [point.band for point in points] == [3, 4, 5]
+
+
+def test_a_lock_point_on_a_tap_is_kept():
+    vctrl = linear_parameters().lock_voltage(5, 800e6)
+
+    assert [point.band for point in jitter.window_points(linear_parameters(low=vctrl), 16)] == [2, 3, 4, 5]
+    assert [point.band for point in jitter.window_points(linear_parameters(low=vctrl + 1e-6), 16)] == [2, 3, 4]
+
+
+@pytest.mark.parametrize("n_div, taps", [(16, dict(low=0.6, mid=0.65, high=0.7)), (30, {})])
+def test_no_band_between_the_taps_fails(n_div, taps):
+    # no lock point lies in 0.6 to 0.7 V, and no band reaches 30 x 50 MHz in the window
+    with pytest.raises(jitter.JitterError, match="no band locks"):
+        jitter.window_points(linear_parameters(**taps), n_div)
+
+
+def test_a_band_between_the_taps_whose_trim_fails_fails(monkeypatch):
+    parameters = linear_parameters()
+    failed = [TrimPoint(3, 16, 1.0, 96, 96, error="count difference 0")]
+    monkeypatch.setattr(jitter.trim, "trim_points", lambda *arguments: trim_points(parameters, 16) + failed)
+
+    with pytest.raises(jitter.JitterError, match="band 3 locks at 1.000 V between the taps, and its trim fails"):
+        jitter.window_points(parameters, 16)

@@ -251,22 +251,31 @@ def test_state_without_nodes_raises(tmp_path):
         isf.read_state(path)
 
 
-def fake_settling(monkeypatch, tmp_path, tau):
-    """Ring whose frequency recovers with time constant TAU, written as each settling run would."""
+def fake_settling(monkeypatch, tmp_path, taus):
+    """Rings whose frequency recovers with time constant TAUS[band], written as each settling run would."""
     decks = []
     frequency = 1 / PERIOD
+    elapsed = {}
 
     def run(name, body, includes=()):
-        start = sum(float(deck[1]) for deck in decks)
-        stop = float(body.split("tran ")[1].split()[1])
-        decks.append((body, stop))
-        time = np.arange(0, stop + PERIOD / 200, PERIOD / 100)
-        absolute = start + time
-        phase = frequency * (absolute + 0.2 * tau * np.expm1(-absolute / tau))
-        wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
-        rows = "\n".join(f"{t:.12e} {v:.9f} 1.8" for t, v in zip(time, wave))
-        (tmp_path / f"{name}.txt").write_text("time v(p0) v(vddr)\n" + rows + "\n")
-        (tmp_path / f"{name}_state.txt").write_text(f"time p0 vdd#branch\n0 0.1 0\n{stop:.6e} {wave[-1]:.9f} 0\n")
+        decks.append((name, body))
+        lines = body.splitlines()
+        for index, line in enumerate(lines):
+            if not line.startswith("tran "):
+                continue
+            stop = float(line.split()[2])
+            stem = lines[index + 1].split()[1][:-len(".txt")]
+            band = int(stem.split("_b")[1].split("_")[0])
+            start = elapsed.get(band, 0.0)
+            elapsed[band] = start + stop
+            tau = taus[band]
+            time = np.arange(0, stop + PERIOD / 200, PERIOD / 100)
+            absolute = start + time
+            phase = frequency * (absolute + 0.2 * tau * np.expm1(-absolute / tau))
+            wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+            rows = "\n".join(f"{t:.12e} {v:.9f} 1.8" for t, v in zip(time, wave))
+            (tmp_path / f"{stem}.txt").write_text("time v(p0) v(vddr)\n" + rows + "\n")
+            (tmp_path / f"{stem}_state.txt").write_text(f"time p0 vdd#branch\n0 0.1 0\n{stop:.6e} {wave[-1]:.9f} 0\n")
     monkeypatch.setattr(isf.spice, "run", run)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -275,27 +284,52 @@ def fake_settling(monkeypatch, tmp_path, tau):
     return decks
 
 
-def test_settling_continues_until_the_period_holds(monkeypatch, tmp_path):
-    decks = fake_settling(monkeypatch, tmp_path, tau=8 * PERIOD)
+def tran_stops(body):
+    return [float(line.split()[2]) for line in body.splitlines() if line.startswith("tran ")]
 
-    settling = isf.settle_ring(5, 0.9, PERIOD)
+
+def test_settling_continues_until_the_period_holds(monkeypatch, tmp_path):
+    decks = fake_settling(monkeypatch, tmp_path, {5: 8 * PERIOD})
+
+    settling, = isf.settle_rings([(5, 0.9)], PERIOD, 1.8)
 
     # the window change is 0.13 e^(-k/8) at cycle k, so the last three windows agree from about 63 cycles
     assert settling.runs == 2
     assert 63 < settling.cycles <= 72
     assert settling.change < isf.WINDOW_CHANGE
     assert settling.period == pytest.approx(PERIOD, rel=2e-3)
-    assert "pulse(0" in decks[0][0] and ".ic" not in decks[0][0]
-    assert ".ic v(p0)=" in decks[1][0] and "pulse(0" not in decks[1][0]
-    assert decks[0][1] == pytest.approx(isf.SETTLE_CYCLES * PERIOD)
-    assert decks[1][1] == pytest.approx(isf.MORE_CYCLES * PERIOD)
+    assert [name for name, _ in decks] == ["jitter_settle_0", "jitter_settle_b5_1"]
+    assert "pulse(0" in decks[0][1] and ".ic" not in decks[0][1]
+    assert ".ic v(p0)=" in decks[1][1] and "pulse(0" not in decks[1][1]
+    assert tran_stops(decks[0][1]) == [pytest.approx(isf.SETTLE_CYCLES * PERIOD)]
+    assert tran_stops(decks[1][1]) == [pytest.approx(isf.MORE_CYCLES * PERIOD)]
+
+
+def test_first_runs_of_every_band_share_one_deck(monkeypatch, tmp_path):
+    # band 6 settles in its first run, band 4 needs one more
+    decks = fake_settling(monkeypatch, tmp_path, {6: 2 * PERIOD, 4: 8 * PERIOD})
+
+    fast, slow = isf.settle_rings([(6, 0.75), (4, 1.14)], PERIOD, 1.8)
+
+    assert (fast.runs, slow.runs) == (1, 2)
+    assert fast.cycles <= isf.SETTLE_CYCLES < slow.cycles
+    assert [name for name, _ in decks] == ["jitter_settle_0", "jitter_settle_b4_1"]
+    first = decks[0][1]
+    assert len(tran_stops(first)) == 2
+    # band 6 is written into the deck, band 4 (code 100) set by alter before its run
+    assert re.search(r"^Vb1\s+b1_src\s+0\s+\{vdd\}", first, re.MULTILINE)
+    second = first[first.index("destroy all"):]
+    for line in ("alter vb0 dc=0", "alter vb1 dc=0", "alter vb2 dc=1.8", "alter vctrl dc=1.14"):
+        assert line in second
+    assert second.index("alter vctrl") < second.index("tran ")
+    assert "Vctrl  vctrl  0  1.14" in decks[1][1] and "Vb2    b2_src    0  {vdd}" in decks[1][1]
 
 
 def test_ring_that_never_settles_fails(monkeypatch, tmp_path):
-    fake_settling(monkeypatch, tmp_path, tau=200 * PERIOD)
+    fake_settling(monkeypatch, tmp_path, {5: 200 * PERIOD})
 
-    with pytest.raises(ValueError, match="has not settled by the end of its 6 settling runs"):
-        isf.settle_ring(5, 0.9, PERIOD)
+    with pytest.raises(ValueError, match="band 5: the ring has not settled by the end of its 6 settling runs"):
+        isf.settle_rings([(5, 0.9)], PERIOD, 1.8)
 
 
 def test_run_length_holds_the_kicks():

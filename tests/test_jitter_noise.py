@@ -264,3 +264,134 @@ def test_owners_reads_parts_by_prefix():
     # the same answer as asking part_name of every pair
     for owner in names:
         assert parts.get(owner, []) == [name for name in names if part_name(owner, name)]
+
+
+# -----------------------------------------------------------------------------
+# several bands in one deck
+# -----------------------------------------------------------------------------
+
+def ac_file(path, value):
+    path.write_text(f" frequency i(vp0) i(vp0)\n 1e4 {value.real:.6e} {value.imag:.6e}\n")
+
+
+def fake_deck(monkeypatch, tmp_path, write):
+    """A stand-in for the simulator that records each deck and lets WRITE put its files."""
+    decks = []
+
+    def run(name, body, includes=()):
+        decks.append(body)
+        write(body)
+    monkeypatch.setattr(noise.spice, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return decks
+
+
+def gate_files(tmp_path, gains, table="jitter_noise_good.txt"):
+    def write(body):
+        for band, gain in gains.items():
+            if table is not None:
+                (tmp_path / f"jitter_gates_b{band}_noise.txt").write_text((CASES / table).read_text())
+            ac_file(tmp_path / f"jitter_gates_b{band}_gain.txt", complex(gain, 0))
+    return write
+
+
+def test_gate_lines_of_two_bands_in_one_deck(monkeypatch, tmp_path):
+    decks = fake_deck(monkeypatch, tmp_path, gate_files(tmp_path, {4: 0.5, 6: 0.25}))
+
+    gates = noise.gate_noise([(6, 0.75, 1.5, -1.0), (4, 1.14, 2.0, -0.5)], 1.8)
+
+    assert [gate.gain for gate in gates] == [0.25, 0.5]
+    np.testing.assert_allclose(gates[1].noise.white[MOS], [9e-24, 9e-24], rtol=1e-6)
+    deck = decks[0]
+    assert len(decks) == 1 and deck.count("noise v(y) vctrl") == 2
+    second = deck[deck.index("destroy all"):]
+    for line in ("alter vb0 dc=0", "alter vb1 dc=0", "alter vb2 dc=1.8", "alter vctrl dc=1.14",
+                 "alter eyn gain=2.000000e+00", "alter ey gain=-5.000000e-01"):
+        assert line in second
+    assert second.index("alter eyn") < second.index("noise v(y)")
+    assert "Eyn   yn  0   vbn 0  1.500000e+00" in deck
+
+
+@pytest.mark.parametrize("table", [None, "jitter_noise_garbled.txt", "wrdata_empty.txt"])
+def test_gate_lines_with_a_missing_or_garbled_table_fail(monkeypatch, tmp_path, table):
+    fake_deck(monkeypatch, tmp_path, gate_files(tmp_path, {4: 0.5, 6: 0.25}, table))
+
+    with pytest.raises(NoiseError):
+        noise.gate_noise([(6, 0.75, 1.5, -1.0), (4, 1.14, 2.0, -0.5)], 1.8)
+
+
+def test_pump_points_read_their_own_tables(monkeypatch, tmp_path):
+    def write(body):
+        (tmp_path / "jitter_pump_0_noise.txt").write_text((CASES / "jitter_noise_good.txt").read_text())
+        # the second point is the first with every density doubled in root
+        lines = (CASES / "jitter_noise_good.txt").read_text().splitlines()
+        doubled = [lines[0]] + [" ".join(f"{float(v) * (1 if i < 2 else 2):.8e}" for i, v in enumerate(line.split()))
+                                for line in lines[1:]]
+        (tmp_path / "jitter_pump_1_noise.txt").write_text("\n".join(doubled) + "\n")
+    decks = fake_deck(monkeypatch, tmp_path, write)
+
+    tables = noise.pump_noise([(3, 0.96), (4, 1.14)], 1.8)
+
+    np.testing.assert_allclose(tables[1].white[MOS], 4 * tables[0].white[MOS], rtol=1e-6)
+    second = decks[0][decks[0].index("destroy all"):]
+    for line in ("alter vc0_src dc=0", "alter vc1_src dc=0", "alter vc2_src dc=1.8", "alter vhold dc=1.140000"):
+        assert line in second
+    assert "Vc0_src c0_src 0 {vdd}" in decks[0] and "Vhold  vctrl 0 dc 0.960000 ac 1" in decks[0]
+
+
+def test_pump_point_with_a_missing_table_fails(monkeypatch, tmp_path):
+    def write(body):
+        (tmp_path / "jitter_pump_0_noise.txt").write_text((CASES / "jitter_noise_good.txt").read_text())
+    fake_deck(monkeypatch, tmp_path, write)
+
+    with pytest.raises(NoiseError, match="jitter_pump_1_noise.txt: no noise file"):
+        noise.pump_noise([(3, 0.96), (4, 1.14)], 1.8)
+
+
+def frozen_files(tmp_path, bands, phases, capacitance, skip=None):
+    def write(body):
+        for band in bands:
+            for index in range(phases):
+                stem = tmp_path / f"jitter_frozen_b{band}_{index}"
+                if (band, index) == skip:
+                    continue
+                for kind in ("white", "flicker"):
+                    (tmp_path / f"{stem.name}_{kind}.txt").write_text((CASES / "jitter_noise_good.txt").read_text())
+                ac_file(tmp_path / f"{stem.name}_vbn.txt", complex(-1e-4 * band, 0))
+                ac_file(tmp_path / f"{stem.name}_vbp.txt", complex(2e-5, 0))
+                # the current into p0 under 1 V at 100 MHz leads by 90 degrees
+                ac_file(tmp_path / f"{stem.name}_cap.txt",
+                        complex(0, -2 * math.pi * noise.CAP_FREQUENCY * capacitance[band]))
+    return write
+
+
+def test_frozen_rings_of_two_bands_in_one_deck(monkeypatch, tmp_path):
+    volts = {5: np.full((2, 8), 0.9), 6: np.full((2, 8), 0.8)}
+    decks = fake_deck(monkeypatch, tmp_path, frozen_files(tmp_path, (5, 6), 2, {5: 60e-15, 6: 75e-15}))
+
+    rings = noise.frozen_rings([noise.HeldPoint(5, volts[5], 0.6, 1.1, 8e8),
+                                noise.HeldPoint(6, volts[6], 0.55, 1.15, 8.02e8)], 1.8)
+
+    np.testing.assert_allclose(rings[0].capacitance, [60e-15] * 2, rtol=1e-6)
+    np.testing.assert_allclose(rings[1].capacitance, [75e-15] * 2, rtol=1e-6)
+    np.testing.assert_allclose(rings[1].gain_vbn, [-6e-4] * 2)
+    assert rings[0].devices == [MOS]
+    deck = decks[0]
+    assert len(decks) == 1 and deck.count("noise v(sense) vvbn lin 2") == 4
+    band6 = deck[deck.index("wrdata jitter_frozen_b5_1_cap.txt"):]
+    for line in ("alter vb0_src dc=0", "alter vb1_src dc=1.8", "alter vb2_src dc=1.8", "alter vvbn dc=0.550000",
+                 "alter vp3 dc=0.800000", "noise v(sense) vvbn lin 1 8.02e+08 8.02e+08 1"):
+        assert line in band6
+
+
+@pytest.mark.parametrize("skip", [(5, 1), (6, 0)])
+def test_frozen_ring_with_a_missing_table_fails(monkeypatch, tmp_path, skip):
+    fake_deck(monkeypatch, tmp_path, frozen_files(tmp_path, (5, 6), 2, {5: 60e-15, 6: 75e-15}, skip))
+
+    with pytest.raises(NoiseError, match="no noise file"):
+        noise.frozen_rings([noise.HeldPoint(5, np.full((2, 8), 0.9), 0.6, 1.1, 8e8),
+                            noise.HeldPoint(6, np.full((2, 8), 0.8), 0.55, 1.15, 8.02e8)], 1.8)

@@ -118,9 +118,13 @@ drawn by scripts/plot_lock.py).
 
 Random jitter is an estimate: the ring's impulse sensitivity from charge
 kicks in a transient, and the device noise of the ring, V-to-I, bias, pump and
-R1 from .noise at the cycle's bias points, shaped by the loop model. The plot
-below gives the phase noise by source at tt (the model bench at tt in the CI
-run of commit 0962620, drawn by scripts/plot_phase_noise.py).
+R1 from .noise at the cycle's bias points, shaped by the loop model. A search
+count one off leaves calibration in a neighbouring band, so the model bench
+estimates the jitter at N = 16 in every band that locks at 800 MHz between
+the low and high trim taps, each with its own pump code, and prints each
+band's figure. The row holds the worst band. The plot below gives the phase
+noise by source at tt (the model bench at tt in the CI run of commit 0962620,
+band 5, drawn by scripts/plot_phase_noise.py).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

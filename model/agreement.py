@@ -41,7 +41,36 @@ def first_peak(errors, name="response"):
     return int(index)
 
 
-def model_error_pct(transistor, model, step):
+def zero_crossing(errors, name="response"):
+    """Time of the first zero crossing, in reference periods after the step, between the edges around it."""
+    errors = _sequence(errors, name)
+    changed = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    if changed.size == 0:
+        raise ValueError(f"{name} never crosses zero inside the run")
+    index = changed[0]
+    before, after = errors[index - 1], errors[index]
+    return float(index - 1 + before / (before - after))
+
+
+def peak(errors, name="response"):
+    """Time (reference periods after the step) and height of the first peak, the top of a parabola
+    through its largest sample and the two beside it."""
+    index = first_peak(errors, name)
+    left, middle, right = np.asarray(errors, dtype=float)[index - 1:index + 2]
+    curvature = left - 2 * middle + right
+    offset = 0.5 * (left - right) / curvature if curvature != 0 else 0.0
+    return float(index + offset), float(middle - 0.25 * (left - right) * offset)
+
+
+def time_error_pct(transistor, model):
+    """The larger of the two ratios of two times, less one, in percent, so that a loop
+    1.25 times too fast or too slow reads 25 %."""
+    if not (transistor > 0 and model > 0):
+        raise ValueError("the times must be positive")
+    return float(100 * (max(transistor / model, model / transistor) - 1))
+
+
+def gap_pct(transistor, model, step):
     """Largest gap between the two phase-error sequences, over the cycles through the later
     first peak of the two, as a percentage of the step."""
     transistor = _sequence(transistor, "the transistor response")
@@ -52,6 +81,29 @@ def model_error_pct(transistor, model, step):
     if min(transistor.size, model.size) <= last:
         raise ValueError("a response ends before the later first peak")
     return float(100 * np.max(np.abs(transistor[:last + 1] - model[:last + 1])) / abs(step))
+
+
+def model_error_parts(transistor, model, step):
+    """The four parts of the model error, in percent.
+
+    gap:          gap_pct
+    peak_height:  first peak's height against the transistors'
+    peak_time:    first peak's time, by time_error_pct
+    zero_time:    first zero crossing's time, by time_error_pct
+    """
+    gap = gap_pct(transistor, model, step)
+    (transistor_peak, transistor_height), (model_peak, model_height) = (
+        peak(transistor, "the transistor response"), peak(model, "the model response"))
+    zeros = zero_crossing(transistor, "the transistor response"), zero_crossing(model, "the model response")
+    return {"gap":         gap,
+            "peak_height": float(100 * abs(model_height - transistor_height) / abs(transistor_height)),
+            "peak_time":   time_error_pct(transistor_peak, model_peak),
+            "zero_time":   time_error_pct(*zeros)}
+
+
+def model_error_pct(transistor, model, step):
+    """The worst of model_error_parts."""
+    return max(model_error_parts(transistor, model, step).values())
 
 
 # -----------------------------------------------------------------------------
@@ -79,6 +131,7 @@ class Agreement:
     fit_hz:     float
     peaks:      tuple
     cpu_s:      dict
+    parts:      dict
 
 
 def model_response(parameters, band, code, vctrl, step, cycles, frequency_hz=None):
@@ -156,7 +209,7 @@ def agreement(parameters):
     free = (early.size - 1) / (early[-1] - early[0])
 
     model = model_response(parameters, band, code, start, float(errors[0]), cycles, frequency_hz=free)
-    error = model_error_pct(errors, model, errors[0])
+    parts = model_error_parts(errors, model, errors[0])
     peaks = (first_peak(errors, "the transistor response"), first_peak(model, "the model response"))
-    return Agreement(error, errors, model, float(errors[0]), start, (band, code, AGREEMENT_N), cycles,
-                     free, fit, peaks, cpu)
+    return Agreement(max(parts.values()), errors, model, float(errors[0]), start, (band, code, AGREEMENT_N),
+                     cycles, free, fit, peaks, cpu, parts)

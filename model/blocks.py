@@ -13,11 +13,12 @@ import numpy as np
 
 from alfa_lanes import measure, spice
 from alfa_lanes.calibration import BANDS, CODES, REFERENCE_HZ, UNIT_OFFSET
-from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps
+from alfa_lanes.lock import nearest_phase_errors
+from alfa_lanes.ring_bench import SAMPLER_LOAD, band_sweep, frequency_steps, oscillator
 from model.filter_fit import fit_filter
 from model.params import WINDOW
 from model.waves import (cycle_charge, divider_delay, hold_frequencies, reset_pulse, settling_time,
-                         start_time)
+                         start_time, step_times, tuning_lag)
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -50,15 +51,30 @@ TAP_ORDER       = (("mid", 1, 0), ("low", 0, 0), ("high", 0, 1), ("mid", 1, 0))
 TAP_DWELL       = 0.5e-6
 TAP_STEP        = 2e-9
 
+# The ring runs in one band, because the lag follows vctrl alone (7.21, 7.23 and
+# 7.24 ns in bands 5, 2 and 7 at 0.955 V, tt). A step of a fiftieth of the
+# period reads the lag 4 % long, a hundredth within 0.6 % of a two-hundredth.
+TUNING_BAND     = 4
+TUNING_STEP_V   = 10e-3
+TUNING_BEFORE   = (20e-9, 40e-9)
+TUNING_AFTER    = (70e-9, 100e-9)
+TUNING_MAX_STEP = 12.5e-12
+
 PUMP_POINTS     = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.15), 3)
 # The fit stops at half the reference rate. The pump's output shows a
 # resonance near 45 MHz that no R1-C1-C2 filter follows.
 FILTER_SPAN     = ("10k", "25Meg")
 FILTER_POINTS   = 10
 
-PFD_START       = 2e-9
-PFD_STEP        = 5e-12
-OFFSET_CODES    = (7, 0)
+# The reference reaches the PFD through two kit inverters and fdiv comes from
+# the divider, as in the core, because the two inputs' edges set the PFD's
+# skew: 8 to 12 ps of up pulse beyond the phase error in the agreement's
+# transistor loop at tt, where equal drivers read under 1 ps.
+PULSE_CODE      = 3
+PULSE_ERRORS    = (1.0e-9, -0.3e-9)
+PULSE_CYCLES    = 7
+PULSE_SETTLE    = 20e-9
+PULSE_STEP      = 10e-12
 
 DIVIDER_CLOCK   = 800e6
 DIVIDER_CODES   = (3, 3)
@@ -289,6 +305,35 @@ def bands(taps, pool):
 
 
 # -----------------------------------------------------------------------------
+# Tuning path: the ring's frequency after a small vctrl step
+# -----------------------------------------------------------------------------
+
+def tuning_run(index, vctrl):
+    """Lag of the ring's frequency behind a vctrl step at VCTRL, and its 50 % and 90 % times.
+
+    The V-to-I and its gate lines into the ring, with the eight loaded phase
+    buffers, form a pole that the filter does not hold.
+    """
+    step_at, stop = TUNING_BEFORE[1], TUNING_AFTER[1]
+    source = pwl([(0, vctrl), (step_at, vctrl), (step_at + 100e-12, vctrl + TUNING_STEP_V)])
+    body = oscillator(source, TUNING_BAND, "{vdd}", f"pulse(0 {{vdd}} {RING_ENABLE:.3g} 100p 100p 1 2)")
+    name = f"tuning{index}"
+    vectors = ["v(out0)"]
+    analysis = f"tran 5p {stop:.6g} 0 {TUNING_MAX_STEP:.3g}"
+    wave = run(name, body + control(analysis, vectors, name), vectors, includes=(SAMPLER_LOAD,))
+
+    edges = measure.crossings(wave["time"], wave["v(out0)"], supply() / 2)
+    try:
+        lag, before, after = tuning_lag(edges, step_at, TUNING_BEFORE, TUNING_AFTER)
+        half, most = step_times(edges, step_at, before, after)
+    except ValueError as failure:
+        raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: {failure}") from None
+    if not before < after:
+        raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the ring slows as vctrl rises")
+    return lag, half, most
+
+
+# -----------------------------------------------------------------------------
 # Pump currents, driven as in pump_match
 # -----------------------------------------------------------------------------
 
@@ -355,49 +400,85 @@ Xfilter  vctrl 0  loop_filter
 
 
 # -----------------------------------------------------------------------------
-# PFD reset pulse, pump and filter as its load
+# PFD and pump against the phase error, driven as in the core
 # -----------------------------------------------------------------------------
 
-def pfd_run(vctrl):
-    """Reset pulse, and the pump's net charge in a cycle of equal phase at two codes.
+def pump_pulse_run(vctrl, code=PULSE_CODE, name="pulse"):
+    """The pump's charge in each reference cycle against the phase error, and the reset pulse.
 
-    A 0 V source between the pump and the filter reads the pump's current.
+    The divider, clocked at N = 15 through a phase buffer, drives fdiv; the
+    reference is placed PULSE_ERRORS[0] ahead of an fdiv edge and then runs
+    PULSE_ERRORS[1] a cycle slow, so the error (fdiv minus reference) falls
+    across zero. The PFD is enabled half a period before the first
+    reference edge, so no fdiv edge before it is left pending.
+
+    vctrl is held by a source, which reads the pump's current. On the filter
+    the pump's own output capacitance would hand part of each pulse's charge
+    on to the next cycle as vctrl relaxes.
     """
+    programmed, swallowed = 3, 3
+    modulus = 4 * programmed + swallowed
     period = 1 / REFERENCE_HZ
-    clock = f"pulse(0 {{vdd}} {PFD_START:.3g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    cycle = 1 / (modulus * REFERENCE_HZ)
+    clock = f"pulse(0 {{vdd}} 0 100p 100p {cycle / 2 - 100e-12:.6g} {cycle:.6g})"
+    clockb = f"pulse({{vdd}} 0 0 100p 100p {cycle / 2 - 100e-12:.6g} {cycle:.6g})"
     body = "Vdd  vdd  0  {vdd}\n"
-    body += driven("ref", "ref", clock)
-    body += driven("fdiv", "fdiv", clock)
+    body += driven("clock", "clock_in", clock)
+    body += driven("clockb", "clock_inb", clockb)
+    body += driven("ref", "ref", "pulse(0 {vdd} 1 100p 100p 1 2)")
     body += driven("en", "en", level(1))
-    body += driven("code", "code", level(OFFSET_CODES[0]))
+    body += driven("en_pump", "en_pump", "pulse(0 {vdd} 1 100p 100p 1 2)")
+    for bit in range(3):
+        body += driven(f"p{bit}", f"p{bit}", level(programmed >> bit & 1))
+        body += driven(f"c{bit}", f"c{bit}", level(code >> bit & 1))
+    for bit in range(2):
+        body += driven(f"s{bit}", f"s{bit}", level(swallowed >> bit & 1))
     body += f"""
+Xbuffer  vdd 0 clock_in clock_inb clock  phase_buffer
+Xsampler vdd 0 clock  sampler_load
+Xpre     vdd 0 clock mc pclk  prescaler
+Xprog    vdd 0 pclk p0 p1 p2 load fdiv  program_counter
+Xswal    vdd 0 pclk s0 s1 load mc  swallow_counter
 Xbias    vdd 0 en ib_pump ib_amp ib_v2i ib_force vtap_lo vtap_mid vtap_hi  bias
-Xpfd     vdd 0 en ref fdiv up upb dn dnb  pfd
-Xpump    vdd 0 en ib_pump ib_amp up upb dn dnb code code code pump_out  charge_pump
-Vsense   pump_out vctrl  0
-Xfilter  vctrl 0  loop_filter
+Xpfd     vdd 0 en_pump ref fdiv up upb dn dnb  pfd
+Xpump    vdd 0 en_pump ib_pump ib_amp up upb dn dnb c0 c1 c2 vctrl  charge_pump
+Vctrl    vctrl 0  {vctrl:.4f}
 XMV2I    ib_v2i   ib_v2i   vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF      ib_force ib_force vdd vdd  sky130_fd_pr__pfet_01v8  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ic v(vctrl)={vctrl:.4f}
 """
-    stop = PFD_START + 1.5 * period
-    analysis = []
-    for code in OFFSET_CODES:
-        analysis += [f"alter vcode dc={supply() if code else 0}",
-                     f"tran 1p {stop:.6g} 0 {PFD_STEP:.3g}",
-                     f"wrdata pfd{code}.txt v(up) v(dn) i(vsense)",
-                     "destroy all"]
-    lines = [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", *analysis, ".endc"]
-    spice.run("pfd", body + "\n".join(lines) + "\n")
+    half = supply() / 2
+    late, slip = PULSE_ERRORS
+    lines = [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"stop when time > {PULSE_SETTLE:.6g}",
+             f"tran 1p {PULSE_SETTLE + (PULSE_CYCLES + 3) * period:.6g} 0 {PULSE_STEP:.3g}",
+             "delete all", f"stop when v(fdiv) < {half:.6g}", "resume",
+             "delete all", f"stop when v(fdiv) > {half:.6g}", "resume", "delete all",
+             "let n = length(time)",
+             "let fd = v(fdiv)",
+             f"let tc = time[n-2] + ({half:.6g} - fd[n-2]) * (time[n-1] - time[n-2]) / (fd[n-1] - fd[n-2])",
+             f"let tref = tc + {period - late:.9g}",
+             f"let ten = tc + {period / 2:.9g}",
+             f"let tend = tref + {(PULSE_CYCLES - 0.4) * (period - slip):.9g}",
+             f"alter @vref[pulse] = [ 0 {supply():.6g} $&tref 100p 100p {(period - slip) / 2 - 100e-12:.9g}"
+             f" {period - slip:.9g} ]",
+             f"alter @ven_pump[pulse] = [ 0 {supply():.6g} $&ten 100p 100p 1 2 ]",
+             "stop when time > $&tend", "resume",
+             f"wrdata {name}.txt v(ref) v(fdiv) v(up) v(dn) i(vctrl)", ".endc"]
+    spice.run(name, body + "\n".join(lines) + "\n", includes=(SAMPLER_LOAD,))
 
-    window = (PFD_START + period / 2, PFD_START + 1.5 * period)
-    reset, charges = [], []
-    for code in OFFSET_CODES:
-        wave = spice.read_wrdata(spice.corner()[2] / f"pfd{code}.txt", ["v(up)", "v(dn)", "i(vsense)"])
-        reset.append(reset_pulse(wave["time"], wave["v(up)"], wave["v(dn)"], supply() / 2))
-        charges.append(cycle_charge(wave["time"], wave["i(vsense)"], *window))
-    return reset[0], charges
+    wave = spice.read_wrdata(spice.corner()[2] / f"{name}.txt", ["v(ref)", "v(fdiv)", "v(up)", "v(dn)", "i(vctrl)"])
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref)"], half)
+    errors = nearest_phase_errors(reference, measure.crossings(time, wave["v(fdiv)"], half))
+    if reference.size != PULSE_CYCLES:
+        raise spice.SimulationError(f"{name}: {reference.size} reference edges, {PULSE_CYCLES} expected")
+    charges = [cycle_charge(time, wave["i(vctrl)"], edge - period / 2, edge + period / 2) for edge in reference]
+
+    # reset pulse in the cycle nearest equal phase
+    edge = reference[np.argmin(np.abs(errors))]
+    inside = (time > edge - period / 2) & (time < edge + period / 2)
+    reset = reset_pulse(time[inside], wave["v(up)"][inside], wave["v(dn)"][inside], half)
+    return [float(error) for error in errors], charges, reset
 
 
 # -----------------------------------------------------------------------------
@@ -452,12 +533,14 @@ def measure_parameters(command, idle_only=True):
         divider = pool.submit(divider_run)
         taps, tap_settle = pool.call(tap_run)
         loop_filter = pool.submit(filter_run, taps["mid"])
-        pfd = pool.submit(pfd_run, taps["mid"])
+        pulse = pool.submit(pump_pulse_run, taps["mid"])
+        tuning = [pool.submit(tuning_run, index, point) for index, point in enumerate(band_points(taps))]
         points, curves, ring_start = bands(taps, pool)
         up, down = pump.result()
         r1, c1, c2 = loop_filter.result()
-        reset, charges = pfd.result()
+        errors, charges, reset = pulse.result()
         divider_delay_s = divider.result()
+        lags, halves, most = zip(*(job.result() for job in tuning))
     units = (up + down) / 2 / (np.arange(CODES) + UNIT_OFFSET)[:, None]
     return {
         "corner":          os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -475,7 +558,9 @@ def measure_parameters(command, idle_only=True):
         "iu_a":            float(np.mean(units)),
         "filter":          {"r1_ohm": r1, "c1_f": c1, "c2_f": c2},
         "pfd_reset_s":     reset,
-        "offset_charge":   {"codes": list(OFFSET_CODES), "charge_c": charges},
+        "pump_pulse":      {"vctrl": taps["mid"], "code": PULSE_CODE, "error_s": errors, "charge_c": charges},
         "ring_start_s":    ring_start,
         "divider_delay_s": divider_delay_s,
+        "tuning":          {"vctrl": list(points), "lag_s": list(lags), "t50_s": list(halves),
+                            "t90_s": list(most)},
     }

@@ -84,10 +84,13 @@ def phase_margin_deg(open_loop):
 class Loop:
     """Sampled loop of one band, divide ratio and pump code at the lock point.
 
-    The pump's charge into the R1-C1-C2 filter is taken once a reference
-    cycle, as an impulse, so the open loop is the impulse-invariant sample of
-    pump x filter x oscillator x divider. Phases are in radians: the
-    reference's at the PFD, the output's at the oscillator.
+    The pump's charge into the R1-C1-C2 filter, its DC current times the
+    charge gain measured on pulses, is taken once a reference cycle, as an
+    impulse, so the open loop is the impulse-invariant sample of
+    pump x filter x tuning x oscillator x divider. The tuning path (V-to-I
+    and the ring's gate lines) is one pole at the lag measured at vctrl.
+    Phases are in radians: the reference's at the PFD, the output's at the
+    oscillator.
     """
 
     def __init__(self, parameters, band, n_div, pump_code, vctrl=None, gain_scale=1.0):
@@ -98,7 +101,8 @@ class Loop:
                 raise ValueError(f"band {band} does not reach {n_div} x 50 MHz inside the tuning window")
         self.vctrl = vctrl
         self.kvco_hz_per_v = parameters.gain_hz_per_v(band, vctrl)
-        self.icp_a = parameters.pump_current(pump_code, vctrl) * gain_scale
+        self.icp_a = parameters.pulse_current(pump_code, vctrl) * gain_scale
+        self.tuning_lag_s = parameters.tuning_lag(vctrl)
         r1, c1, c2 = parameters.r1_ohm, parameters.c1_f, parameters.c2_f
         self.r1, self.c1, self.c2 = r1, c1, c2
 
@@ -106,11 +110,12 @@ class Loop:
         self.pump = ct.tf([self.icp_a / (2 * np.pi)], [1], name="pump")
         self.filter = ct.tf((1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2))),
                             name="filter")
+        self.tuning = ct.tf([1], [self.tuning_lag_s, 1], name="tuning")
         self.oscillator = ct.tf(2 * np.pi * self.kvco_hz_per_v / s, name="oscillator")
         self.divider = ct.tf([1 / n_div], [1], name="divider")
         self.r1_divider = ct.tf([c1], [r1 * c1 * c2, c1 + c2], name="r1_divider")
 
-        continuous = self.pump * self.filter * self.oscillator * self.divider
+        continuous = self.pump * self.filter * self.tuning * self.oscillator * self.divider
         self.open_loop = sampled(continuous)
 
     # -------------------------------------------------------------------------
@@ -128,17 +133,17 @@ class Loop:
     def vctrl_current_to_output(self):
         """Noise current into vctrl, the pump's output node (A), to output phase (rad).
 
-        A Cascade: filter x oscillator, continuous, times 1 / (1 + L) of the loop.
+        A Cascade: filter x tuning x oscillator, continuous, times 1 / (1 + L) of the loop.
         """
-        return Cascade(self.filter * self.oscillator, self.oscillator_to_output())
+        return Cascade(self.filter * self.tuning * self.oscillator, self.oscillator_to_output())
 
     def r1_voltage_to_output(self):
         """Noise voltage in series with R1 (V) to output phase (rad).
 
-        A Cascade: the R1-C1-C2 divider onto vctrl x oscillator, continuous,
-        times 1 / (1 + L) of the loop.
+        A Cascade: the R1-C1-C2 divider onto vctrl x tuning x oscillator,
+        continuous, times 1 / (1 + L) of the loop.
         """
-        return Cascade(self.r1_divider * self.oscillator, self.oscillator_to_output())
+        return Cascade(self.r1_divider * self.tuning * self.oscillator, self.oscillator_to_output())
 
     def transfers(self):
         """The four transfers to the output phase, by the names that model.jitter reads.

@@ -13,9 +13,10 @@ from scipy.interpolate import PchipInterpolator
 
 from alfa_lanes.calibration import BANDS, CODES
 
-TABLES  = Path(__file__).resolve().parent / "params"
-WINDOW  = (0.45, 1.35)
-TAPS    = ("low", "mid", "high")
+TABLES      = Path(__file__).resolve().parent / "params"
+WINDOW      = (0.45, 1.35)
+TAPS        = ("low", "mid", "high")
+PULSE_FLOOR = 0.15e-9
 
 
 class ParameterError(ValueError):
@@ -75,10 +76,14 @@ class Parameters:
     c1_f:            float
     c2_f:            float
     pfd_reset_s:     float
-    offset_codes:    np.ndarray
-    offset_charge_c: np.ndarray
+    pulse_gain:      float
+    pulse_offset_s:  float
     ring_start_s:    float
     divider_delay_s: float
+    tuning_vctrl:    np.ndarray
+    tuning_lag_s:    np.ndarray
+    tuning_t50_s:    np.ndarray
+    tuning_t90_s:    np.ndarray
     source:          dict
 
     @cached_property
@@ -126,9 +131,40 @@ class Parameters:
         """Mean of the up and down currents, the small-signal pump gain."""
         return (self.pump_up(code, vctrl) + self.pump_down(code, vctrl)) / 2
 
-    def offset_charge(self, code):
-        """Net pump charge in a cycle of equal input phase, straight between the measured codes."""
-        return float(np.interp(code, self.offset_codes, self.offset_charge_c))
+    def pulse_current(self, code, vctrl):
+        """Charge a second of phase error, the DC current times the gain measured on pulses."""
+        return self.pump_current(code, vctrl) * self.pulse_gain
+
+    def tuning_lag(self, vctrl):
+        """Lag of the ring's frequency behind vctrl at VCTRL, held at the measured ends."""
+        return float(np.interp(vctrl, self.tuning_vctrl, self.tuning_lag_s))
+
+    def offset_charge(self, code, vctrl):
+        """Net pump charge in a cycle of equal input phase, the measured offset at this code's current."""
+        return self.pulse_current(code, vctrl) * self.pulse_offset_s
+
+
+def pulse_fit(errors, charges, currents, where):
+    """Gain over the DC currents and offset, from a pump's charge against the phase error.
+
+    A line is fitted on each side of zero through the errors of at least
+    PULSE_FLOOR. The gain is the mean of each side's slope over its DC
+    current (CURRENTS, up then down), and the offset the mean of the two
+    lines' values at zero over their slopes, the up pulse beyond the phase
+    error.
+    """
+    lines = []
+    for side, current in zip((1, -1), currents):
+        chosen = side * errors >= PULSE_FLOOR
+        if np.count_nonzero(chosen) < 2 or np.ptp(errors[chosen]) == 0:
+            raise ParameterError(f"{where}: fewer than two distinct phase errors of {PULSE_FLOOR * 1e9:.1f} ns "
+                                 f"or more {'late' if side > 0 else 'early'}")
+        slope, value = np.polyfit(errors[chosen], charges[chosen], 1)
+        if slope <= 0:
+            raise ParameterError(f"{where}: the charge falls as the phase error rises")
+        lines.append((slope / current, value / slope))
+    (late_gain, late_offset), (early_gain, early_offset) = lines
+    return (late_gain + early_gain) / 2, (late_offset + early_offset) / 2
 
 
 def parameters_from_table(table, where="parameters"):
@@ -176,14 +212,25 @@ def parameters_from_table(table, where="parameters"):
     if not isinstance(loop_filter, dict):
         raise ParameterError(f"{where}: no filter")
 
-    offset = table.get("offset_charge")
-    if not isinstance(offset, dict):
-        raise ParameterError(f"{where}: no offset_charge")
-    order = np.argsort(_series(offset, "codes", f"{where} offset_charge"))
-    offset_codes = _series(offset, "codes", f"{where} offset_charge")[order]
-    offset_charge = _series(offset, "charge_c", f"{where} offset_charge", length=offset_codes.size)[order]
-    if np.any(np.diff(offset_codes) <= 0) or offset_codes[0] < 0 or offset_codes[-1] > CODES - 1:
-        raise ParameterError(f"{where}: offset_charge codes must be distinct codes of 0 to {CODES - 1}")
+    pulse = table.get("pump_pulse")
+    if not isinstance(pulse, dict):
+        raise ParameterError(f"{where}: no pump_pulse")
+    code = pulse.get("code")
+    if isinstance(code, bool) or code not in range(CODES):
+        raise ParameterError(f"{where}: pump_pulse code must be a code of 0 to {CODES - 1}")
+    pulse_vctrl = _number(pulse, "vctrl", f"{where} pump_pulse")
+    errors = _series(pulse, "error_s", f"{where} pump_pulse")
+    charges = _series(pulse, "charge_c", f"{where} pump_pulse", length=errors.size)
+    direct = (np.interp(pulse_vctrl, pump_vctrl, currents["up_a"][code]),
+              np.interp(pulse_vctrl, pump_vctrl, currents["down_a"][code]))
+    pulse_gain, pulse_offset = pulse_fit(errors, charges, direct, f"{where} pump_pulse")
+
+    tuning = table.get("tuning")
+    if not isinstance(tuning, dict):
+        raise ParameterError(f"{where}: no tuning")
+    tuning_vctrl = _series(tuning, "vctrl", f"{where} tuning", rising=True)
+    tuning_times = {key: _series(tuning, key, f"{where} tuning", length=tuning_vctrl.size, positive=True)
+                    for key in ("lag_s", "t50_s", "t90_s")}
 
     return Parameters(
         corner=corner,
@@ -200,10 +247,14 @@ def parameters_from_table(table, where="parameters"):
         c1_f=_number(loop_filter, "c1_f", f"{where} filter"),
         c2_f=_number(loop_filter, "c2_f", f"{where} filter"),
         pfd_reset_s=_number(table, "pfd_reset_s", where),
-        offset_codes=offset_codes,
-        offset_charge_c=offset_charge,
+        pulse_gain=float(pulse_gain),
+        pulse_offset_s=float(pulse_offset),
         ring_start_s=_number(table, "ring_start_s", where),
         divider_delay_s=_number(table, "divider_delay_s", where),
+        tuning_vctrl=tuning_vctrl,
+        tuning_lag_s=tuning_times["lag_s"],
+        tuning_t50_s=tuning_times["t50_s"],
+        tuning_t90_s=tuning_times["t90_s"],
         source={key: table[key] for key in ("generator", "run") if key in table},
     )
 

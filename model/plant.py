@@ -18,7 +18,7 @@ BAND_SLACK = 0.10
 
 
 class Plant:
-    """Pump, filter, tune_force, ring and divider around the logic's outputs.
+    """Pump, filter, tune_force, tuning path, ring and divider around the logic's outputs.
 
     The reference rises at the start of every step. Before each step the
     logic's outputs are copied into en_bias, en_ring, en_pump, force,
@@ -41,7 +41,7 @@ class Plant:
 
         # state
         self._time = 0.0
-        self._vctrl = self._vc1 = 0.0
+        self._vctrl = self._vc1 = self._tuned = 0.0
         self._cycles = 0.0
         self._next_edge = None
         self._arrivals = []
@@ -75,7 +75,7 @@ class Plant:
 
     @property
     def frequency_hz(self):
-        return self._frequency(self._vctrl) if self._running(self._time) else 0.0
+        return self._frequency(self._tuned) if self._running(self._time) else 0.0
 
     @property
     def phase_error_s(self):
@@ -97,7 +97,7 @@ class Plant:
             raise ValueError("the fdiv edge must follow the reference edge by less than half a period")
         self.en_bias = self.en_ring = self.en_pump = 1
         self.force = 0
-        self._vctrl = self._vc1 = vctrl
+        self._vctrl = self._vc1 = self._tuned = vctrl
         self._ring_enabled_at = self._time - self.parameters.ring_start_s
         self._up = self._down = False
         self._reset_until = None
@@ -115,18 +115,19 @@ class Plant:
     # oscillator
     # -------------------------------------------------------------------------
 
-    def _curve(self, vctrl):
+    def _curve(self, tuned):
         table = self._tables[self.band]
-        position = min(max(vctrl / TABLE_STEP, 0.0), len(table) - 1.000001)
+        position = min(max(tuned / TABLE_STEP, 0.0), len(table) - 1.000001)
         index = int(position)
         share = position - index
         return table[index] + share * (table[index + 1] - table[index])
 
-    def _frequency(self, vctrl):
+    def _frequency(self, tuned):
+        """Ring frequency at the TUNED voltage, vctrl as the tuning path has passed it on."""
         target = self.n_div * REFERENCE_HZ
         if "dead_v2i" in self.faults:
-            vctrl = self.parameters.taps["mid"]
-        frequency = self._curve(vctrl) * self.frequency_scale
+            tuned = self.parameters.taps["mid"]
+        frequency = self._curve(tuned) * self.frequency_scale
         if "slow_bands" in self.faults:
             frequency *= (1 - BAND_SLACK) * target / self._top
         if "fast_bands" in self.faults:
@@ -153,37 +154,58 @@ class Plant:
         if not self._pumping():
             return 0.0
         current = 0.0
+        gain = self.parameters.pulse_gain
         if self._up:
-            current += self.parameters.pump_up(self.pump_code, self._vctrl)
+            current += gain * self.parameters.pump_up(self.pump_code, self._vctrl)
         if self._down:
-            current -= self.parameters.pump_down(self.pump_code, self._vctrl)
-        # The pump's measured net charge at equal phase is spread over the reset pulse.
+            current -= gain * self.parameters.pump_down(self.pump_code, self._vctrl)
+        # The net charge at equal phase, measured with the core's drivers into
+        # the PFD, is spread over the reset pulse.
         if self._reset_until is not None:
-            current += self.parameters.offset_charge(self.pump_code) / self.parameters.pfd_reset_s
+            current += self.parameters.offset_charge(self.pump_code, self._vctrl) / self.parameters.pfd_reset_s
         return current
 
     def _filter(self, span, current):
-        """vctrl and the C1 voltage after SPAN seconds of a constant pump CURRENT.
+        """vctrl, the C1 voltage and the tuned voltage after SPAN seconds of a constant pump CURRENT.
 
         The charge on C1 and C2 grows with the current, and their difference
-        voltage relaxes through R1 with the pole's time constant.
+        voltage relaxes through R1 with the pole's time constant, so vctrl
+        runs as level + slope t + part exp(-t / pole).
         """
         c1, c2 = self._c1, self._c2
-        charge = c1 * self._vc1 + c2 * self._vctrl + current * span
+        charge = c1 * self._vc1 + c2 * self._vctrl
         settled = current * self._r1 * c1 / (c1 + c2)
-        difference = settled + (self._vctrl - self._vc1 - settled) * math.exp(-span / self._tau_pole)
-        vc1 = (charge - c2 * difference) / (c1 + c2)
-        return vc1 + difference, vc1
+        start = self._vctrl - self._vc1 - settled
+        difference = settled + start * math.exp(-span / self._tau_pole)
+        vc1 = (charge + current * span - c2 * difference) / (c1 + c2)
+
+        share = c1 / (c1 + c2)
+        level, slope, part = charge / (c1 + c2) + share * settled, current / (c1 + c2), share * start
+        return vc1 + difference, vc1, self._tuned_after(span, level, slope, part, self._tau_pole)
 
     def _forced(self, span):
-        """vctrl and the C1 voltage after SPAN seconds with the tap buffer driving vctrl."""
+        """vctrl, the C1 voltage and the tuned voltage after SPAN seconds with the tap buffer driving vctrl."""
         side = ("low", "mid", "high", "high")[self.force_sel & 3]
         tap = self.parameters.taps[side]
         buffer, pole = self._tau_force, self._tau_c1
         fast, slow = math.exp(-span / buffer), math.exp(-span / pole)
         vctrl = tap + (self._vctrl - tap) * fast
         vc1 = tap + (self._vc1 - tap) * slow + (self._vctrl - tap) * buffer / (buffer - pole) * (fast - slow)
-        return vctrl, vc1
+        return vctrl, vc1, self._tuned_after(span, tap, 0.0, self._vctrl - tap, buffer)
+
+    def _tuned_after(self, span, level, slope, part, pole):
+        """Tuned voltage after SPAN seconds of vctrl = level + slope t + part exp(-t / pole).
+
+        The tuning path is one pole at its lag for the present tuned voltage.
+        The part's response, part pole / (pole - lag) (exp(-t / pole) -
+        exp(-t / lag)), is written so that it holds as the pole nears the lag.
+        """
+        lag = self.parameters.tuning_lag(self._tuned)
+        decay = math.exp(-span / lag)
+        rate = 1 / lag - 1 / pole
+        growth = span if abs(rate * span) < 1e-9 else math.expm1(rate * span) / rate
+        return (level + slope * (span - lag) + (self._tuned - level + slope * lag) * decay
+                + part / lag * decay * growth)
 
     def _state_after(self, span, current):
         return self._forced(span) if self._forcing() else self._filter(span, current)
@@ -196,7 +218,7 @@ class Plant:
             return end, 0.0
         middle = self._state_after(span / 2, current)
         frequency = self._frequency
-        cycles = span * (frequency(self._vctrl) + 4 * frequency(middle[0]) + frequency(end[0])) / 6
+        cycles = span * (frequency(self._tuned) + 4 * frequency(middle[2]) + frequency(end[2])) / 6
         return end, cycles
 
     # -------------------------------------------------------------------------
@@ -285,11 +307,11 @@ class Plant:
         guess = span * needed / cycles
         for _ in range(6):
             _, reached = self._interval(guess)
-            frequency = max(self._frequency(self._vctrl), 1.0)
+            frequency = max(self._frequency(self._tuned), 1.0)
             guess = min(max(guess + (needed - reached) / frequency, 0.0), span)
         return guess
 
     def _commit(self, state, cycles, span):
-        self._vctrl, self._vc1 = state
+        self._vctrl, self._vc1, self._tuned = state
         self._cycles = cycles
         self._time += span

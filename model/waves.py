@@ -89,3 +89,46 @@ def cycle_charge(time, current, start, end):
     points = np.concatenate([[start], time[inside], [end]])
     values = np.interp(points, time, current)
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def tuning_lag(edges, step_time, before, after):
+    """Lag of the ring's phase behind an instant frequency step at STEP_TIME, and the two frequencies.
+
+    A line through the edge count over the BEFORE window (start, end) gives
+    the phase before the step, and one over the AFTER window the phase once
+    the new frequency has settled. The lag is the time by which the second
+    line trails a step at STEP_TIME, the first moment of the step response,
+    and so the delay that the tuning path puts into the loop at low frequency.
+    """
+    edges = measure.rising_times(edges, "oscillator edges")
+    if not before[0] < before[1] <= step_time < after[0] < after[1]:
+        raise ValueError("the windows must lie before and after the step, in order")
+    lines = []
+    for start, end in (before, after):
+        inside = np.flatnonzero((edges >= start) & (edges <= end))
+        if inside.size < 4:
+            raise ValueError(f"{inside.size} edges from {start * 1e9:.2f} to {end * 1e9:.2f} ns, four needed")
+        lines.append(np.polyfit(edges[inside] - step_time, inside.astype(float), 1))
+    (f_before, count_before), (f_after, count_after) = lines
+    if abs(f_after / f_before - 1) < 1e-4:
+        raise ValueError("the frequency does not move at the step")
+    return float((count_before - count_after) / (f_after - f_before)), float(f_before), float(f_after)
+
+
+def step_times(edges, step_time, f_before, f_after, shares=(0.5, 0.9)):
+    """Times after STEP_TIME at which the period-by-period frequency first passes SHARES of its step."""
+    edges = measure.rising_times(edges, "oscillator edges")
+    middles = (edges[1:] + edges[:-1]) / 2
+    progress = (1 / np.diff(edges) - f_before) / (f_after - f_before)
+    times = []
+    for share in shares:
+        past = np.flatnonzero((middles > step_time) & (progress >= share))
+        if past.size == 0:
+            raise ValueError(f"the frequency never passes {share:.0%} of its step")
+        index = past[0]
+        if middles[index - 1] <= step_time:
+            times.append(float(middles[index] - step_time))
+            continue
+        fraction = (share - progress[index - 1]) / (progress[index] - progress[index - 1])
+        times.append(float(middles[index - 1] + fraction * (middles[index] - middles[index - 1]) - step_time))
+    return times

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from alfa_lanes import spice
 from alfa_lanes.calibration import REFERENCE_HZ
 from model import blocks, jitter
-from model.agreement import agreement
+from model.agreement import agreement, peak, zero_crossing
 from model.loop import Loop
 from model.params import TABLES, load_parameters, parameters_from_table, write_parameters
 from model.sequence import cold_start
@@ -107,9 +107,19 @@ def print_parameters(parameters):
     spice.figure("c2_pf", parameters.c2_f * 1e12)
     spice.figure("iu_ua", parameters.iu_a * 1e6)
     spice.figure("pfd_reset_ps", parameters.pfd_reset_s * 1e12)
+    print("# pump charge against the phase error, with the core's drivers into the PFD: charge a second of "
+          "error over the DC current, and the up pulse beyond the error")
+    spice.figure("pump_pulse_gain", parameters.pulse_gain)
+    spice.figure("pfd_offset_ps", parameters.pulse_offset_s * 1e12)
     spice.figure("tap_settle_us", parameters.tap_settle_s * 1e6)
     spice.figure("ring_start_ns", parameters.ring_start_s * 1e9)
     spice.figure("divider_delay_ps", parameters.divider_delay_s * 1e12)
+    print(f"# tuning path, a {blocks.TUNING_STEP_V * 1e3:.0f} mV vctrl step of the ring in band {blocks.TUNING_BAND}: "
+          "lag, then 50 % and 90 % times")
+    for vctrl, lag, half, most in zip(parameters.tuning_vctrl, parameters.tuning_lag_s,
+                                      parameters.tuning_t50_s, parameters.tuning_t90_s):
+        print(f"#   {vctrl:.3f} V: {lag * 1e9:5.2f} ns, {half * 1e9:5.2f} ns, {most * 1e9:5.2f} ns")
+        spice.figure("tuning_lag_ns", lag * 1e9)
 
 
 def jitter_figures(parameters):
@@ -137,8 +147,14 @@ def agreement_figures(parameters):
         print("#   " + " ".join(f"{value * 1e12:7.1f}" for value in result.transistor[index:index + 8]))
         print("#   " + " ".join(f"{value * 1e12:7.1f}" for value in result.model[index:index + 8]))
     print(f"# first peaks at edges {result.peaks[0]} (transistors) and {result.peaks[1]} (model)")
-    print("# model_error_pct: the largest gap between the two sequences through the later first "
-          "peak, over the step")
+    for name, errors in (("transistors", result.transistor), ("model", result.model)):
+        time, height = peak(errors, name)
+        print(f"# {name}: first zero crossing {zero_crossing(errors, name):.2f} periods after the step, "
+              f"first peak {height * 1e12:.1f} ps at {time:.2f} periods")
+    print("# model_error_pct is the worst of: the largest gap through the later first peak over the step "
+          f"({result.parts['gap']:.1f} %), the first peak's height ({result.parts['peak_height']:.1f} %) "
+          f"against the transistors', the first peak's time ({result.parts['peak_time']:.1f} %) and the first "
+          f"zero crossing's time ({result.parts['zero_time']:.1f} %), each time as the larger ratio less one")
     spice.figure("model_error_pct", result.error_pct)
     print(f"# the fit run took {result.cpu_s['fit'] / 60:.2f} and the transistor run "
           f"{result.cpu_s['step'] / 60:.2f} CPU min")

@@ -2,6 +2,8 @@
 # test_model_loop.py    bandwidth, margin and transfers of the loop model
 # -----------------------------------------------------------------------------
 
+import copy
+import json
 import math
 from pathlib import Path
 
@@ -10,7 +12,7 @@ import numpy as np
 import pytest
 
 from model.loop import PERIOD, Loop, closed_loop_bandwidth, phase_margin_deg, response
-from model.params import load_parameters
+from model.params import load_parameters, parameters_from_table
 
 LINEAR = Path(__file__).parent / "cases" / "model_params_linear.json"
 
@@ -88,7 +90,8 @@ def continuous_open_loop(loop, frequency):
     s = 2j * math.pi * frequency
     impedance = (1 + s * loop.r1 * loop.c1) / (
         s * (loop.c1 + loop.c2) * (1 + s * loop.r1 * loop.c1 * loop.c2 / (loop.c1 + loop.c2)))
-    return loop.icp_a / (2 * math.pi) * impedance * 2 * math.pi * loop.kvco_hz_per_v / s / loop.n_div
+    tuning = 1 / (1 + s * loop.tuning_lag_s)
+    return loop.icp_a / (2 * math.pi) * impedance * tuning * 2 * math.pi * loop.kvco_hz_per_v / s / loop.n_div
 
 
 def test_operating_point(loop):
@@ -102,6 +105,37 @@ def test_operating_point(loop):
 def test_sampled_open_loop_matches_continuous_in_band(loop, frequency):
     sampled = response(loop.open_loop, frequency)[0]
     assert abs(sampled / continuous_open_loop(loop, frequency) - 1) < 0.02
+
+
+def test_tuning_lag_is_read_at_the_lock_voltage(loop):
+    # 7.2 ns at 0.9 V and 9.0 ns at 0.6 V in the linear table
+    assert loop.tuning_lag_s == pytest.approx(9.0e-9 + (loop.vctrl - 0.6) / 0.3 * (7.2e-9 - 9.0e-9), rel=1e-9)
+
+
+def aliased_open_loop(loop, frequency):
+    """The impulse-invariant loop by Poisson's sum of the continuous one over the reference's images."""
+    images = np.arange(-20000, 20001) / PERIOD
+    return np.sum(continuous_open_loop(loop, frequency + images))
+
+
+def test_margin_by_the_sum_over_images(loop):
+    margin, crossover = loop.phase_margin()
+    assert abs(aliased_open_loop(loop, crossover)) == pytest.approx(1, rel=1e-6)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(aliased_open_loop(loop, crossover))), abs=1e-3)
+
+
+def test_tuning_lag_costs_its_phase_at_the_crossover():
+    # against a 1 ns lag, about atan(w tau) - atan(w 1 ns) at the crossover
+    table = json.loads(LINEAR.read_text())
+    quick = copy.deepcopy(table)
+    quick["tuning"]["lag_s"] = [1e-9] * len(quick["tuning"]["vctrl"])
+    lagging = Loop(parameters_from_table(table), 4, 16, 1)
+    margin, crossover = lagging.phase_margin()
+    without, _ = Loop(parameters_from_table(quick), 4, 16, 1).phase_margin()
+    omega = 2 * math.pi * crossover
+    expected = math.degrees(math.atan(omega * lagging.tuning_lag_s) - math.atan(omega * 1e-9))
+    assert 1.5 < expected < 4
+    assert without - margin == pytest.approx(expected, abs=0.3)
 
 
 def test_bandwidth_near_continuous_estimate(loop):

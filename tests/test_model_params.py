@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from model.filter_fit import fit_filter
-from model.params import ParameterError, load_parameters, parameters_from_table
+from model.params import ParameterError, load_parameters, parameters_from_table, pulse_fit
 from model.trim import Extremes, shifted_code, trim_points
 
 LINEAR = Path(__file__).parent / "cases" / "model_params_linear.json"
@@ -42,6 +42,71 @@ def test_lock_voltage_inverts_the_curve(table):
     assert parameters.lock_voltage(7, 600e6) is None
 
 
+def test_tuning_lag_between_and_beyond_the_points(table):
+    parameters = parameters_from_table(table)
+    assert parameters.tuning_lag(0.75) == pytest.approx((9.0e-9 + 7.2e-9) / 2, rel=1e-12)
+    assert parameters.tuning_lag(0.2) == pytest.approx(12.4e-9, rel=1e-12)
+    assert parameters.tuning_lag(1.6) == pytest.approx(6.8e-9, rel=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# pump charge against the phase error
+# -----------------------------------------------------------------------------
+
+ERRORS = np.linspace(1e-9, -1e-9, 9)
+
+
+def pulse_charges(current, late_gain, early_gain, late_offset, early_offset):
+    late = late_gain * current * (ERRORS + late_offset)
+    early = early_gain * current * (ERRORS + early_offset)
+    return np.where(ERRORS > 0, late, np.where(ERRORS < 0, early, (late + early) / 2))
+
+
+@pytest.mark.parametrize("gains", [(0.97, 0.99), (0.99, 0.97)])
+def test_pulse_fit_known_answer_either_way(gains):
+    # 12 ps of extra up pulse when fdiv is late and 8 ps when early, at 10 uA
+    charges = pulse_charges(10e-6, *gains, 12e-12, 8e-12)
+    gain, offset = pulse_fit(ERRORS, charges, (10e-6, 10e-6), "test")
+    assert gain == pytest.approx(0.98, rel=1e-9)
+    assert offset == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_pulse_fit_reads_each_side_against_its_own_current():
+    charges = np.where(ERRORS > 0, 11e-6 * ERRORS, 9e-6 * ERRORS)
+    gain, offset = pulse_fit(ERRORS, charges, (11e-6, 9e-6), "test")
+    assert gain == pytest.approx(1, rel=1e-9)
+    assert offset == pytest.approx(0, abs=1e-21)
+
+
+def test_pulse_fit_ignores_errors_near_zero():
+    charges = 10e-6 * ERRORS
+    charges[4] = 5e-15
+    assert pulse_fit(ERRORS, charges, (10e-6, 10e-6), "test")[0] == pytest.approx(1, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [ERRORS[:3], ERRORS[-3:], np.full(9, 0.1e-9)])
+def test_pulse_fit_needs_both_sides(errors):
+    with pytest.raises(ParameterError):
+        pulse_fit(errors, 10e-6 * errors, (10e-6, 10e-6), "test")
+
+
+def test_table_pulse_gain_and_offset(table):
+    # 10 uA at code 3 in the table's charges, against 10 uA of DC current
+    parameters = parameters_from_table(table)
+    assert parameters.pulse_gain == pytest.approx(1, rel=1e-9)
+    assert parameters.pulse_offset_s == pytest.approx(0, abs=1e-18)
+    assert parameters.pulse_current(5, 1.0) == pytest.approx(14e-6, rel=1e-9)
+
+
+def test_offset_follows_each_code_current(table):
+    table["pump_pulse"]["charge_c"] = [0.98 * 10e-6 * (error + 10e-12) for error in table["pump_pulse"]["error_s"]]
+    parameters = parameters_from_table(table)
+    assert parameters.pulse_gain == pytest.approx(0.98, rel=1e-9)
+    assert parameters.pulse_offset_s == pytest.approx(10e-12, rel=1e-6)
+    assert parameters.offset_charge(0, 0.9) == pytest.approx(0.98 * 4e-6 * 10e-12, rel=1e-6)
+    assert parameters.offset_charge(7, 0.9) == pytest.approx(0.98 * 18e-6 * 10e-12, rel=1e-6)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ParameterError):
         load_parameters(tmp_path / "absent.json")
@@ -69,9 +134,18 @@ def test_garbled_table_fails(tmp_path):
     lambda t: t["filter"].update(r1_ohm=True),
     lambda t: t.update(ring_start_s=0),
     lambda t: t.pop("corner"),
-    lambda t: t.pop("offset_charge"),
-    lambda t: t["offset_charge"].update(codes=[0, 9]),
-    lambda t: t["offset_charge"].update(charge_c=[0.0]),
+    lambda t: t.pop("pump_pulse"),
+    lambda t: t["pump_pulse"].update(code=9),
+    lambda t: t["pump_pulse"].update(code=True),
+    lambda t: t["pump_pulse"].update(vctrl="mid"),
+    lambda t: t["pump_pulse"]["charge_c"].pop(),
+    lambda t: t["pump_pulse"].update(error_s=[1e-9] * 7),
+    lambda t: t["pump_pulse"]["charge_c"].reverse(),
+    lambda t: t["pump_pulse"]["error_s"].__setitem__(3, float("nan")),
+    lambda t: t.pop("tuning"),
+    lambda t: t["tuning"]["lag_s"].__setitem__(1, -9e-9),
+    lambda t: t["tuning"]["vctrl"].reverse(),
+    lambda t: t["tuning"]["t90_s"].pop(),
 ])
 def test_damaged_table_fails(table, damage):
     damaged = copy.deepcopy(table)

@@ -57,6 +57,35 @@ def test_forced_vctrl_reaches_each_tap(parameters, side, tap):
     assert plant.vctrl == pytest.approx(tap, abs=1e-4)
 
 
+def with_lag(lag):
+    table = json.loads(LINEAR.read_text())
+    table["tuning"]["lag_s"] = [lag] * len(table["tuning"]["vctrl"])
+    return parameters_from_table(table)
+
+
+@pytest.mark.parametrize("lag", [8e-9, None])
+def test_ring_follows_a_tap_step_through_the_tuning_lag(lag):
+    # vctrl = tap + d exp(-t / b) through one pole at the lag gives
+    # tap + d (b exp(-t / b) - lag exp(-t / lag)) / (b - lag), and
+    # tap + d (1 + t / b) exp(-t / b) where the lag equals b
+    buffer = load_parameters(LINEAR).tap_settle_s / np.log(100)
+    parameters = with_lag(lag or buffer)
+    plant = forced_plant(parameters, side=1)
+    plant.en_ring = 1
+    run(plant, 30)
+    plant.force_sel = 2
+    run(plant, 1)
+    start, tap, time = 0.9, 1.2, PERIOD
+    if lag:
+        tuned = tap + (start - tap) * (buffer * np.exp(-time / buffer) - lag * np.exp(-time / lag)) / (buffer - lag)
+    else:
+        tuned = tap + (start - tap) * (1 + time / buffer) * np.exp(-time / buffer)
+    vctrl = tap + (start - tap) * np.exp(-time / buffer)
+    assert plant.vctrl == pytest.approx(vctrl, abs=1e-6)
+    assert plant.frequency_hz == pytest.approx(parameters.frequency_hz(4, tuned), rel=1e-6)
+    assert plant.frequency_hz < parameters.frequency_hz(4, vctrl) - 2e6
+
+
 def test_ring_waits_for_its_enables(parameters):
     plant = forced_plant(parameters)
     assert run(plant, 10).size == 0
@@ -159,8 +188,9 @@ def test_cold_start_refuses_a_bad_ratio(parameters):
 
 
 def test_offset_charge_sets_the_static_phase(parameters):
-    # 0.6 fC a cycle against 6 uA settles with fdiv 100 ps early
+    # 100 ps of extra up pulse, 0.6 fC a cycle against 6 uA, settles with fdiv 100 ps early
     table = json.loads(LINEAR.read_text())
-    table["offset_charge"] = {"codes": [0, 7], "charge_c": [0.6e-15, 0.6e-15]}
+    pulse = table["pump_pulse"]
+    pulse["charge_c"] = [10e-6 * (error + 100e-12) for error in pulse["error_s"]]
     plant = locked_plant(parameters_from_table(table))
     assert plant.phase_error_s == pytest.approx(-100e-12, abs=2e-12)

@@ -59,6 +59,7 @@ TUNING_STEP_V   = 10e-3
 TUNING_BEFORE   = (20e-9, 40e-9)
 TUNING_AFTER    = (70e-9, 100e-9)
 TUNING_MAX_STEP = 12.5e-12
+TUNING_SETTLED  = 0.03
 
 PUMP_POINTS     = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.15), 3)
 # The fit stops at half the reference rate. The pump's output shows a
@@ -311,8 +312,8 @@ def bands(taps, pool):
 def tuning_run(index, vctrl):
     """Lag of the ring's frequency behind a vctrl step at VCTRL, and its 50 % and 90 % times.
 
-    The V-to-I and its gate lines into the ring, with the eight loaded phase
-    buffers, form a pole that the filter does not hold.
+    The step goes through the V-to-I and the ring's gate lines, whose
+    capacitance holds it back for several nanoseconds.
     """
     step_at, stop = TUNING_BEFORE[1], TUNING_AFTER[1]
     source = pwl([(0, vctrl), (step_at, vctrl), (step_at + 100e-12, vctrl + TUNING_STEP_V)])
@@ -323,13 +324,19 @@ def tuning_run(index, vctrl):
     wave = run(name, body + control(analysis, vectors, name), vectors, includes=(SAMPLER_LOAD,))
 
     edges = measure.crossings(wave["time"], wave["v(out0)"], supply() / 2)
+    late = ((TUNING_AFTER[0] + TUNING_AFTER[1]) / 2, TUNING_AFTER[1])
     try:
         lag, before, after = tuning_lag(edges, step_at, TUNING_BEFORE, TUNING_AFTER)
+        settled = tuning_lag(edges, step_at, TUNING_BEFORE, late)[0]
         half, most = step_times(edges, step_at, before, after)
     except ValueError as failure:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: {failure}") from None
     if not before < after:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the ring slows as vctrl rises")
+    if abs(settled / lag - 1) > TUNING_SETTLED:
+        raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the "
+                                    f"window and {settled * 1e9:.2f} ns over its second half, so the ring "
+                                    "has not settled")
     return lag, half, most
 
 
@@ -416,7 +423,7 @@ def pump_pulse_run(vctrl, code=PULSE_CODE, name="pulse"):
     the pump's own output capacitance would hand part of each pulse's charge
     on to the next cycle as vctrl relaxes.
     """
-    programmed, swallowed = 3, 3
+    programmed, swallowed = DIVIDER_CODES
     modulus = 4 * programmed + swallowed
     period = 1 / REFERENCE_HZ
     cycle = 1 / (modulus * REFERENCE_HZ)

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from model.waves import cycle_charge, divider_delay, hold_frequencies, reset_pulse, settling_time, start_time
+from model.waves import (cycle_charge, divider_delay, hold_frequencies, reset_pulse, settling_time, start_time,
+                         step_times, tuning_lag)
 
 
 def train(frequency, start, stop):
@@ -126,3 +127,62 @@ def test_cycle_charge_outside_the_wave_fails():
     time = np.linspace(0, 20e-9, 201)
     with pytest.raises(ValueError):
         cycle_charge(time, np.zeros_like(time), 15e-9, 25e-9)
+
+
+# -----------------------------------------------------------------------------
+# tuning path step
+# -----------------------------------------------------------------------------
+
+def lagged_edges(lag, delay=0.0, before=800e6, after=804e6, step=40e-9, stop=100e-9):
+    """Ring edges for a frequency step at STEP that arrives DELAY late through one pole at LAG."""
+    time = np.linspace(0, stop, 2_000_001)
+    late = np.clip(time - step - delay, 0, None)
+    phase = before * time + (after - before) * (late - lag * (1 - np.exp(-late / lag)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("lag, delay", [(7e-9, 0.0), (4e-9, 3e-9), (12e-9, 0.0)])
+def test_tuning_lag_is_the_delay_plus_the_pole(lag, delay):
+    # the after window starts ten lags on, where the pole has settled
+    edges = lagged_edges(lag, delay, stop=200e-9)
+    measured, before, after = tuning_lag(edges, 40e-9, (20e-9, 40e-9), (40e-9 + delay + 10 * lag, 200e-9))
+    assert measured == pytest.approx(lag + delay, rel=2e-3)
+    assert before == pytest.approx(800e6, rel=1e-7)
+    assert after == pytest.approx(804e6, rel=1e-7)
+
+
+def test_tuning_lag_of_a_falling_step():
+    edges = lagged_edges(7e-9, before=804e6, after=800e6, stop=160e-9)
+    assert tuning_lag(edges, 40e-9, (20e-9, 40e-9), (110e-9, 160e-9))[0] == pytest.approx(7e-9, rel=2e-3)
+
+
+def test_step_times_of_one_pole():
+    # ln 2 and ln 10 times the lag, read between period midpoints
+    edges = lagged_edges(7e-9)
+    half, most = step_times(edges, 40e-9, 800e6, 804e6)
+    assert half == pytest.approx(7e-9 * np.log(2), abs=0.1e-9)
+    assert most == pytest.approx(7e-9 * np.log(10), abs=0.1e-9)
+
+
+@pytest.mark.parametrize("windows", [((20e-9, 45e-9), (70e-9, 100e-9)), ((70e-9, 100e-9), (20e-9, 40e-9)),
+                                     ((20e-9, 40e-9), (99e-9, 100e-9))])
+def test_tuning_lag_refuses_bad_windows(windows):
+    with pytest.raises(ValueError):
+        tuning_lag(lagged_edges(7e-9), 40e-9, *windows)
+
+
+def test_tuning_lag_refuses_a_ring_that_does_not_move():
+    with pytest.raises(ValueError):
+        tuning_lag(train(800e6, 1e-9, 100e-9), 40e-9, (20e-9, 40e-9), (70e-9, 100e-9))
+
+
+def test_tuning_lag_refuses_garbled_edges():
+    edges = lagged_edges(7e-9)
+    edges[50] = np.nan
+    with pytest.raises(ValueError):
+        tuning_lag(edges, 40e-9, (20e-9, 40e-9), (70e-9, 100e-9))
+
+
+def test_step_times_refuse_a_step_never_reached():
+    with pytest.raises(ValueError):
+        step_times(lagged_edges(7e-9), 40e-9, 800e6, 810e6)

@@ -158,3 +158,144 @@ step, so a loop 1.25 times too fast or too slow reads 25 % either way. On
 ideal type-II responses of damping 0.7 the gap alone read 12.2 % for a
 natural frequency 1.25 times off and 5.9 % for a first peak 28 % higher,
 where the time and height parts read 25.0 and 28.0 %.
+
+4 Results
+=========
+
+4.1 Block parameters
+--------------------
+
+The next table gives the parameters that the model took up, from the model
+bench at each corner (``MODEL_WRITE_PARAMS=1 signoff sim signoff/pll.toml
+model --corner C`` on commit 0f4ce5f, 2026-12-22). The lag is given at the
+ends of the tuning window and at the mid tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - tuning lag at 0.45 V (ns)
+     - 12.32
+     - 12.24
+     - 11.85
+   * - tuning lag at the mid tap (ns)
+     - 7.40 (0.898 V)
+     - 9.04 (0.855 V)
+     - 5.85 (0.942 V)
+   * - tuning lag at 1.35 V (ns)
+     - 6.94
+     - 9.03
+     - 5.45
+   * - 50 % and 90 % times at the mid tap (ns)
+     - 6.39, 14.03
+     - 7.80, 16.54
+     - 4.84, 10.59
+   * - charge gain g on pulses
+     - 0.999
+     - 0.999
+     - 0.996
+   * - PFD offset (ps)
+     - 11.81
+     - 17.01
+     - 10.90
+
+The other parts that the loop was suspected of leaving out were checked on
+the agreement's transistor run at tt (commit c72802d). The filter's
+admittance follows the fitted R1, C1 and C2 within 0.2 % and 0.1 degrees from
+10 kHz to 3 MHz, so C1 is the capacitor drawn. The up and dn pulses of that
+run, put through the pump's DC currents and the fitted filter, give vctrl
+within 0.08 mV of the run's at every reference edge, where vctrl moves by
+4.2 mV. The ring's frequency in every divider cycle follows the band's curve
+at vctrl passed through the lag within 10 ppm. The pump's charge a second of
+phase error is its DC current within 0.5 %. The delay from a ring edge to
+the pump (divider 0.40 ns, PFD 0.15 ns at tt) is worth 0.2 degrees at the
+crossover.
+
+4.2 Bandwidth and phase margin
+------------------------------
+
+The next table gives the model bench's loop figures over every band that
+reaches each target from N = 12 to 16, from the same runs. The worst figures
+take the trim's count difference one count either side. The previous model,
+without the lag and the pulse measurements, read 57.85, 55.15 and 58.42
+degrees of least margin at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth_mhz
+     - 1.490 to 1.811
+     - 1.458 to 1.889
+     - 1.475 to 1.770
+   * - phase_margin_deg
+     - 54.50 to 56.61
+     - 50.91 to 55.38
+     - 55.06 to 56.79
+   * - bandwidth_worst_low_mhz
+     - 1.460
+     - 1.458
+     - 1.475
+   * - bandwidth_worst_high_mhz
+     - 1.847
+     - 1.894
+     - 1.883
+   * - phase_margin_worst_deg
+     - 54.50
+     - 50.91
+     - 55.06
+
+Against the same loop without it, the tuning lag costs 2.1 to 3.8 degrees at
+tt, 2.5 to 4.3 at ss and 1.8 to 3.5 at ff, most near the bottom of the tuning
+window, where it is longest. The least margin at ss, 50.91 degrees, is band 7
+at N = 13, locked at 0.535 V.
+
+4.3 Agreement
+-------------
+
+The agreement bench ran at tt and ss on commit 5f9bf16 (``signoff sim
+signoff/pll.toml agreement --corner C``, 2026-12-22), with the same block
+runs as above. The next table gives the first zero crossing and first peak
+of both sequences, in reference periods after the step, and the four parts
+of model_error_pct. The rows marked earlier model give the model without the
+lag and the pump pulse run, recomputed on the same transistor sequences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - tt
+     - ss
+   * - band, code, start vctrl, first error
+     - 5, 3, 0.8316 V, 503 ps
+     - 7, 2, 0.7813 V, 490 ps
+   * - transistors: zero crossing, first peak
+     - 12.41, -117.3 ps at 22.61
+     - 12.63, -120.3 ps at 21.77
+   * - model: zero crossing, first peak
+     - 12.63, -114.9 ps at 23.21
+     - 13.04, -121.9 ps at 23.06
+   * - gap, peak height, peak time, zero time (%)
+     - 1.3, 2.1, 2.6, 1.7
+     - 2.6, 1.3, 5.9, 3.3
+   * - model_error_pct (%)
+     - 2.62
+     - 5.89
+   * - earlier model: first peak
+     - -92.1 ps at 23.98
+     - -88.8 ps at 23.58
+   * - earlier model: the four parts (%)
+     - 5.8, 21.5, 5.7, 6.8
+     - 7.9, 26.2, 8.3, 9.4
+
+The transistor run took 16.4 CPU minutes at tt and 21.4 at ss, and the
+whole bench 30.9 and 38.8 on a machine shared with other runs.

@@ -442,6 +442,17 @@ The two nearly cancel, so the offset at the PFD's inputs stays within
 first loop's -40 ps was read on an earlier pump, with multi-finger devices
 in the wrong model bin, and does not appear on the present one.
 
+The settling runs drive the PFD's fdiv input from the behavioural divider.
+The transistor divider's fdiv edge reaches the PFD later against its own
+threshold crossing than the reference does from its kit inverters. In the
+agreement bench's transistor run at tt (commit c72802d, 2026-12-22) up rose
+146.3 ps after the reference and dn 156.8 ps after fdiv, and the up pulse ran
+12.2 ps longer than the phase error while fdiv was late and 8.2 ps while it
+was early. The model bench's pump pulse run, with the divider driving fdiv,
+reads 11.8 ps (tt), 17.0 ps (ss) and 10.9 ps (ff) of up pulse beyond the
+phase error in charge, so the loop on transistors settles with fdiv about
+that much early, inside the 50 ps of the lock test.
+
 5 Whole loop on transistors
 ===========================
 

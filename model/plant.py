@@ -197,15 +197,18 @@ class Plant:
         """Tuned voltage after SPAN seconds of vctrl = level + slope t + part exp(-t / pole).
 
         The tuning path is one pole at its lag for the present tuned voltage.
-        The part's response, part pole / (pole - lag) (exp(-t / pole) -
-        exp(-t / lag)), is written so that it holds as the pole nears the lag.
+        The part's response is part pole / (pole - lag) (exp(-t / pole) -
+        exp(-t / lag)), taken through expm1 where the pole nears the lag.
         """
         lag = self.parameters.tuning_lag(self._tuned)
         decay = math.exp(-span / lag)
         rate = 1 / lag - 1 / pole
-        growth = span if abs(rate * span) < 1e-9 else math.expm1(rate * span) / rate
-        return (level + slope * (span - lag) + (self._tuned - level + slope * lag) * decay
-                + part / lag * decay * growth)
+        if abs(rate * span) < 1:
+            growth = math.expm1(rate * span) / rate if rate else span
+            response = part / lag * decay * growth
+        else:
+            response = part / (lag * rate) * (math.exp(-span / pole) - decay)
+        return level + slope * (span - lag) + (self._tuned - level + slope * lag) * decay + response
 
     def _state_after(self, span, current):
         return self._forced(span) if self._forcing() else self._filter(span, current)

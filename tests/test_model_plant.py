@@ -63,7 +63,7 @@ def with_lag(lag):
     return parameters_from_table(table)
 
 
-@pytest.mark.parametrize("lag", [8e-9, None])
+@pytest.mark.parametrize("lag", [8e-9, 1e-12, 40e-9, None])
 def test_ring_follows_a_tap_step_through_the_tuning_lag(lag):
     # vctrl = tap + d exp(-t / b) through one pole at the lag gives
     # tap + d (b exp(-t / b) - lag exp(-t / lag)) / (b - lag), and
@@ -83,7 +83,8 @@ def test_ring_follows_a_tap_step_through_the_tuning_lag(lag):
     vctrl = tap + (start - tap) * np.exp(-time / buffer)
     assert plant.vctrl == pytest.approx(vctrl, abs=1e-6)
     assert plant.frequency_hz == pytest.approx(parameters.frequency_hz(4, tuned), rel=1e-6)
-    assert plant.frequency_hz < parameters.frequency_hz(4, vctrl) - 2e6
+    if (lag or buffer) > 1e-9:
+        assert plant.frequency_hz < parameters.frequency_hz(4, vctrl) - 2e6
 
 
 def test_ring_waits_for_its_enables(parameters):

@@ -261,9 +261,10 @@ at N = 13, locked at 0.535 V.
 4.3 Agreement
 -------------
 
-The agreement bench ran at tt and ss on commit 5f9bf16 (``signoff sim
-signoff/pll.toml agreement --corner C``, 2026-12-22), with the same block
-runs as above. The next table gives the first zero crossing and first peak
+The agreement bench ran at tt on commit 5f9bf16 and at ss on commit 0f4ce5f,
+whose model is the same (``signoff sim signoff/pll.toml agreement --corner
+C``, 2026-12-22). Each made its own block runs, which read the parameters
+above. The next table gives the first zero crossing and first peak
 of both sequences, in reference periods after the step, and the four parts
 of model_error_pct. The rows marked earlier model give the model without the
 lag and the pump pulse run, recomputed on the same transistor sequences.

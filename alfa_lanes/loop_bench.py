@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import numpy as np
 
 from alfa_lanes import calibration, deck, measure, spice
 from alfa_lanes.lock import nearest_phase_errors, reference_slots
+from alfa_lanes.phases import read_raw
 
 ROOT             = Path(__file__).resolve().parents[1]
 CORE             = ROOT / "spice/pll_core.sp"
@@ -32,9 +34,7 @@ PHASE_STEP       = 6.25e-12
 # 40 ns at tt and ff, so the calibration runs time it from
 # CALIBRATION_SETTLE, and a window whose halves differ by more than SETTLED
 # fails. The fit run times the divider cycle that starts at the first fdiv
-# edge after RING_SETTLE, and the transistor run enables the pump in the
-# cycle after it. A ring that has not settled there fails the transistor
-# run's lock test.
+# edge after RING_SETTLE and ends at the next fdiv edge.
 RING_RELEASE       = 1e-9
 CALIBRATION_SETTLE = 20e-9
 BAND_SEGMENT       = 16e-9
@@ -42,8 +42,29 @@ SEGMENT_SETTLE     = 3.5e-9
 TRIM_RUN           = CALIBRATION_SETTLE + 15e-9
 SETTLED            = 2e-3
 RING_SETTLE        = 35e-9
-FIT_RUN            = RING_SETTLE + 2 * REFERENCE_PERIOD + 2e-9
-RING_START         = RING_SETTLE + REFERENCE_PERIOD
+
+# saved ring state
+# A transistor run starts from the state of its bench's free-running run at
+# the same step, with the ring, buffer, sampler-load and divider nodes set by
+# .ic, and the bias, V-to-I, pump and filter from the operating point at the
+# run's own vctrl. That gives vbn and vbp their DC values, while the ring's
+# edges ripple them by about 1.5 mV. A state taken at an instant where they
+# stand 0.7 mV off made the ring run 2 ps a period short at first, so the
+# state is taken within STATE_WINDOW at the instant where both lie nearest
+# their DC values. The V-to-I still settles for about 12 ns from its
+# operating point, and STATE_LEAD leaves that out of the free ring's fdiv
+# period. ngspice's operating point costs about 0.17 CPU s for each node
+# held by .ic, and without a start it took gmin stepping (about 1000
+# iterations, 60 CPU s); every other node of the state is given as its
+# .nodeset, which finds the same operating point in about 60 iterations.
+STATE_LEAD         = 15e-9
+STATE_WINDOW       = 1e-9
+STATE_EDGE_ERROR   = 100e-12
+STATE_GATES        = ("v(xcore.vbn)", "v(xcore.vbp)")
+STATE_NODES        = re.compile(r"out\d|fdiv|xload\d\..+"
+                                r"|xcore\.(ph\d|mc|pclk|load|xring\..+|xbuf\d\..+|xpre\..+|xprog\..+|xswal\..+)")
+STATE_BLOCKS       = ("xcore.xring.", "xcore.xbuf", "xload", "xcore.xpre.", "xcore.xprog.", "xcore.xswal.")
+START_NODES        = ("vctrl", "xcore.xfilter.mid", "xcore.xfilter.zero")
 
 # estimate of the reference's two kit inverters into the PFD; runs measure the real one
 REFERENCE_DRIVER = 55e-12
@@ -179,6 +200,151 @@ def edges(wave, column, level, start=None):
     return times if start is None else times[times >= start]
 
 
+def next_fdiv_edge(level):
+    """ngspice lines that resume a stopped run to fdiv's next rising edge."""
+    return ["delete all",
+            f"stop when v(fdiv) < {level:.6g}",
+            "resume",
+            "delete all",
+            f"stop when v(fdiv) > {level:.6g}",
+            "resume",
+            "delete all"]
+
+
+def stopped_edge(level, name="tc"):
+    """ngspice lines that interpolate the fdiv edge at which a run stopped into vector NAME.
+
+    They make no vector as long as the run, which a state cut from it
+    would carry.
+    """
+    return ["let n = length(time)",
+            f"let {name} = time[n-2] + ({level:.6g} - v(fdiv)[n-2]) * (time[n-1] - time[n-2])"
+            " / (v(fdiv)[n-1] - v(fdiv)[n-2])"]
+
+
+# -----------------------------------------------------------------------------
+# saved ring state
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class RingState:
+    """Ring, buffer, load and divider voltages that a free-running run held at TIME.
+
+    GUESSES holds its other node voltages, the start for the operating
+    point. LEAD is the time from TIME to that run's next fdiv edge, where a
+    transistor run takes the state up.
+    """
+    nodes:   dict
+    guesses: dict
+    time:    float
+    lead:    float
+
+
+def free_run(after, fdiv_edges, step, name, columns):
+    """Control lines of a free-running run that ends at its FDIV_EDGES-th fdiv edge after AFTER.
+
+    COLUMNS and the ring's gate lines go to NAME.txt, and every vector over
+    the STATE_WINDOW that ends STATE_LEAD before the last edge to
+    NAME_state.raw.
+    """
+    level = supply() / 2
+    lines = [f"stop when time > {after:.9g}",
+             f"tran 1p {after + (fdiv_edges + 1) * REFERENCE_PERIOD:.9g} 0 {step:.4g}"]
+    for _ in range(fdiv_edges):
+        lines += next_fdiv_edge(level)
+    return lines + [*stopped_edge(level),
+                    f"wrdata {name}.txt {' '.join([*columns, *STATE_GATES])}",
+                    f"let cut-tstart = tc - {STATE_LEAD + STATE_WINDOW:.9g}",
+                    f"let cut-tstop = tc - {STATE_LEAD:.9g}",
+                    "cutout",
+                    "set filetype=binary",
+                    f"write {name}_state.raw"]
+
+
+def quiet_row(names, values, dc):
+    """Index of the row of VALUES where the gate lines stand nearest their DC values DC."""
+    try:
+        columns = [names.index(gate) for gate in STATE_GATES]
+    except ValueError:
+        raise LoopError(f"the saved state lacks {' or '.join(STATE_GATES)}") from None
+    if values.ndim != 2 or values.shape[0] < 1 or len(dc) != len(columns):
+        raise LoopError("the saved state holds no row to take")
+    distance = np.sum((values[:, columns] - np.asarray(dc, dtype=float)) ** 2, axis=1)
+    return int(np.argmin(distance))
+
+
+def node_voltages(names, row):
+    """Node voltages in ROW by node name, device-internal nodes (with a #) left out."""
+    voltages = {}
+    for index, vector in enumerate(names):
+        node = re.fullmatch(r"v\((.+)\)", vector)
+        if node and "#" not in node[1]:
+            voltages[node[1]] = float(row[index])
+    if not all(np.isfinite(list(voltages.values()))):
+        raise LoopError("the saved state holds a voltage that is not finite")
+    return voltages
+
+
+def state_nodes(names, row):
+    """Voltages in ROW of the nodes that a transistor run takes from a saved state.
+
+    Device-internal nodes (with a #) and every node of the bias, V-to-I,
+    pump and filter are left to the operating point.
+    """
+    nodes = {node: value for node, value in node_voltages(names, row).items() if STATE_NODES.fullmatch(node)}
+    missing = [block for block in STATE_BLOCKS if not any(node.startswith(block) for node in nodes)]
+    if missing:
+        raise LoopError(f"the saved state holds no node of {', '.join(missing)}")
+    return nodes
+
+
+def guess_nodes(names, row):
+    """Voltages in ROW of every node that the operating point solves, vctrl and the filter left out."""
+    return {node: value for node, value in node_voltages(names, row).items()
+            if not STATE_NODES.fullmatch(node) and node not in START_NODES}
+
+
+def state_lead(fdiv, time, step):
+    """Time from TIME to the next of the rising FDIV edges, STATE_LEAD to STATE_LEAD + STATE_WINDOW."""
+    fdiv = measure.rising_times(fdiv, "fdiv", minimum=1)
+    later = fdiv[fdiv > time]
+    if later.size == 0:
+        raise LoopError(f"no fdiv edge follows the saved state at {time * 1e9:.3f} ns")
+    lead = float(later[0] - time)
+    if not STATE_LEAD - 1e-12 <= lead <= STATE_LEAD + STATE_WINDOW + step + 1e-12:
+        raise LoopError(f"the saved state leads its fdiv edge by {lead * 1e9:.4f} ns, not"
+                        f" {STATE_LEAD * 1e9:.1f} to {(STATE_LEAD + STATE_WINDOW) * 1e9:.1f} ns")
+    return lead
+
+
+def saved_state(name, wave, step):
+    """The state that NAME wrote before its last fdiv edge, at its quiet row, with its lead on that edge.
+
+    WAVE is the run's own waveform, whose first point, with the ring not
+    yet released, holds the gate lines' DC values.
+    """
+    try:
+        names, values = read_raw(run_folder() / f"{name}_state.raw")
+    except ValueError as garbled:
+        raise LoopError(f"{name}: {garbled}") from None
+    if names[0] != "time":
+        raise LoopError(f"{name}: the saved state has no time")
+    fdiv = edges(wave, "v(fdiv)", supply() / 2)
+    if fdiv.size == 0 or wave["time"][-1] - fdiv[-1] > step:
+        raise LoopError(f"{name}: the run did not end at an fdiv edge")
+    if any(gate not in wave for gate in STATE_GATES):
+        raise LoopError(f"{name}: the waveform lacks {' or '.join(STATE_GATES)}")
+    row = quiet_row(names, values, [wave[gate][0] for gate in STATE_GATES])
+    time = float(values[row, 0])
+    return RingState(state_nodes(names, values[row]), guess_nodes(names, values[row]), time,
+                     state_lead(fdiv, time, step))
+
+
+def state_conditions(state):
+    held = "".join(f".ic v({node})={value:.9g}\n" for node, value in state.nodes.items())
+    return held + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in state.guesses.items())
+
+
 # -----------------------------------------------------------------------------
 # calibration runs: the core with the pump disabled and vctrl forced to a tap
 # -----------------------------------------------------------------------------
@@ -270,6 +436,7 @@ class Setup:
     taps:        dict
     search:      tuple
     fit:         OscillatorFit
+    state:       RingState
 
 
 def target_hz(n_div):
@@ -336,12 +503,14 @@ def free_frequency_error(fdiv, end, n_div):
 
 
 def fit_run(codes, vctrl, name="loop_fit"):
-    """The core free-running at one held vctrl, timed at the phase step over one divider cycle."""
-    stop = FIT_RUN
+    """The core free-running at one held vctrl, timed at the phase step over one divider cycle.
+
+    Returns the frequency, the out0 to fdiv delay, the fdiv edge time and
+    the state that the run saves for the transistor runs.
+    """
     body = core_netlist(codes, {"ref": "dc 0", "en_ring": pulse(RING_RELEASE)})
     body += start_conditions(StartState.settled(vctrl))
-    body += control([f"tran 1p {stop:.9g} 0 {PHASE_STEP:.4g}",
-                     f"wrdata {name}.txt v(out0) v(fdiv) v(vctrl)"])
+    body += control(free_run(RING_SETTLE, 2, PHASE_STEP, name, ["v(out0)", "v(fdiv)", "v(vctrl)"]))
     spice.run(name, body, includes=[CORE])
 
     wave = read_wave(name, ["v(out0)", "v(fdiv)", "v(vctrl)"])
@@ -355,7 +524,7 @@ def fit_run(codes, vctrl, name="loop_fit"):
     low = measure.crossings(wave["time"], wave["v(fdiv)"], 0.1 * supply())
     high = measure.crossings(wave["time"], wave["v(fdiv)"], 0.9 * supply())
     low, high = low[low < fdiv[0]][-1], high[high > fdiv[0]][0]
-    return frequency, float(fdiv[0] - before), float((high - low) / 0.8)
+    return frequency, float(fdiv[0] - before), float((high - low) / 0.8), saved_state(name, wave, PHASE_STEP)
 
 
 def oscillator_fit(codes, curve):
@@ -363,24 +532,27 @@ def oscillator_fit(codes, curve):
 
     The tap points come from frequency runs, whose step puts them about 0.2 %
     off a run at the phase step, so the whole curve is scaled to the fine run
-    at the estimated lock voltage, which is also placed in the table.
+    at the estimated lock voltage, which is also placed in the table. The
+    fine run's saved state comes back beside the curve.
     """
     estimate, _ = quadratic_lock(curve, codes.n_div)
-    frequency, delay, edge = fit_run(codes, estimate)
+    frequency, delay, edge, state = fit_run(codes, estimate)
     voltages, frequencies = (np.array(column) for column in zip(*curve))
     coarse = np.polyfit(voltages, frequencies, 2)
     scale = frequency / np.polyval(coarse, estimate)
     points = sorted([*zip(voltages, frequencies * scale), (estimate, frequency)])
     lock, gain = quadratic_lock(points, codes.n_div)
-    return OscillatorFit(tuple(float(v) for v, _ in points), tuple(float(f) for _, f in points),
-                         lock, gain, delay, edge)
+    fit = OscillatorFit(tuple(float(v) for v, _ in points), tuple(float(f) for _, f in points),
+                        lock, gain, delay, edge)
+    return fit, state
 
 
 def prepare(n_div):
     """Calibration and oscillator fit at the corner, ready for the loop runs."""
     result, taps, search, curve = calibrate(n_div)
     codes = Codes(result.band, result.pump_code, n_div)
-    return Setup(codes, result, taps, search, oscillator_fit(codes, curve))
+    fit, state = oscillator_fit(codes, curve)
+    return Setup(codes, result, taps, search, fit, state)
 
 
 # -----------------------------------------------------------------------------
@@ -468,22 +640,26 @@ TRANSISTOR_COLUMNS = ["v(ref)", "v(fdiv)", "v(out0)", "v(vctrl)", "v(xcore.xfilt
                       "v(xcore.xfilter.zero)", "v(xcore.up)", "v(xcore.dn)", "i(vdd)"]
 
 
-def transistor_run(codes, start, phase_error, cycles, name="loop_transistor", driver_delay=REFERENCE_DRIVER,
-                   step=PHASE_STEP, step_edge=None, phase_step=0.0):
+def transistor_run(codes, state, start, phase_error, cycles, name="loop_transistor",
+                   driver_delay=REFERENCE_DRIVER, step=PHASE_STEP, step_edge=None, phase_step=0.0,
+                   free_period=True):
     """The whole core on transistors for CYCLES reference cycles, started in lock.
 
-    CODES gives the band, pump code and N (12 to 16); START the vctrl and
+    CODES gives the band, pump code and N (12 to 16); STATE the saved state
+    of a free-running run of the same core at STEP; START the vctrl and
     loop filter state (StartState.settled(vctrl) where the filter is at
-    rest). The ring is released at 1 ns with the pump disabled; at the
-    first fdiv edge after RING_START the reference is placed so that its
-    first edge leads the next fdiv edge by PHASE_ERROR (fdiv minus
-    reference, so a positive error is a late fdiv), and the pump is
-    enabled half a reference period before it. DRIVER_DELAY is the delay
-    of the reference's two kit inverters, from a settling run at the same
-    corner. With STEP_EDGE, the reference moves PHASE_STEP earlier from
-    that edge on (the phase error steps up by PHASE_STEP). The run ends
-    half a reference period after reference edge CYCLES (counting the
-    first as edge 0), so that the lock test can pair every edge.
+    rest). The ring runs from the saved state with the pump disabled. The
+    fdiv edge that the state leads opens the free ring's fdiv period; at
+    the edge that closes it (at that first edge without FREE_PERIOD) the
+    reference is placed so that its first edge leads the next fdiv edge by
+    PHASE_ERROR (fdiv minus reference, so a positive error is a late fdiv),
+    and the pump is enabled half a reference period before it.
+    DRIVER_DELAY is the delay of the reference's two kit inverters, from a
+    settling run at the same corner. With STEP_EDGE, the reference moves
+    PHASE_STEP earlier from that edge on (the phase error steps up by
+    PHASE_STEP). The run ends half a reference period after reference
+    edge CYCLES (counting the first as edge 0), so that the lock test can
+    pair every edge.
 
     Returns a LoopRun; its phase_errors() give fdiv minus reference at each
     reference edge, the first being the placed error.
@@ -495,21 +671,12 @@ def transistor_run(codes, start, phase_error, cycles, name="loop_transistor", dr
     lead = REFERENCE_PERIOD - phase_error - driver_delay - EDGE / 2
     reference = lambda delay: (f"alter @vref[pulse] = [ 0 {vdd:.6g} $&{delay} {EDGE:.3g} {EDGE:.3g}"
                                f" {REFERENCE_PERIOD / 2 - EDGE:.9g} {REFERENCE_PERIOD:.9g} ]")
+    free_start = state.lead - REFERENCE_PERIOD / 20
     lines = [f"save {' '.join(TRANSISTOR_COLUMNS)}",
-             f"stop when time > {RING_START:.9g}",
-             f"tran 1p {RING_START + (cycles + 3) * REFERENCE_PERIOD:.9g} 0 {step:.4g}",
-             "delete all",
-             f"stop when v(fdiv) < {level:.6g}",
-             "resume",
-             "delete all",
-             f"stop when v(fdiv) > {level:.6g}",
-             "resume",
-             "delete all",
-
-             # first fdiv edge, interpolated
-             "let n = length(time)",
-             "let fd = v(fdiv)",
-             f"let tc = time[n-2] + ({level:.6g} - fd[n-2]) * (time[n-1] - time[n-2]) / (fd[n-1] - fd[n-2])",
+             f"stop when time > {free_start:.9g}",
+             f"tran 1p {state.lead + (cycles + 3) * REFERENCE_PERIOD:.9g} 0 {step:.4g}",
+             *next_fdiv_edge(level) * (2 if free_period else 1),
+             *stopped_edge(level),
              f"let tedge = tc + {lead:.9g}",
              f"let ten = tc + {REFERENCE_PERIOD / 2:.9g}",
              f"let tend = tedge + {(cycles + 0.5) * REFERENCE_PERIOD + 1e-9:.9g}",
@@ -527,13 +694,17 @@ def transistor_run(codes, start, phase_error, cycles, name="loop_transistor", dr
     lines += ["stop when time > $&tend",
               "resume",
               f"wrdata {name}.txt {' '.join(TRANSISTOR_COLUMNS)}"]
-    sources = {"ref": pulse(1.0), "en_ring": pulse(RING_RELEASE), "en_pump": pulse(1.0)}
-    body = core_netlist(codes, sources) + start_conditions(start) + control(lines)
+    sources = {"ref": pulse(1.0), "en_ring": "dc {vdd}", "en_pump": pulse(1.0)}
+    body = core_netlist(codes, sources) + state_conditions(state) + start_conditions(start) + control(lines)
     spice.run(name, body, includes=[CORE])
 
     wave = read_wave(name, TRANSISTOR_COLUMNS)
     run = LoopRun(name, wave, edges(wave, "v(ref)", level), edges(wave, "v(fdiv)", level),
                   edges(wave, "v(out0)", level))
+    if run.fdiv.size == 0 or abs(run.fdiv[0] - state.lead) > STATE_EDGE_ERROR:
+        first = f"at {run.fdiv[0] * 1e9:.3f} ns" if run.fdiv.size else "nowhere"
+        raise LoopError(f"{name}: the first fdiv edge falls {first}, {state.lead * 1e9:.3f} ns after the saved"
+                        " state in its own run, so the run did not take up the divider's count")
     if run.reference.size < cycles + 1:
         raise LoopError(f"{name}: {run.reference.size} reference edges, {cycles + 1} expected")
     return run

@@ -110,16 +110,20 @@ def run_cycles(predicted_peak, spare=PEAK_SPARE):
 
 
 def free_running(codes, vctrl, step, name="agreement_fit"):
-    """Frequency of the core's ring held at VCTRL, at the step of the transistor run."""
+    """Frequency of the core's ring held at VCTRL, at the step of the transistor run, and its saved state.
+
+    The run goes on to the next fdiv edge, STATE_LEAD after the state it saves.
+    """
     stop = loop_bench.RING_SETTLE + FIT_WINDOW
     body = loop_bench.core_netlist(codes, {"ref": "dc 0", "en_ring": loop_bench.pulse(loop_bench.RING_RELEASE)})
     body += loop_bench.start_conditions(loop_bench.StartState.settled(vctrl))
-    body += loop_bench.control([f"tran 1p {stop:.9g} 0 {step:.4g}", f"wrdata {name}.txt v(out0)"])
+    body += loop_bench.control(loop_bench.free_run(stop, 1, step, name, ["v(out0)", "v(fdiv)"]))
     spice.run(name, body, includes=[loop_bench.CORE])
 
-    wave = loop_bench.read_wave(name, ["v(out0)"])
+    wave = loop_bench.read_wave(name, ["v(out0)", "v(fdiv)"])
     out0 = loop_bench.edges(wave, "v(out0)", loop_bench.supply() / 2)
-    return loop_bench.window_frequency(out0, loop_bench.RING_SETTLE, stop, "the free-running ring")
+    frequency = loop_bench.window_frequency(out0, loop_bench.RING_SETTLE, stop, "the free-running ring")
+    return frequency, loop_bench.saved_state(name, wave, step)
 
 
 def agreement(parameters):
@@ -137,15 +141,18 @@ def agreement(parameters):
     # The lock voltage read from the band curve is moved by one free-running run
     # of the core at the estimate, so the transistor ring starts close to its target.
     started = spice.cpu_seconds()
-    fit = free_running(codes, estimate, step)
+    fit, state = free_running(codes, estimate, step)
     start = estimate + (target - fit) / parameters.gain_hz_per_v(band, estimate)
     cpu["fit"] = spice.cpu_seconds() - started
 
     predicted = first_peak(model_response(parameters, band, code, estimate, STEP_S, 120), "the model response")
     cycles = run_cycles(predicted)
     started = spice.cpu_seconds()
-    run = loop_bench.transistor_run(codes, loop_bench.StartState.settled(start), STEP_S, cycles,
-                                    name="agreement_step", step=step)
+
+    # Edges 0 to cycles - 1 are compared, so the run ends half a period after the last of them. The
+    # ring is timed just before the step, so the run needs no free fdiv period ahead of it.
+    run = loop_bench.transistor_run(codes, state, loop_bench.StartState.settled(start), STEP_S, cycles - 1,
+                                    name="agreement_step", step=step, free_period=False)
     cpu["step"] = spice.cpu_seconds() - started
     reference, errors = run.phase_errors()
     errors = errors[:cycles]

@@ -47,6 +47,8 @@ def prepared(n_div):
     note("taps " + ", ".join(f"{side} {volts:.4f} V" for side, volts in setup.taps.items()))
     note("oscillator fit " + ", ".join(f"{volts:.4f} V {hertz / 1e6:.2f} MHz"
                                        for volts, hertz in zip(fit.vctrl, fit.frequency)))
+    note(f"fit run state at {setup.state.time * 1e9:.2f} ns, {setup.state.lead * 1e9:.2f} ns before an fdiv edge:"
+         f" {len(setup.state.nodes)} ring, buffer, load and divider nodes for the transistor run")
     figure("band", result.band)
     figure("pump_code", result.pump_code)
     figure("vctrl_preset_v", fit.lock_vctrl)
@@ -146,7 +148,7 @@ def transistor(setup, settling_run, settling_report):
     start = settling_run.state_at(settling_report.window_end_s - 1e-9)
     offset = settling_report.static_phase_offset_s
     edges = TRANSISTOR_CYCLES
-    run = loop_bench.transistor_run(codes, start, offset, edges, driver_delay=settling_run.driver_delay,
+    run = loop_bench.transistor_run(codes, setup.state, start, offset, edges, driver_delay=settling_run.driver_delay,
                                     step_edge=LOCKED_EDGES, phase_step=TRANSISTOR_STEP)
     reference, errors = run.phase_errors()
     reference, errors = reference[:edges + 1], errors[:edges + 1]
@@ -240,8 +242,9 @@ def whole(n_div):
     settle_edges = int(round(WHOLE_TIME / REFERENCE_PERIOD))
     edges = settle_edges + LOCKED_EDGES
     started = spice.cpu_seconds()
-    run = loop_bench.transistor_run(codes, loop_bench.StartState.settled(fit.lock_vctrl), SETTLING_ERROR,
-                                    edges, name="loop_whole", step_edge=settle_edges, phase_step=TRANSISTOR_STEP)
+    run = loop_bench.transistor_run(codes, setup.state, loop_bench.StartState.settled(fit.lock_vctrl),
+                                    SETTLING_ERROR, edges, name="loop_whole", step_edge=settle_edges,
+                                    phase_step=TRANSISTOR_STEP)
     cost("whole loop run", started, simulated_span(run))
     reference, errors = run.phase_errors()
     reference, errors = reference[:edges + 1], errors[:edges + 1]

@@ -251,8 +251,10 @@ def test_window_frequency_refuses_too_few_edges():
 @pytest.mark.parametrize("step_edge, phase_step", [(0, -50e-12), (16, -50e-12), (5, -5e-9), (5, 4.1e-9)])
 def test_transistor_run_refuses_a_step_it_cannot_place(step_edge, phase_step):
     start = loop_bench.StartState.settled(0.9)
+    state = loop_bench.RingState({"xcore.xring.p0": 0.9}, {}, 45e-9, loop_bench.STATE_LEAD)
     with pytest.raises(ValueError):
-        loop_bench.transistor_run(Codes(6, 1, 16), start, 0.0, 15, step_edge=step_edge, phase_step=phase_step)
+        loop_bench.transistor_run(Codes(6, 1, 16), state, start, 0.0, 15, step_edge=step_edge,
+                                  phase_step=phase_step)
 
 
 # -----------------------------------------------------------------------------
@@ -367,3 +369,135 @@ def test_divider_cycle_frequency_refuses_a_short_record():
     out0 = 1e-9 + 1.25e-9 * np.arange(30)
     with pytest.raises(loop_bench.LoopError):
         loop_bench.divider_cycle_frequency(out0, out0[20] + 0.4e-9, 16)
+
+
+# -----------------------------------------------------------------------------
+# saved ring state
+# -----------------------------------------------------------------------------
+
+STATE_NAMES = ["time", "v(xcore.xring.p0)", "v(xcore.xring.xs1a.top)", "v(xcore.xbuf0.x)", "v(out0)",
+               "v(xload0.tail)", "v(xcore.xpre.q1)", "v(xcore.xprog.c0b)", "v(xcore.xswal.t0)", "v(fdiv)",
+               "v(xcore.ph3)", "v(xcore.mc)", "v(xcore.vbn)", "v(xcore.xv2i.vg)", "v(xcore.xbias.ib)",
+               "v(vctrl)", "v(xcore.xfilter.mid)", "v(xcore.xpump.out)", "v(xcore.xring.xs1a.x1.m#dbody)",
+               "i(vdd)"]
+
+
+def state_row():
+    return np.arange(len(STATE_NAMES)) / 10
+
+
+def test_state_nodes_known_answer():
+    nodes = loop_bench.state_nodes(STATE_NAMES, state_row())
+    assert nodes == pytest.approx({"xcore.xring.p0": 0.1, "xcore.xring.xs1a.top": 0.2, "xcore.xbuf0.x": 0.3,
+                                   "out0": 0.4, "xload0.tail": 0.5, "xcore.xpre.q1": 0.6,
+                                   "xcore.xprog.c0b": 0.7, "xcore.xswal.t0": 0.8, "fdiv": 0.9,
+                                   "xcore.ph3": 1.0, "xcore.mc": 1.1})
+
+
+def test_state_nodes_leave_bias_v2i_pump_filter_and_device_nodes():
+    nodes = loop_bench.state_nodes(STATE_NAMES, state_row())
+    for node in ("xcore.vbn", "xcore.xv2i.vg", "xcore.xbias.ib", "vctrl", "xcore.xfilter.mid", "xcore.xpump.out"):
+        assert node not in nodes
+    assert not any("#" in node for node in nodes)
+
+
+@pytest.mark.parametrize("block", ["xcore.xring.", "xcore.xprog.", "xload"])
+def test_state_nodes_refuse_a_state_without_a_block(block):
+    names = [name for name in STATE_NAMES if not name.startswith(f"v({block}")]
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.state_nodes(names, state_row()[:len(names)])
+
+
+def test_state_nodes_refuse_a_value_that_is_not_finite():
+    row = state_row()
+    row[1] = np.nan
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.state_nodes(STATE_NAMES, row)
+
+
+def test_state_lead_known_answer():
+    fdiv = np.array([16.1e-9, 36.1e-9, 56.1e-9])
+    state = 56.1e-9 - loop_bench.STATE_LEAD - 3e-12
+    assert loop_bench.state_lead(fdiv, state, 6.25e-12) == pytest.approx(loop_bench.STATE_LEAD + 3e-12)
+
+
+def test_state_lead_takes_the_whole_window():
+    fdiv = np.array([16.1e-9, 36.1e-9, 56.1e-9])
+    state = 56.1e-9 - loop_bench.STATE_LEAD - loop_bench.STATE_WINDOW
+    assert loop_bench.state_lead(fdiv, state, 6.25e-12) == pytest.approx(loop_bench.STATE_LEAD
+                                                                         + loop_bench.STATE_WINDOW)
+
+
+@pytest.mark.parametrize("offset", [-1e-9, -20e-12, 2.1e-9, 5e-9])
+def test_state_lead_refuses_a_state_off_its_window(offset):
+    fdiv = np.array([16.1e-9, 36.1e-9, 56.1e-9])
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.state_lead(fdiv, 56.1e-9 - loop_bench.STATE_LEAD - offset, 6.25e-12)
+
+
+def test_state_lead_refuses_a_state_after_the_last_edge():
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.state_lead(np.array([16.1e-9, 36.1e-9]), 40e-9, 6.25e-12)
+
+
+def test_state_conditions_hold_the_state_and_start_the_rest():
+    state = loop_bench.RingState({"xcore.xring.p0": 1.25, "fdiv": 0.0}, {"xcore.vbn": 1.02}, 45e-9,
+                                 loop_bench.STATE_LEAD)
+    assert loop_bench.state_conditions(state) == (".ic v(xcore.xring.p0)=1.25\n.ic v(fdiv)=0\n"
+                                                  ".nodeset v(xcore.vbn)=1.02\n")
+
+
+def test_guess_nodes_known_answer():
+    guesses = loop_bench.guess_nodes(STATE_NAMES, state_row())
+    assert guesses == pytest.approx({"xcore.vbn": 1.2, "xcore.xv2i.vg": 1.3, "xcore.xbias.ib": 1.4,
+                                     "xcore.xpump.out": 1.7})
+
+
+def test_guess_nodes_and_state_nodes_part_the_nodes():
+    held = loop_bench.state_nodes(STATE_NAMES, state_row())
+    guesses = loop_bench.guess_nodes(STATE_NAMES, state_row())
+    assert not set(held) & set(guesses)
+    assert not set(loop_bench.START_NODES) & (set(held) | set(guesses))
+
+
+def test_guess_nodes_refuse_a_value_that_is_not_finite():
+    row = state_row()
+    row[12] = np.inf
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.guess_nodes(STATE_NAMES, row)
+
+
+def test_free_run_saves_the_window_before_the_last_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    lines = loop_bench.free_run(35e-9, 2, 6.25e-12, "fit", ["v(out0)", "v(fdiv)"])
+    assert lines[0] == "stop when time > 3.5e-08"
+    assert sum(line == "stop when v(fdiv) > 0.9" for line in lines) == 2
+    lead, window = loop_bench.STATE_LEAD, loop_bench.STATE_WINDOW
+    assert f"let cut-tstop = tc - {lead:.9g}" in lines
+    assert f"let cut-tstart = tc - {lead + window:.9g}" in lines
+    wrdata = "wrdata fit.txt v(out0) v(fdiv) v(xcore.vbn) v(xcore.vbp)"
+    assert lines.index(wrdata) < lines.index("cutout") < lines.index("write fit_state.raw")
+
+
+GATE_NAMES = ["time", "v(xcore.xring.p0)", "v(xcore.vbn)", "v(xcore.vbp)"]
+
+
+def gate_rows(vbn, vbp):
+    return np.column_stack([np.arange(len(vbn)) * 1e-12, np.full(len(vbn), 0.9), vbn, vbp])
+
+
+def test_quiet_row_known_answer():
+    rows = gate_rows([1.0215, 1.0200, 1.0211, 1.0222], [0.8390, 0.8398, 0.8391, 0.8381])
+    assert loop_bench.quiet_row(GATE_NAMES, rows, (1.0210, 0.8390)) == 2
+
+
+@pytest.mark.parametrize("vbn, vbp, quiet", [([1.0210, 1.0220], [0.8405, 0.8400], 1),
+                                             ([1.0220, 1.0210], [0.8400, 0.8405], 0)])
+def test_quiet_row_weighs_both_gate_lines(vbn, vbp, quiet):
+    assert loop_bench.quiet_row(GATE_NAMES, gate_rows(vbn, vbp), (1.0210, 0.8390)) == quiet
+
+
+def test_quiet_row_refuses_a_state_without_a_gate_line():
+    names = ["time", "v(xcore.xring.p0)", "v(xcore.vbn)", "v(xcore.other)"]
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.quiet_row(names, gate_rows([1.02], [0.84]), (1.02, 0.84))

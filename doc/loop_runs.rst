@@ -43,17 +43,20 @@ ring 1 ns in. The next table lists the runs.
      - trim counts
    * - ``loop_fit``
      - the chosen band with vctrl held by the filter at the lock voltage
-       estimated from the three tap points, 77 ns
+       estimated from the three tap points, to the second fdiv edge after
+       35 ns (55 to 75 ns)
      - 6.25 ps
-     - frequency at lock, divider delay, fdiv edge
+     - frequency at lock, divider delay, fdiv edge, saved state
 
 With its bank plates held, the ring's period comes within 0.05 % of its
 final value 20 ns after release and within about 10 ppm after 40 ns, at tt
 and ff. The search and trim runs time the ring from 20 ns on, and a window
 whose halves differ by more than 0.2 % fails the bench. The counts resolve
 0.8 % of the frequency, so that is enough there. The fit run times the ring
-over the divider cycle that starts at the first fdiv edge after 35 ns,
-which averages out the load that the prescaler's state puts on out0.
+over the divider cycle that starts at the first fdiv edge after 35 ns and
+stops at the edge that closes it. A whole divider cycle averages out the
+load that the prescaler's state puts on out0. The run also saves the state
+from which the transistor runs start (section 1.4).
 
 The oscillator curve is the quadratic through the three tap points, scaled
 to the fit run, with the fit run's point added. The scaling removes the
@@ -107,16 +110,18 @@ errors moved by at most 2.5 ps during pull-in.
 The transistor run places every block of ``spice/pll_core.sp`` on
 transistors, with eight sampler loads. vctrl and the filter's inner nodes
 start at the settling run's values one nanosecond before its last reference
-edge. The ring is released at 1 ns with the pump disabled. The run stops at
-the first fdiv edge after 55 ns (ngspice ``stop`` and ``resume``), which is
-the end of the divider cycle that the fit run timed. It then places the
-reference so that its next edge meets fdiv at the settling run's static
-phase offset, enables the pump half a period earlier and resumes. The delay
-of the reference's two kit inverters is the one measured in the settling
-run. At reference edge 5 the reference moves 50 ps later, so that fdiv is
-50 ps early, and the run ends after reference edge 10, ten reference
-cycles in all. A ring whose frequency still rises after release makes fdiv
-early as well, so it works against the correction and cannot pass for one.
+edge. The ring, buffers, loads and divider start from the fit run's saved
+state (section 1.4) with the pump disabled, and the fdiv edge that the state
+leads comes 15 to 16 ns into the run. The fdiv period that it opens is the
+free ring's. At the edge that closes it the run stops (ngspice ``stop`` and
+``resume``), places the reference so that its next edge meets fdiv at the
+settling run's static phase offset, enables the pump half a period earlier
+and resumes. The delay of the reference's two kit inverters is the one
+measured in the settling run. At reference edge 5 the reference moves 50 ps
+later, so that fdiv is 50 ps early, and the run ends after reference edge
+10, ten reference cycles in all. A ring whose frequency still rises after
+its start makes fdiv early as well, so it works against the correction and
+cannot pass for one.
 
 The run is judged on four points:
 
@@ -138,7 +143,53 @@ The reference spur and the power come from edges 0 to 4, the spur only when
 they pass the lock test. ``locked`` is 1 only when the settling run and the
 transistor run both pass.
 
-1.4 Figures
+1.4 Saved ring state
+--------------------
+
+Every transistor run starts from the state of a free-running run of the
+same core at the same step, made in its own bench: the loop bench's fit run
+for its transistor cycles and for the whole run of section 5, and the
+agreement bench's fit run for its step run. A run that released the ring
+instead spent 55 to 75 ns on the ring's start before the free ring's fdiv
+period. The next table lists how each part of the core starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Nodes
+     - Start
+   * - ring, phase buffers, sampler loads, prescaler, program and swallow
+       counters, and the nets between them (ph0 to ph7, out0 to out7, mc,
+       pclk, load, fdiv)
+     - ``.ic``, the saved state
+   * - vctrl and the loop filter's inner nodes
+     - ``.ic``, the settling run's or the preset
+   * - bias, V-to-I, tune_force, PFD, pump and drivers
+     - operating point at the run's own vctrl, started by ``.nodeset``
+       from the saved state
+   * - device-internal nodes
+     - operating point
+
+The fit run writes every vector over the nanosecond that ends 15 ns before
+its last fdiv edge. The state is taken at the instant in it where vbn and
+vbp lie nearest their DC values, which the fit run holds at its start
+before the ring is released. The ring's edges ripple them by about 1.5 mV,
+and the operating point gives them their DC values, so a state taken
+elsewhere starts the ring up to 2 ps a period off (failure note "Transistor
+run from a saved state ran fast for its first 12 ns"). The bias and V-to-I
+still settle for about 12 ns from their operating point, which the 15 ns
+before the first fdiv edge leaves out of the free ring's period. Without
+the ``.nodeset`` start the operating point took gmin stepping and a CPU
+minute (failure note "Saved-state operating point took a CPU minute").
+
+A transistor run whose first fdiv edge falls more than 100 ps from the
+saved state's lead on its edge fails, because the divider then has not
+taken up its count. The agreement's step run places its reference at that
+first fdiv edge, since it times the ring in the 9 ns before its step and
+uses no free fdiv period.
+
+1.5 Figures
 -----------
 
 The next table lists the bench's figures with the run that makes them.
@@ -280,46 +331,114 @@ the present V-to-I the same cycles read 7 ppm.
 3 Run cost
 ==========
 
-Every ngspice run of the core spends 15 to 19 s expanding the kit's device
-subcircuits before its first step. The cost of a transient is set by the
-maximum step and by the Newton iterations at each point. The next table
-gives the CPU time of each part of the bench, as it printed it.
+Every point of the ring's runs is set by the maximum step, so a run's cost
+follows its simulated length. Reading and expanding the core's netlist and
+finding its operating point take about 4 CPU s before the first step (a
+10 ps run of the fit deck at tt, 3.6 s). A run that holds the saved state
+takes about 2 s more for its operating point (section 1.4).
+
+3.1 Saved-state runs against released rings
+--------------------------------------------
+
+The bench of commit c72802d, whose transistor run released the ring, and
+that of commit aa28dbd, with the saved state, ran side by side with
+``signoff sim signoff/pll.toml loop --corner C`` on 2026-12-22, tt from
+03:32 and ff from 04:25, each from a clean copy of its commit. The machine
+was shared with other work at a load of 4 to 12, so the CPU time of one
+deck moved by 10 to 40 % from run to run (the search and trim decks are the
+same in both versions). For the ff runs both copies ended every core deck
+with ngspice's ``rusage``, whose iteration counts do not depend on the
+load. The next table gives each run's CPU time and
+simulated length.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 18 18 18 18
 
-   * - Part
-     - tt
-     - ss
-     - ff
-   * - calibration and fit runs (CPU min)
-     - 12.60
-     - 11.93
-     - 16.12
-   * - settling run (CPU min)
-     - 7.18
-     - 7.15
-     - 8.34
-   * - transistor run (CPU min)
-     - 16.16
-     - 15.37
-     - 16.03
-   * - transistor run (CPU s per simulated ns)
-     - 3.38
-     - 3.21
-     - 3.36
+   * - Run
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+   * - search (148 ns at 12.5 ps), CPU s
+     - 187
+     - 185
+     - 205
+     - 227
+   * - trim, 2 x 35 ns at 12.5 ps, CPU s
+     - 100
+     - 94
+     - 106
+     - 115
+   * - fit, simulated ns
+     - 77.0
+     - 56.1
+     - 77.0
+     - 55.8
+   * - fit, CPU s (iterations)
+     - 178
+     - 154
+     - 130 (49 756)
+     - 135 (36 958)
+   * - settling (2.4 us at 25 ps), CPU s
+     - 226
+     - 236
+     - 196
+     - 190
+   * - transistor, simulated ns
+     - 287.0
+     - 266.5
+     - 286.7
+     - 266.4
+   * - transistor, CPU s (iterations)
+     - 620
+     - 556
+     - 585 (175 972)
+     - 421 (160 537)
+   * - bench (cpu_min)
+     - 21.85
+     - 20.42
+     - 20.38
+     - 18.12
 
-The transistor run is 287 ns long, the settling run 2.4 us, the search run
-148 ns and each trim run 2 x 35 ns at 12.5 ps, and the fit run 77 ns at
-6.25 ps. The bench in its earlier form (15 transistor cycles, rings timed
-from 50 ns), run on the ring before its plates were held, took 31.9 CPU
-minutes at tt and 30.1 at ss, with a settling run of 0.13 s per simulated
-ns against 0.18 s in the runs above. The settling run holds no ring and
-only the V-to-I changed in it, so most of that difference is the load on
-the machine, which slows the other runs as well. Scaled by the settling
-run's rates, the present form costs about a fifth less than the earlier
-one.
+Run on their own, side by side, the two ff fit decks took 122.6 and
+98.4 CPU s. The transistor run's operating point took 3596 iterations
+(14 s, true gmin stepping) before and 21 iterations (2 s) after. Every
+figure of the bench agreed within its noise at both corners: the phase
+errors at reference edges 0 to 10 within 0.5 ps, the frequency error over
+edges 0 to 4 within 1.5 ppm, the power to four digits, and band, pump code
+and preset vctrl exactly. The reference spur, read at its floor, gave -88.2
+and -86.7 dBc against -87.8 and -83.9 dBc. The free ring read -1.5 and
+-2.5 ppm against -10.4 and -11.3 ppm. Its fdiv period now begins 15 ns
+after the run's start instead of 36 ns after the ring's release, and vctrl
+drifts by about 0.45 uV a ns over a run's first 40 ns while the filter's
+inner nodes even out (tt), so part of that difference is the drift.
+
+The saving depends on the divider's phase in the run that released the
+ring. Its reference was placed at the first fdiv edge after 55 ns, which
+came at 56.1 ns at tt and 55.8 ns at ff in these runs, so the run was about
+as short as it could be. That edge can come as late as 75 ns, and with the
+saved state it comes at 35 to 36 ns. The fit run now stops at the fdiv
+edge that closes the divider cycle it times, 55 to 75 ns in, in place of
+77 ns.
+
+3.2 Where the CPU goes
+----------------------
+
+In the runs after the change at tt, the transistor run took 45 % of the
+bench, the calibration runs (search and trim) 23 %, the settling run 19 %
+and the fit run 13 %. The transistor run's length is set by its ten
+reference cycles (about 210 ns) and the 55 ns before its first reference
+edge: 15 ns for the V-to-I to settle from its operating point, the free
+ring's fdiv period and the period in which the reference is placed. The
+settling run's is set by the lock test's stationarity limit (section 1.2).
+
+Both versions are slower than a sign-off run on an otherwise idle machine,
+where the whole bench took about 13 CPU minutes a corner (CI run of commit
+c72802d).
+
+3.3 Faster runs tried
+---------------------
 
 ff at -40 C was three times slower than tt on the first loop at a 25 ps
 step, because the error control cut the step on every sharp edge and
@@ -336,8 +455,16 @@ weaker check in these ways:
   and ``resume``, with no separate pre-run;
 - the transistor run holds ten reference cycles, five locked and five after
   the step;
+- the transistor run starts from the fit run's saved state instead of
+  releasing the ring, and its operating point starts from the same state;
+- the fit run stops at the last fdiv edge that it needs;
 - static codes share one high and one low driver pair;
 - the settling run has no ring.
+
+Starting the trim and fit runs from the search run's state as well was
+tried and not taken up, because they then read the ring up to 241 ppm off
+(failure note "Trim and fit runs from the search run's state read the ring
+off").
 
 A hand run of the settling deck with and without the oscillator's analog
 copy (out0) took 41.2 and 43.1 CPU s for 0.4 us, so the bridge costs
@@ -446,9 +573,10 @@ in the wrong model bin, and does not appear on the present one.
 ===========================
 
 ``make loop CORNER=ss N=16`` runs ``scripts/loop.py`` with ``PLL_LOOP=whole``
-through ``signoff sim``. It calibrates as in section 1.1, starts at the
-preset vctrl with the filter at rest and fdiv 500 ps early, and runs 120
-reference cycles (2.4 us) at a 6.25 ps step. The length follows the
+through ``signoff sim``. It calibrates as in section 1.1, starts from the
+fit run's saved state (section 1.4) at the preset vctrl with the filter at
+rest and fdiv 500 ps early, and runs 120 reference cycles (2.4 us) at a
+6.25 ps step. The length follows the
 settling runs, which pass the lock test's stationarity limit only from
 about 1.8 us on. Lock is judged over the last 20 reference edges before
 edge 120, and the spur, power and pulse timing come from that window. At

@@ -112,7 +112,8 @@ def run_cycles(predicted_peak, spare=PEAK_SPARE):
 def free_running(codes, vctrl, step, name="agreement_fit"):
     """Frequency of the core's ring held at VCTRL, at the step of the transistor run, and its saved state.
 
-    The run goes on to the next fdiv edge, STATE_LEAD after the state it saves.
+    The run goes on to the first fdiv edge after its window and saves the
+    state that the transistor run starts from before that edge.
     """
     stop = loop_bench.RING_SETTLE + FIT_WINDOW
     body = loop_bench.core_netlist(codes, {"ref": "dc 0", "en_ring": loop_bench.pulse(loop_bench.RING_RELEASE)})

@@ -148,8 +148,9 @@ def transistor(setup, settling_run, settling_report):
     start = settling_run.state_at(settling_report.window_end_s - 1e-9)
     offset = settling_report.static_phase_offset_s
     edges = TRANSISTOR_CYCLES
-    run = loop_bench.transistor_run(codes, setup.state, start, offset, edges, driver_delay=settling_run.driver_delay,
-                                    step_edge=LOCKED_EDGES, phase_step=TRANSISTOR_STEP)
+    run = loop_bench.transistor_run(codes, setup.state, start, offset, edges,
+                                    driver_delay=settling_run.driver_delay, step_edge=LOCKED_EDGES,
+                                    phase_step=TRANSISTOR_STEP)
     reference, errors = run.phase_errors()
     reference, errors = reference[:edges + 1], errors[:edges + 1]
 

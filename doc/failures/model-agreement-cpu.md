@@ -33,8 +33,39 @@ its edge, plus two edges), takes the fit run at the transistor run's step
 (6.67 ps at 750 MHz in place of 6.25 ps), and ends the fit run 12 ns after
 the ring has settled in place of 20 ns. That saves about 10 %.
 
-Not fixed. Now that the held plates have removed the ring's creep (12 ppm
-before the step at tt), the ring could run for less than 50 ns before the
-reference is placed, in the fit run and in the transistor run alike, which
-would save a further 8 % or so. The rest is set by the loop's response time
-and by the step.
+The transistor run now starts from the fit run's saved state, with its
+reference placed at the first fdiv edge, 15 to 16 ns in, in place of the
+first fdiv edge after 55 ns (loop runs record, section 1.4), and it ends
+half a period after the last edge compared in place of one period later.
+The fit run goes on to the first fdiv edge after its window, where it saves
+that state. Both versions ran side by side at tt on 2026-12-22 from 03:57
+and at ff from 04:53 (`signoff sim signoff/pll.toml agreement --corner C`,
+commits c72802d and aa28dbd), on a machine shared with other
+work. For the ff runs both copies ended the fit and step decks with
+ngspice's `rusage`, whose iteration counts do not depend on the load. The
+next table compares them.
+
+| Part | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| Block runs (CPU s) | 330 | 337 | 411 | 412 |
+| Fit run (ns) | 47.0 | 54.3 | 47.0 | 54.0 |
+| Fit run (CPU s) | 99 | 111 | 104 | 86 |
+| Fit run (iterations) | not printed | not printed | 30 280 | 34 268 |
+| Step run (ns) | 684.8 | 605.6 | 724.5 | 646.3 |
+| Step run (CPU s) | 1216 | 1084 | 1222 | 1137 |
+| Step run (iterations) | not printed | not printed | 413 002 | 365 444 |
+| Whole bench (CPU min) | 27.5 | 25.7 | 29.0 | 27.3 |
+
+The block runs are the same decks in both, so their difference is the
+load. The step run's operating point took 3795 iterations at ff before and
+21 after. The transistor sequences agreed within 0.4 ps at every edge at
+both corners, and model_error_pct read 5.85 against 5.71 % at tt and 4.42
+against 4.27 % at ff, because the model starts from the ring's frequency
+just before the step, timed at -11 against -4 ppm and -19 against -13 ppm.
+
+Not fixed. The rest of the step run is set by the loop's response time and
+by the step. Each of the five band runs among the block runs waits 40 ring
+periods after enabling the ring, about 50 of its 120 ns, before its
+first band is read. They took 250 of the 337 CPU s of block runs at tt
+above, and a start from a saved state, as in the phases bench, would
+shorten them in the model bench too.

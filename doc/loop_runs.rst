@@ -348,8 +348,7 @@ was shared with other work at a load of 4 to 12, so the CPU time of one
 deck moved by 10 to 40 % from run to run (the search and trim decks are the
 same in both versions). For the ff runs both copies ended every core deck
 with ngspice's ``rusage``, whose iteration counts do not depend on the
-load. The next table gives each run's CPU time and
-simulated length.
+load. The next table gives each run's CPU time and simulated length.
 
 .. list-table::
    :header-rows: 1

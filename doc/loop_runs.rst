@@ -150,8 +150,10 @@ Every transistor run starts from the state of a free-running run of the
 same core at the same step, made in its own bench: the loop bench's fit run
 for its transistor cycles and for the whole run of section 5, and the
 agreement bench's fit run for its step run. A run that released the ring
-instead spent 55 to 75 ns on the ring's start before the free ring's fdiv
-period. The next table lists how each part of the core starts.
+instead waited 55 to 75 ns for the ring to start and settle before it
+placed the reference, against 35 to 36 ns from the saved state, which
+include the free ring's fdiv period. The next table lists how each part of
+the core starts.
 
 .. list-table::
    :header-rows: 1

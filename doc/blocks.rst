@@ -25,7 +25,8 @@ decks. The next table lists the leaf blocks in port order.
    * - v2i
      - vdd vss en vctrl ib_v2i vbp vbn
      - Tuning current from vctrl plus a self-biased fixed share with its own
-       start-up; ring gate biases
+       start-up, its mirror's gate filtered behind a start-up bypass; ring
+       gate biases
    * - ring
      - vdd vss en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7
      - Four pseudo-differential current-starved stages with pair latches,
@@ -144,3 +145,10 @@ reason.
    * - A dead or inverted gain stops the trim with trim_error
      - A count difference of zero or less raises trim_error before any band
        move, because moving a band cannot mend a V-to-I that does not tune.
+   * - v2i filters the fixed share's mirror gate behind a start-up bypass
+     - The degenerated fixed share alone left the V-to-I 8.2 ps of the
+       9.18 ps jitter estimate at tt. The output mirror's gate now follows
+       the mirror's diode through a subthreshold pfet and nfet of 0.05 to
+       0.3 GOhm with 5 pF, a pole at 100 to 600 Hz, and a switch ties the
+       two for 0.2 to 0.4 us after the enable so that a start from rest
+       stays fast. The ports are unchanged.

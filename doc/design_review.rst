@@ -143,7 +143,9 @@ written, and the next table gives what was done.
      - A fixed share from a mirror filtered below 10 kHz needs over 70 us to
        settle, against a 1 us start-up allowance.
      - The filtered-mirror option is dropped. The fixed share comes from the
-       degenerated branch alone.
+       degenerated branch alone. Later the mirror's gate was filtered again,
+       behind a switch that ties it to the mirror's diode for 0.2 to 0.4 us
+       after the enable ("alfa-lanes blocks and ports", section 3).
      - ring_start bench, row ring_settle (frequency within 1 % in at most
        1 us from the enable) at every corner.
    * - DR15

@@ -31,9 +31,11 @@ REFERENCE_SPREAD  = 0.002
 CEILING_HZ        = 1.1e9
 
 # From rest the bias and the fixed share's start-up set the time, about
-# 0.1 us at tt and 0.13 us at ss.
+# 0.16 us at tt and 0.24 us at ss_cold. The run goes on past the V-to-I's
+# filter bypass, which opens 0.2 to 0.4 us after the enable, so that the
+# last cycles are read on the filtered fixed share.
 ENABLE_AT         = 2e-9
-STOP              = 0.3e-6
+STOP              = 0.6e-6
 OVERSHOOT         = 1.2
 
 

@@ -38,10 +38,42 @@ XRFDB  vdd    sfd    vss    sky130_fd_pr__res_high_po_0p35  l=1.17
 XMFD   fix    fix    sfd         vdd   sky130_fd_pr__pfet_01v8_lvt w=192   l=0.7   nf=8  ad=27.84  as=34.8   pd=2.32   ps=50.9
 XRFCA  vdd    sfc    vss    sky130_fd_pr__res_high_po_0p35  l=1.17
 XRFCB  vdd    sfc    vss    sky130_fd_pr__res_high_po_0p35  l=1.17
-XMFC   vbn    fix    sfc         vdd   sky130_fd_pr__pfet_01v8_lvt w=192   l=0.7   nf=8  ad=27.84  as=34.8   pd=2.32   ps=50.9
+XMFC   vbn    fixf   sfc         vdd   sky130_fd_pr__pfet_01v8_lvt w=192   l=0.7   nf=8  ad=27.84  as=34.8   pd=2.32   ps=50.9   $ gate on the filter node
 XRSA   vdd    ss     vss    sky130_fd_pr__res_high_po_0p35  l=11.85
 XRSB   vdd    ss     vss    sky130_fd_pr__res_high_po_0p35  l=11.85
 XMS    vg     fix    ss          vdd   sky130_fd_pr__pfet_01v8_lvt w=32    l=0.7         ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* Fixed-share gate filter. XMFC's gate follows fix through XMWF and XMWN,
+* each held just below threshold by a replica, so the fixed share's noise
+* reaches vbn only below about 1 kHz. Their wells are tied to fix (the nfets
+* in a p-well over deep n-well), because a reverse-biased junction on fixf
+* moved vbn by 20 mV at 125 C through the filter. With XMWF alone the
+* operating point at ff failed, since it cannot lift fixf when gmin pulls
+* it down.
+XMWF   fixf   wg     fix         fix   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=16          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1/610 of XMWR's W/L
+XMWR   wg     wg     fix         fix   sky130_fd_pr__pfet_01v8_lvt w=16    l=1     nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+XMWS   wg     vm     vss         vss   sky130_fd_pr__nfet_01v8     w=0.42  l=16          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 35 to 90 nA from XMD1
+XMWN   fixf   wn     fix         fix   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=16          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1/610 of XMWM's W/L
+XMWM   wn     wn     fix         fix   sky130_fd_pr__nfet_01v8_lvt w=16    l=1     nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+XMWP   wn     tm     vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1/10 of XMTM
+XCF    fixf   vdd    sky130_fd_pr__cap_mim_m3_1  w=50    l=50                                                              $ 5 pF, 0.05 to 0.3 GOhm with the pair
+
+* Start-up bypass. XMB ties fixf to fix from the enable until hold, charged by
+* a copy of XMD1's current, reaches the inverter's threshold 0.2 to 0.4 us
+* later. A bypass on the ring's enable would stay closed in the model's noise
+* run, which holds the ring disabled, and would open at once in a start from
+* rest, where one enable serves bias, V-to-I and ring.
+XMTR   hold   enb    vss         vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMTS   tm     vm     vss         vss   sky130_fd_pr__nfet_01v8     w=1     l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1/64 of XMD1, 0.3 to 0.6 uA
+XMTM   tm     tm     vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2           ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMTA   hold   tm     vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2           ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCT    hold   vss    sky130_fd_pr__cap_mim_m3_1  w=5.5   l=5.5
+XMIN   byp    hold   vss         vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1           ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against the slow ramp's crowbar current
+XMIP   byp    hold   vdd         vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1           ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMJN   bypb   byp    vss         vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMJP   bypb   byp    vdd         vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMB    fixf   bypb   fix         fix   sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16  $ wide for fix at 0.68 V at ss_cold
+XMBD   fixf   byp    fixf        fix   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35        ad=2.32   as=2.32   pd=16.58  ps=16.58  $ half of XMB, cancels most of its charge
 
 * tuning current and its mirror
 XMT    tune   vctrl  stune       vss   sky130_fd_pr__nfet_01v8_lvt w=320   l=1     nf=8  ad=46.4   as=58     pd=2.32   ps=82.9
@@ -93,4 +125,5 @@ Cw1    tune   vss    3f
 Cw2    vg     vss    3f
 Cw3    ib_v2i vss    3f
 Cw4    fix    vss    3f
+Cw5    hold   vss    3f
 .ends

@@ -67,3 +67,8 @@ Fixed. The same bench on the doubled V-to-I, run at each corner with its own
 The V-to-I still leads. Its largest devices are XMDN (3.8, 4.4 and 3.9 ps at
 tt, ss and ff) and XMD1 (2.3, 3.1 and 2.1 ps). The total meets the stretch
 goal of 9 ps at tt and ff and misses it at ss.
+
+The fixed share's mirror gate was later filtered behind a start-up bypass
+("alfa-lanes blocks and ports", section 3). The same bench, run at each
+corner on that V-to-I, gave 7.68, 8.61 and 6.84 ps at tt, ss and ff, with
+6.71, 7.46 and 6.01 ps from the V-to-I, and XMDN still its largest device.

@@ -70,5 +70,6 @@ goal of 9 ps at tt and ff and misses it at ss.
 
 The fixed share's mirror gate was later filtered behind a start-up bypass
 ("alfa-lanes blocks and ports", section 3). The same bench, run at each
-corner on that V-to-I, gave 7.68, 8.61 and 6.84 ps at tt, ss and ff, with
-6.71, 7.46 and 6.01 ps from the V-to-I, and XMDN still its largest device.
+corner on that V-to-I on 2026-12-22 between 05:01 and 05:18 UTC, gave 7.68,
+8.61 and 6.84 ps at tt, ss and ff, with 6.71, 7.46 and 6.01 ps from the
+V-to-I, and XMDN still its largest device.

@@ -148,8 +148,7 @@ reason.
    * - v2i filters the fixed share's mirror gate behind a start-up bypass
      - The degenerated fixed share alone left the V-to-I 8.2 ps of the
        9.18 ps jitter estimate at tt (model bench, commit c72802d). The
-       output mirror's gate now follows
-       the mirror's diode through a subthreshold pfet and nfet of 0.05 to
-       0.3 GOhm with 5 pF, a pole at 100 to 600 Hz, and a switch ties the
-       two for 0.2 to 0.4 us after the enable so that a start from rest
-       stays fast. The ports are unchanged.
+       output mirror's gate now follows the mirror's diode through a
+       subthreshold pfet and nfet of 0.05 to 0.3 GOhm with 5 pF, a pole at
+       100 to 600 Hz, and a switch ties the two for 0.2 to 0.4 us after the
+       enable so that a start from rest stays fast. The ports are unchanged.

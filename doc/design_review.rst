@@ -206,11 +206,15 @@ tt, ss and ff, with the run that made them, are in the README.
      - high
      - The top band reached 922 MHz at ss, which leaves no margin for the
        drawn ring or for the trim's one-band move.
-     - The bank was made lighter and the switches wider, so that the top
-       rises at ss while the bottom stays below 600 MHz at ff at the low
-       tap. The top band reaches 951 MHz at ss in the schematic, short of the
-       1000 MHz that the review asked for, and 783.9 MHz at the high tap at
-       the ss_cold crossing, under its 816 MHz (pending).
+     - The ring carries the wire loads of a first placement (15 fF a node,
+       blocks section 4). Its switches share their drain between two
+       fingers, its header is wider than its footer, and the two light band
+       capacitors are gate-switched nfets, which follow the stage gates over
+       the corners where MIM runs heavy at ss. The top band reaches 1009 MHz
+       at ss in the schematic (ring_bands at ss through signoff,
+       2026-12-22) and 822.1 MHz at 1.19 V at the ss_cold crossing (a hand
+       run of the bench's band sweep), where the high tap of today's bias
+       (1.083 V) gives 785.0 MHz (pending until the bias moves the tap).
      - ring_bands rows range_high and band_high_at_tap at ss, and
        band_low_at_tap at ff. The extracted ring is run with the layout.
    * - DR19

@@ -17,3 +17,10 @@ Not fixed. The ring cannot simply be made faster at ss, because the
 oscillator gain at tt is within 2 % of its 400 MHz/V limit and rises with
 the speed of band 5 at the mid tap. A wider tap step at low temperature in
 the bias, or a faster ring with a smaller span, are the options left.
+
+The ring with the placement's wire loads and gate-switched upper band
+capacitors reads 785.0 MHz at the high tap of 1.083 V and 875.0 MHz at
+1.35 V at this crossing (`signoff sim benches/crossings.toml ring_bands
+--corner ss_cold`, 2026-12-22), and 822.1 MHz at 1.19 V in a hand run of
+the bench's band sweep, so the row is met once the bias puts the high tap
+near 1.19 V there. Not fixed with today's bias.

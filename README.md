@@ -118,9 +118,13 @@ drawn by scripts/plot_lock.py).
 
 Random jitter is an estimate: the ring's impulse sensitivity from charge
 kicks in a transient, and the device noise of the ring, V-to-I, bias, pump and
-R1 from .noise at the cycle's bias points, shaped by the loop model. The plot
-below gives the phase noise by source at tt (the model bench at tt in the CI
-run of commit 0962620, drawn by scripts/plot_phase_noise.py).
+R1 from .noise at the cycle's bias points, shaped by the loop model. A search
+count one off leaves calibration in a neighbouring band, so the model bench
+estimates the jitter at N = 16 in every band that locks at 800 MHz between
+the low and high trim taps, each with its own pump code, and prints each
+band's figure. The row holds the worst band. The plot below gives the phase
+noise by source at tt (the model bench at tt in the CI run of commit 0962620,
+band 5, drawn by scripts/plot_phase_noise.py).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -161,12 +165,19 @@ The run checks three planted faults (a loop-filter resistor segment drawn at a
 tenth of its length, a PFD reset pull-up at minimum width and a lock detector
 that accepts one count off), each a patch in tests/faults/.
 
+The ring is the block to be drawn, and its own row, ring_spacing in
+signoff/ring.limits.toml, reads the ring alone. Until the ring's
+configuration is written, `signoff sim -j 1 benches/ring_schematic.toml
+ring_phases --corner tt` runs that row's ten samples on the schematic ring.
+doc/ring_phases.rst defines the ring's phases at the crossings of opposite
+nodes and gives the bench and its figures.
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and pll_core.sp that places them |
-| benches/ | ngspice decks, the lane-sampler load, the loop's settling run and the crossing corners |
+| benches/ | ngspice decks, the lane-sampler load, the loop's settling run, the crossing corners and the ring's schematic configuration |
 | scripts/ | Command benches and plot generators |
 | alfa_lanes/ | Measurements, calibration rules and ngspice runs, with tests in tests/ |
 | model/ | Sampled loop model, its parameter runs and the jitter estimate |

@@ -24,3 +24,11 @@ capacitors reads 785.0 MHz at the high tap of 1.083 V and 875.0 MHz at
 --corner ss_cold`, 2026-12-22), and 822.1 MHz at 1.19 V in a hand run of
 the bench's band sweep, so the row is met once the bias puts the high tap
 near 1.19 V there. Not fixed with today's bias.
+
+## Rerun on the temperature-flat bias
+
+With Iu set by a beta multiplier and a VGS/R share together (bias of commit
+be920ce, ring unchanged), the same command read the high tap at 1.201 V and
+band 7 there at 818.9 MHz, which meets band_high_at_tap by 2.9 MHz. The
+other rows held (span 1.511 to 1.537, step 1.096 to 1.130, band 0 at the
+low tap 268.3 MHz, gain 336.8 MHz/V). The run took 4.57 CPU minutes.

@@ -6,46 +6,50 @@
 * the switches share their drain strip between two fingers, so each ring
 * node sees half of one switch's drain junction.
 .subckt ring_inverter top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=109.2 l=0.7   nf=12 ad=15.84  as=18.47  pd=3.48   ps=22.26  $ 4.6x the v2i's vbp diode; the top band at ss is header-limited
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=184.7 l=0.7   nf=12 ad=26.77  as=31.24  pd=3.48   ps=34.84  $ 7.7x the v2i's vbp diode; the top band at ss and the cold high tap are header-limited
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16  $ wide so the header, not the switch, sets the edge at ss
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=54.41 l=0.6   nf=6  ad=7.889  as=10.52  pd=1.74   ps=20.46  $ ratio below the header's: footer current speeds band 5 at tt, not the top at ss
-XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.77
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=47.45 l=0.6   nf=6  ad=6.88   as=9.174  pd=1.74   ps=18.14  $ footer current speeds band 5 at tt, and so the gain, more than the top at ss
+XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.03
 .ends
 
 * The latch is starved from the same gates so that its strength tracks the stage's.
 .subckt ring_latch top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=24.29 l=0.7   nf=2  ad=3.522  as=7.044  pd=0.58   ps=25.45
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=41.06 l=0.7   nf=2  ad=5.954  as=11.91  pd=0.58   ps=42.22
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=1.4   l=0.15        ad=0.406  as=0.406  pd=3.38   ps=3.38
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8     w=0.7   l=0.15        ad=0.203  as=0.203  pd=1.98   ps=1.98
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=13.66 l=0.6   nf=2  ad=1.981  as=3.961  pd=0.58   ps=14.82
-XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=1.77
-XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=1.77
-XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=1.77
-XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.77
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=11.92 l=0.6   nf=2  ad=1.728  as=3.457  pd=0.58   ps=13.08
+XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
+XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
+XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
+XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.03
 .ends
 
-* The two light steps for bands 4 to 7 are nfet gates switched by hi0 and
-* hi1. A MIM capacitor runs about 20 % heavier at ss against the stage gates
-* and would stretch the top steps at ss alone, while a gate follows them.
-* The heavy capacitor and the set for bands 0 to 3 are MIM, sized so that
-* no band step passes 1.15 at any corner. A weak pfet ties each open MIM plate
-* to its node, because a plate held only by its off switch floats below
-* ground and creeps for over 100 ns after every start or band change.
+* Every band capacitor is MIM. MIM runs about 20 % heavier against the
+* stage gates at ss than at tt, so the steps are sized at ss, where band 5
+* to 7 read 1.148 at most. A weak pfet ties each open plate to its node,
+* because a plate held only by its off switch floats below ground and
+* creeps for over 100 ns after every start or band change.
 .subckt ring_bank vdd vss node hi0 hi1 s2 lo0 lo1
-XMC0   node   hi0    node        vss   sky130_fd_pr__nfet_01v8     w=2.13  l=1           ad=0.6177 as=0.6177 pd=4.84   ps=4.84
-XMC1   node   hi1    node        vss   sky130_fd_pr__nfet_01v8     w=4.59  l=1           ad=1.331  as=1.331  pd=9.76   ps=9.76
+XCH0   node   plate0 sky130_fd_pr__cap_mim_m3_1  w=2.5   l=2.5
+XCH1   node   plate1 sky130_fd_pr__cap_mim_m3_1  w=3.71  l=3.71
 XC2    node   plate2 sky130_fd_pr__cap_mim_m3_1  w=4.98  l=4.98
 XCL0   node   plate3 sky130_fd_pr__cap_mim_m3_1  w=3.01  l=3.01
 XCL1   node   plate4 sky130_fd_pr__cap_mim_m3_1  w=4.46  l=4.46
+XMH0   plate0 hi0    vss         vss   sky130_fd_pr__nfet_01v8     w=1.69  l=0.15        ad=0.4901 as=0.4901 pd=3.96   ps=3.96
+XMH1   plate1 hi1    vss         vss   sky130_fd_pr__nfet_01v8     w=3.71  l=0.15        ad=1.076  as=1.076  pd=8      ps=8
 XMS2   plate2 s2     vss         vss   sky130_fd_pr__nfet_01v8     w=6.8   l=0.15        ad=1.972  as=1.972  pd=14.18  ps=14.18
 XML0   plate3 lo0    vss         vss   sky130_fd_pr__nfet_01v8     w=2.46  l=0.15        ad=0.7134 as=0.7134 pd=5.5    ps=5.5
 XML1   plate4 lo1    vss         vss   sky130_fd_pr__nfet_01v8     w=5.26  l=0.15        ad=1.525  as=1.525  pd=11.1   ps=11.1
+XFH0   node   hi0    plate0      vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XFH1   node   hi1    plate1      vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XFS2   node   s2     plate2      vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XFL0   node   lo0    plate3      vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XFL1   node   lo1    plate4      vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * bottom-plate wire estimates, removed once drawn
+Cwp0   plate0 vss    0.85f
+Cwp1   plate1 vss    1.15f
 Cwp2   plate2 vss    1.5f
 Cwp3   plate3 vss    0.97f
 Cwp4   plate4 vss    1.36f
@@ -59,18 +63,16 @@ XMPenb enb    en     vdd         vdd   sky130_fd_pr__pfet_01v8     w=8     l=0.1
 XMNs2  s2     b2     vss         vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPs2  s2     b2     vdd         vdd   sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* Bank decoder: hiK closes capacitor K of the upper set while bit K is low
-* in bands 4 to 7, loK the same in bands 0 to 3. The hi lines are the gates
-* of the band nfets and carry the nodes' charge, so they are driven hard. At
-* a quarter of this drive a band change took several periods to settle.
-XMNh0a hi0    b0     vss         vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMNh0b hi0    s2     vss         vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPh0a h0m    b0     vdd         vdd   sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMPh0b hi0    s2     h0m         vdd   sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMNh1a hi1    b1     vss         vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMNh1b hi1    s2     vss         vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPh1a h1m    b1     vdd         vdd   sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMPh1b hi1    s2     h1m         vdd   sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+* bank decoder: hiK closes capacitor K of the upper set while bit K is low
+* in bands 4 to 7, loK the same in bands 0 to 3
+XMNh0a hi0    b0     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMNh0b hi0    s2     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPh0a h0m    b0     vdd         vdd   sky130_fd_pr__pfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPh0b hi0    s2     h0m         vdd   sky130_fd_pr__pfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNh1a hi1    b1     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMNh1b hi1    s2     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPh1a h1m    b1     vdd         vdd   sky130_fd_pr__pfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPh1b hi1    s2     h1m         vdd   sky130_fd_pr__pfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMNl0a lo0    b0     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMNl0b lo0    b2     vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPl0a l0m    b0     vdd         vdd   sky130_fd_pr__pfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -118,8 +120,8 @@ XMRP   ready  vbp    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.3
 XMRN   ready  enb    vss         vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNW   wait   ready  vss         vss   sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPW   wait   ready  vdd         vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMH0   p0     wait   vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66   $ a 3 um hold lost to the wider header at ss
-XMH7   p7     wait   vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
+XMH0   p0     wait   vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16    $ holds p0 near 0.2 V against the header at ss and 1.35 V
+XMH7   p7     wait   vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
 
 * The stages' sources rise when the ring starts and lift vbn through the
 * footers' gates. The hold control falls at the same moment, and this
@@ -127,12 +129,12 @@ XMH7   p7     wait   vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.1
 XCK    wait   vbn    sky130_fd_pr__cap_mim_m3_1  w=5.2   l=5.2
 
 * dummy holds, so all eight nodes see the same load
-XMD1   p1     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
-XMD2   p2     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
-XMD3   p3     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
-XMD4   p4     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
-XMD5   p5     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
-XMD6   p6     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=6.5   l=0.15  nf=2  ad=0.9425 as=1.885  pd=0.58   ps=7.66
+XMD1   p1     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
+XMD2   p2     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
+XMD3   p3     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
+XMD4   p4     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
+XMD5   p5     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
+XMD6   p6     vss    vss         vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=0.58   ps=11.16
 
 * wire estimates from the first placement, removed once drawn
 Cw0    p0    vss    15f
@@ -143,6 +145,6 @@ Cw4    p4    vss    15f
 Cw5    p5    vss    15f
 Cw6    p6    vss    15f
 Cw7    p7    vss    15f
-Cw8    vbp   vss    31f
-Cw9    vbn   vss    26f
+Cw8    vbp   vss    32f
+Cw9    vbn   vss    27f
 .ends

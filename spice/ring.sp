@@ -6,23 +6,23 @@
 * the switches share their drain strip between two fingers, so each ring
 * node sees half of one switch's drain junction.
 .subckt ring_inverter top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=184.7 l=0.7   nf=12 ad=26.77  as=31.24  pd=3.48   ps=34.84  $ 7.7x the v2i's vbp diode; the top band at ss and the cold high tap are header-limited
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=183.2 l=0.7   nf=12 ad=26.56  as=30.99  pd=3.48   ps=34.59  $ 7.6x the v2i's vbp diode; the top band at ss and the cold high tap are header-limited
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16  $ wide so the header, not the switch, sets the edge at ss
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=47.45 l=0.6   nf=6  ad=6.88   as=9.174  pd=1.74   ps=18.14  $ footer current speeds band 5 at tt, and so the gain, more than the top at ss
-XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.03
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=47.1  l=0.6   nf=6  ad=6.829  as=9.106  pd=1.74   ps=18.02  $ footer current speeds band 5 at tt, and so the gain, more than the top at ss
+XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.05
 .ends
 
 * The latch is starved from the same gates so that its strength tracks the stage's.
 .subckt ring_latch top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=41.06 l=0.7   nf=2  ad=5.954  as=11.91  pd=0.58   ps=42.22
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=40.74 l=0.7   nf=2  ad=5.907  as=11.81  pd=0.58   ps=41.9
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=1.4   l=0.15        ad=0.406  as=0.406  pd=3.38   ps=3.38
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8     w=0.7   l=0.15        ad=0.203  as=0.203  pd=1.98   ps=1.98
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=11.92 l=0.6   nf=2  ad=1.728  as=3.457  pd=0.58   ps=13.08
-XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
-XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
-XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=2.03
-XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.03
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=11.83 l=0.6   nf=2  ad=1.715  as=3.431  pd=0.58   ps=12.99
+XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=2.05
+XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=2.05
+XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=2.05
+XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=2.05
 .ends
 
 * Every band capacitor is MIM. MIM runs about 20 % heavier against the

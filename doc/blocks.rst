@@ -30,8 +30,7 @@ decks. The next table lists the leaf blocks in port order.
    * - ring
      - vdd vss en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7
      - Four pseudo-differential current-starved stages with pair latches,
-       3-bit bank a node: two gate-switched nfets for bands 4 to 7 and MIM
-       capacitors whose open plates are held to the node
+       3-bit MIM bank a node whose open plates are held to the node
    * - phase_buffer
      - vdd vss in inb out
      - Clock buffer into one lane-sampler load whose rising edge follows the
@@ -157,17 +156,20 @@ reason.
 The ring's wire loads come from a first placement on paper. The four stage
 cells form a 2 by 2 ring, each a translated copy of the others, so that
 every node runs from the switch column of one cell to that of the next
-over one cell pitch of 42 um. A cell holds the stage's two halves mirrored
+over one cell pitch of 47 um. A cell holds the stage's two halves mirrored
 about its centre, with both switch pairs at the centre, the pair latches
-and band nfets beside them, the headers and footers outward and a dummy
-finger at each row end. The two MIM banks of the cell's output pair lie
-over the N row, next to their nodes, and the ten footer resistors below
-it. The crossover of the last stage costs a jog of 1.7 um, which every
-node carries, so the eight routes are alike. The two phase buffers of a
-pair sit at the outer edge of the cell that drives it. The next table
-gives the footprint of each device from its W, L and finger count, with a
-source or drain strip of 0.29 um, a poly end cap of 0.13 um (poly.8) and a
-gate contact head of 0.44 um (licon.14, licon.1, licon.8a).
+and the hold or dummy hold beside them, the headers and footers outward
+and a dummy finger at each row end. Each node's bank of five MIM
+capacitors lies in two rows (C2 and CL1, then CH1, CL0 and CH0), and the
+two banks of the cell's output pair lie side by side over the ten footer
+resistors, below the N row. The hop that arrives from the cell before runs
+beside the banks, not between them. The crossover of the last stage costs
+a jog of 1.7 um, which every node carries, so the eight routes are alike.
+The two phase buffers of a pair sit at the outer edge of the cell that
+drives it. The next table gives the footprint of each device from its W, L
+and finger count, with a source or drain strip of 0.29 um, a poly end cap
+of 0.13 um (poly.8) and a gate contact head of 0.44 um (licon.14, licon.1,
+licon.8a).
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +180,9 @@ gate contact head of 0.44 um (licon.14, licon.1, licon.8a).
      - nf
      - Footprint (um)
    * - stage header
-     - 109.2/0.7
+     - 183.2/0.7
      - 12
-     - 12.17 x 9.67
+     - 12.17 x 15.83
    * - stage pfet switch
      - 24/0.15
      - 2
@@ -190,42 +192,39 @@ gate contact head of 0.44 um (licon.14, licon.1, licon.8a).
      - 2
      - 1.17 x 8.57
    * - stage footer
-     - 54.41/0.6
+     - 47.1/0.6
      - 6
-     - 5.63 x 9.64
+     - 5.63 x 8.42
    * - latch header
-     - 24.29/0.7
+     - 40.74/0.7
      - 2
-     - 2.27 x 12.71
+     - 2.27 x 20.94
    * - latch footer
-     - 13.66/0.6
+     - 11.83/0.6
      - 2
-     - 2.07 x 7.40
-   * - band nfets (upper pair)
-     - 2.13/1, 4.59/1
-     - 1
-     - 1.58 x 2.70, 1.58 x 5.16
+     - 2.07 x 6.48
    * - hold or dummy hold
-     - 6.5/0.15
+     - 10/0.15
      - 2
-     - 1.17 x 3.82
-   * - MIM C2, CL0, CL1 of one node
-     - 4.98, 3.01, 4.46 square
+     - 1.17 x 5.57
+   * - MIM CH0, CH1, C2, CL0, CL1 of one node
+     - 2.5, 3.71, 4.98, 3.01, 4.46 square
      - \-
-     - 15.7 x 5.3, plates 1.2 um apart (capm.11 less capm.3)
+     - 12.5 x 10.5, plates 1.2 um apart (capm.11 less capm.3)
    * - footer resistors (10 a cell)
-     - 5.73/1.77
+     - 5.73/2.05
      - \-
-     - 6.2 x 4.0 each, 33.4 x 8.5 the block
+     - 6.2 x 4.3 each, 33.4 x 9.2 the block
 
-The rows of a cell come to 40.1 x 13.8 um (P), 37.7 x 10.7 um (N) and
-33.4 x 8.5 um (resistors), so the cell is 41.1 x 37.1 um. The next table
-gives one node's route by layer. The capacitance per um is the area and
-fringe capacitance of the kit's Magic extraction rules (sky130A.tech,
-extract style ngspice) for the layer and width, plus the sidewall term
-cap / (s + offset) to the pair's other wire at spacing s, counted twice
-because the two swing in opposition. The drain strips count their area
-over diffusion and the sidewall to the source strips beside them.
+The rows of a cell come to 40.1 x 22.0 um (P), 29.4 x 9.7 um (N) and
+33.4 x 9.2 um (resistors, under the 26.1 x 10.5 um of the two banks), so
+the cell is 43.1 x 46.2 um. The next table gives one node's route by
+layer. The capacitance per um is the area and fringe capacitance of the
+kit's Magic extraction rules (sky130A.tech, extract style ngspice) for the
+layer and width, plus the sidewall term cap / (s + offset) to the pair's
+other wire at spacing s, counted twice because the two swing in
+opposition. The drain strips count their area over diffusion and the
+sidewall to the source strips beside them.
 
 .. list-table::
    :header-rows: 1
@@ -247,10 +246,15 @@ over diffusion and the sidewall to the source strips beside them.
      - 1.83
      - drain strap, pfet switch to nfet switch
    * - m1
-     - 14.8
+     - 10.3
      - 87
-     - 1.29
-     - pair latches, band nfets, hold or dummy hold
+     - 0.90
+     - pair latches, gates and drains
+   * - m1
+     - 1.7
+     - 87
+     - 0.15
+     - hold or dummy hold
    * - poly
      - 7.8
      - 126
@@ -262,20 +266,15 @@ over diffusion and the sidewall to the source strips beside them.
      - 0.40
      - to the bank's via stack
    * - m4
-     - 4.0
-     - 78
-     - 0.31
-     - top-plate strap between the three MIM capacitors
-   * - m4
-     - 35.7
-     - 98
-     - 3.49
-     - hop to the next stage, pair wires 8 um apart
-   * - m4
      - 8.0
-     - 139
-     - 1.11
-     - the hop's pass between the two banks of a cell, pair wires 2.4 um apart
+     - 78
+     - 0.62
+     - top-plate strap between the five MIM capacitors, two rows
+   * - m4
+     - 48.7
+     - 98
+     - 4.76
+     - hop to the next stage beside the banks, pair wires 8 um apart
    * - m2
      - 20.0
      - 104
@@ -287,9 +286,9 @@ over diffusion and the sidewall to the source strips beside them.
      - 0.30
      - contacts, via1 to via3 and the MIM contact
 
-The node comes to 14.5 fF, which is rounded up to 15 fF in Cw0 to Cw7.
+The node comes to 14.7 fF, which is rounded up to 15 fF in Cw0 to Cw7.
 Each MIM bottom plate adds its metal3 area and edge (12.37 aF/um2 and
-40.99 aF/um) and 0.3 fF of strap, 0.97 to 1.5 fF in Cwp2 to Cwp4, which the
-node sees while that capacitor is open. vbp and vbn each run 246 um of
-0.5 um metal2 along the four cells and from the V-to-I (20.7 fF) and carry
-the gate combs of 16 headers or 16 footers, 31 fF on vbp and 26 fF on vbn.
+40.99 aF/um) and 0.3 fF of strap, 0.85 to 1.5 fF in Cwp0 to Cwp4, which
+the node sees while that capacitor is open. vbp and vbn each run 259 um of
+0.5 um metal2 along the four cells and from the V-to-I (21.8 fF) and carry
+the gate combs of 16 headers or 16 footers, 32 fF on vbp and 27 fF on vbn.

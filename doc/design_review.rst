@@ -208,15 +208,16 @@ tt, ss and ff, with the run that made them, are in the README.
        drawn ring or for the trim's one-band move.
      - The ring carries the wire loads of a first placement (15 fF a node,
        blocks section 4). Its switches share their drain between two
-       fingers, its header is wider than its footer, and the two light band
-       capacitors are gate-switched nfets, which follow the stage gates over
-       the corners where MIM runs heavy at ss. The top band reaches 1009 MHz
-       at ss in the schematic (ring_bands at ss through signoff,
-       2026-12-22) and 822.1 MHz at 1.19 V at the ss_cold crossing (a hand
-       run of the bench's band sweep), where the high tap of today's bias
-       (1.083 V) gives 785.0 MHz (pending until the bias moves the tap).
+       fingers, and every band capacitor is MIM. Its header is 2.7 times
+       its first width and its footer 1.06 times, because the top band at
+       ss and the high tap at ss and -40 C are limited by the pull-up side
+       and the gain at tt by the pull-down side. The top band reaches
+       1017 MHz at ss in the schematic with 386.8 MHz/V at tt, and 828.9 MHz
+       at the high tap at ss and -40 C (ring_bands and ring_top through
+       signoff, commit f447c64, 2026-12-22).
      - ring_bands rows range_high and band_high_at_tap at ss, and
-       band_low_at_tap at ff. The extracted ring is run with the layout.
+       band_low_at_tap at ff, ring_top row band_high_at_tap_cold. The
+       extracted ring is run with the layout.
    * - DR19
      - high
      - The pump woke 0.3 to 0.5 us after en_pump, because its mirrors were

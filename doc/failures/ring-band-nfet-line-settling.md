@@ -20,3 +20,9 @@ periods after its change.
 The hi0 and hi1 gates and the s2 inverter are four times wider (2 um nfets,
 8 um pfets in the NOR gates, 2/4 um for s2). The same sweep then settled
 and every band was read.
+
+The band nfets were later replaced by MIM capacitors again, because the
+oscillator's bank must be MIM in every unit. The hi lines then drive the
+switch gates of CH0 and CH1 alone, and their NOR gates are back to the lo
+gates' 0.5 um nfets and 2 um pfets. The s2 inverter keeps 2/4 um, since it
+drives the C2 switches of all eight nodes.

@@ -32,3 +32,11 @@ be920ce, ring unchanged), the same command read the high tap at 1.201 V and
 band 7 there at 818.9 MHz, which meets band_high_at_tap by 2.9 MHz. The
 other rows held (span 1.511 to 1.537, step 1.096 to 1.130, band 0 at the
 low tap 268.3 MHz, gain 336.8 MHz/V). The run took 4.57 CPU minutes.
+
+## Rerun on the all-MIM ring
+
+The ring with every band capacitor MIM and a header 2.7 times its first
+width reads band 7 at the high tap of 1.201 V at 828.9 MHz at ss, -40 C
+and 1.71 V (`signoff sim signoff/pll.toml ring_top --corner ss --at
+temp=-40`, commit f447c64, 0.42 CPU minutes), which meets
+band_high_at_tap_cold by 12.9 MHz.

@@ -24,3 +24,9 @@ With 4 um holds the same top run at ss found its operating point and read
 old width and 24 um pfet switches, has 6.5 um holds and dummy holds, drawn
 as two fingers sharing the drain so that each node's junction grows by
 about half.
+
+With every bank capacitor MIM again the header grew to 2.66 times the old
+width, and the 6.5 um holds left p0 at 0.34 V in the ring_bands run at ss
+and 1.35 V before the ring was enabled, against 0.2 V with the 1.63 times
+header (hand runs of the bench's band sweep, 2026-12-22). The holds and
+dummy holds are now 10 um, which put p0 at 0.19 V there.

@@ -208,13 +208,18 @@ tt, ss and ff, with the run that made them, are in the README.
      - high
      - The top band reached 922 MHz at ss, which leaves no margin for the
        drawn ring or for the trim's one-band move.
-     - The bank was made lighter and the switches wider, so that the top
-       rises at ss while the bottom stays below 600 MHz at ff at the low
-       tap. The top band reaches 951 MHz at ss in the schematic, short of the
-       1000 MHz that the review asked for, and 783.9 MHz at the high tap at
-       the ss_cold crossing, under its 816 MHz (pending).
+     - The ring carries the wire loads of a first placement (15 fF a node,
+       blocks section 4). Its switches share their drain between two
+       fingers, and every band capacitor is MIM. Its header is 2.7 times
+       its first width and its footer 1.06 times, because the top band at
+       ss and the high tap at ss and -40 C are limited by the pull-up side
+       and the gain at tt by the pull-down side. The top band reaches
+       1017 MHz at ss in the schematic with 386.8 MHz/V at tt, and 828.9 MHz
+       at the high tap at ss and -40 C (ring_bands and ring_top through
+       signoff, commit f447c64, 2026-12-22).
      - ring_bands rows range_high and band_high_at_tap at ss, and
-       band_low_at_tap at ff. The extracted ring is run with the layout.
+       band_low_at_tap at ff, ring_top row band_high_at_tap_cold. The
+       extracted ring is run with the layout.
    * - DR19
      - high
      - The pump woke 0.3 to 0.5 us after en_pump, because its mirrors were

@@ -104,8 +104,13 @@ Xring  vddr 0 en vbp vbn b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7  ring
     return text
 
 
-def steps(levels, starts, edge=100e-12):
-    """PWL text for a source that holds each level from its start time."""
+def steps(levels, starts, edge=1e-9):
+    """PWL text for a source that holds each level from its start time.
+
+    The code bits ramp over EDGE, well inside the settling part of each
+    dwell: with 100 ps ramps, trap integration stopped on a time step too
+    small at ff, 0.45 V, where the bank's switches change under a fast ring.
+    """
     points = [f"0 {levels[0]:.6g}"]
     for previous, level, start in zip(levels, levels[1:], starts[1:]):
         points += [f"{start:.6g} {previous:.6g}", f"{start + edge:.6g} {level:.6g}"]

@@ -161,8 +161,8 @@ signoff/pll.limits.toml. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, each
 row with its reason. CI (`bash .ci/run`) installs what it uses, runs `make
 test` and then `signoff run signoff/pll.toml`, and prints signoff/pending.
-The run checks three planted faults (a loop-filter resistor segment drawn at a
-tenth of its length, a PFD reset pull-up at minimum width and a lock detector
+The run checks three planted faults (a loop-filter resistor segment with one
+end on the wrong net, a PFD reset pull-up at minimum width and a lock detector
 that accepts one count off), each a patch in tests/faults/.
 
 The ring is the block to be drawn, and its own row, ring_spacing in

@@ -40,7 +40,7 @@ TAP_RATIO       = 1.4
 MARGIN          = 1.1
 SEARCH_CYCLES   = 3
 SEARCH_FRACTION = 0.003
-SEARCH_LENGTH   = 6
+SEARCH_LENGTH   = 8
 
 # Spacing is read over the first WINDOW_CYCLES periods that agree within
 # SETTLE_FRACTION, and a run that has none fails. Under that spread the worst

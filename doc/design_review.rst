@@ -29,8 +29,11 @@ covers it now. An entry whose test does not exist yet says so.
        Iu through a ladder matched to R1, so the trimmed gain is a resistor
        ratio.
      - The model bench's bandwidth and phase margin after trim in every band
-       and N = 12 to 16 at tt, ss and ff, with the count difference one count
-       either side (rows loop_bandwidth and phase_margin).
+       and N = 12 to 16 at tt, ss and ff (rows loop_bandwidth and
+       phase_margin). The trim with its count difference one count either
+       side is held by the rows loop_bandwidth_trim_low,
+       loop_bandwidth_trim_high and phase_margin_trim at every corner
+       (section 5, DR31).
    * - DR2
      - high
      - Bands of 1.3x span and 1.2x steps leave targets that need vctrl
@@ -249,7 +252,7 @@ tt, ss and ff, with the run that made them, are in the README.
        transistor loop.
      - loop bench at tt, ss and ff (rows lock_typical, lock, loop_settling,
        loop_count, loop_correction, loop_vctrl, reference_spur and power).
-       The whole-loop runs are recorded in doc/loop_runs.rst.
+       The whole-loop runs are recorded in "alfa-lanes closed-loop runs".
    * - DR22
      - medium
      - The calibration rules had no tests that a changed offset, a flipped
@@ -285,7 +288,7 @@ tt, ss and ff, with the run that made them, are in the README.
      - The settling run saves up and dn, and the offset is read from their
        widths and from the pump's net charge a cycle.
      - pump_wake row pump_net_charge at every corner. The loop bench prints
-       settling_phase_offset_ps. doc/loop_runs.rst explains the offset.
+       settling_phase_offset_ps. "alfa-lanes closed-loop runs" explains the offset.
    * - DR26
      - medium
      - The block benches took 4 to 23 CPU minutes a corner and the whole CI
@@ -450,3 +453,114 @@ The ss_cold pump current is 22 % below its tt value, because the bias
 current follows the beta multiplier. The gain trim absorbs it, since the tap
 step scales with the same current. The ss_cold reset pulse leaves 17 ps below
 the 300 ps limit of the pfd_reset row.
+
+5 Review of the corners
+=======================
+
+The corners step (logic, model, the two-run loop at tt, ss and ff, the
+phases bench and three faults) was read by a reviewer with the
+specification, the plan and the project, beside probe runs of the ring in
+place and a clean-clone CI run. Each entry below is the failing case that
+the review showed, the fix, and the test or run that covers it now. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR28
+     - high
+     - Iu was PTAT, so at ss, -40 C and 1.71 V the tap step was 0.228 V, the
+       high tap 1.083 V, and band 7 reached 783.9 MHz there against 816 MHz:
+       calibration ended in cal_error at N = 16. The top band reached
+       950.6 MHz at ss, short of the 1000 MHz margin for the drawn ring, on
+       ring-node wire estimates of 5 fF.
+     - Iu is the sum of the beta multiplier's rising share and a VGS over R
+       falling share, so the tap step stays near 0.34 V from -40 to 125 C,
+       and the trimmed gain is still R1 over the ladder resistor. The ring
+       carries the wire loads of a first placement (15 fF a node, section 4
+       of "alfa-lanes blocks and ports"), an all-MIM bank and a wider
+       header. The top band reaches 1017 MHz at ss, and band 7 reaches
+       828.9 MHz at the high tap at ss and -40 C.
+     - The row band_high_at_tap_cold (ring_top bench at ss and -40 C) in CI.
+       ring_bands rows range_high and band_high_at_tap at every corner. The
+       ring_bands and model benches at the four crossings (section 4.1).
+       ring_bands on the extracted ring waits for the layout.
+   * - DR29
+     - high
+     - The drawn ring's row read the nodes' single-ended rising edges, which
+       carry the slip of the ring's two transitions, and read up to 8.00 ps
+       at ss in a probe of the ring in place, while the crossings of
+       opposite nodes, at which the buffers switch, read 2.12 ps.
+     - Phase k of the ring is the crossing of p(k) with p(k+4), the instant
+       at which phase buffer k switches. The definition is written in the
+       ring phases document ("alfa-lanes ring phases", section 1) and in the
+       ring_phases bench, which prints the nodes' own edges beside it.
+     - ring_phases on the schematic ring, 10 fixed-seed samples at tt, ss
+       and ff, recorded in "alfa-lanes ring phases" section 4.
+       tests/test_ring_phases.py. ring_phases on the extracted ring waits
+       for the layout.
+   * - DR30
+     - high
+     - The agreement's model error was the largest gap up to the first peak,
+       which passes a loop about 1.45 times too fast or too slow, and the
+       transistors' first undershoot was 24 to 28 % of the step against the
+       model's 17 to 21 %.
+     - The model takes the tuning path's lag at each vctrl, the pump's charge
+       on pulses against its DC current, and the PFD offset, each measured
+       on transistors at the corner ("alfa-lanes loop model", section 4.1).
+       model_error_pct is the worst of four parts: the gap, the first peak's
+       height, its time, and the first zero crossing's time. At tt and ss
+       the model's first peak reads -114.9 and -121.9 ps against the
+       transistors' -117.3 and -120.3 ps, and the model error 2.62 and
+       5.89 % ("alfa-lanes loop model", section 4.3).
+     - tests/test_model_agreement.py: a natural frequency 1.25 times off in
+       either order fails, a first peak 28 % higher fails, and the same
+       response passes. The agreement bench at tt, ss and ff (row
+       model_agreement).
+   * - DR31
+     - medium
+     - The trim one count off was printed but judged by no row, and DR1's
+       entry claimed the bandwidth and margin rows held it.
+     - Project rows loop_bandwidth_trim_low and loop_bandwidth_trim_high
+       (1 to 3 MHz) and phase_margin_trim (at least 50 degrees) on the model
+       bench's worst figures with the count difference one count either
+       side. DR1's entry names them.
+     - The model bench at tt, ss and ff.
+   * - DR32
+     - medium
+     - The jitter was judged only in the band that calibration picks with
+       ideal counts, and the V-to-I's fixed share gave 7.5, 9.5 and 7.1 ps
+       of the estimate at tt, ss and ff.
+     - The model bench estimates the jitter at N = 16 in every band that
+       locks at 800 MHz between the low and high trim taps, each at its own
+       pump code, and the row holds the worst band. The fixed share's mirror
+       gate follows its diode through a subthreshold filter with a pole at
+       100 to 600 Hz, and a switch ties the two for 0.2 to 0.4 us after the
+       enable, so a start from rest stays fast.
+     - The model bench's jitter by band and by device at tt, ss and ff (rows
+       jitter and jitter_stretch). ring_start rows ring_start and
+       ring_settle at every corner and at the four crossings (section 4.1).
+   * - DR33
+     - medium
+     - The sign-off's cost was given from runs that shared the machine, and
+       each transistor run spent 55 to 75 ns settling the ring before its
+       first useful edge.
+     - CI is timed only on an otherwise idle machine, and the pending row
+       ci:cpu_minutes carries that figure. The loop's and the agreement's
+       transistor runs start from the fit run's saved state (section 1.4 of
+       "alfa-lanes closed-loop runs"). The loop-filter fault is judged on
+       loop_bandwidth_typical, at tt alone, so it reruns one model bench
+       rather than three. One transistor deck a corner for the loop and the
+       agreement, and a model bench without the jitter runs, are out of
+       reach with the locked figure names (loop.* and
+       agreement.model_error_pct are two benches, model.jitter_ps is the
+       model bench's).
+     - The clean-clone CI run's wall time and CPU minutes, bench by bench,
+       in the README. The pending row ci:cpu_minutes and its recorded
+       attempts.

@@ -17,4 +17,4 @@ This is not fixed. At the other three crossings the same run gave figures,
 with worst samples of 6.86 ps at ff_hot_low and 7.61 ps at ss_passive_fast,
 both over the 6 ps row, and 5.33 ps at ff_passive_slow. On the two-input
 phase buffers the same three crossings read at most 3.59, 4.11 and 3.69 ps
-(doc/design_review.rst section 4.1).
+("alfa-lanes design review", section 4.1).

@@ -316,6 +316,115 @@ tt, ss and ff, with the run that made them, are in the README.
 4.1 Present blocks
 ------------------
 
+Each block's bench was run once outside CI at four crossings that the
+specification's ranges allow: slow devices at -40 C and 1.71 V with high
+resistors and capacitors (ss_cold), fast devices at 125 C and 1.71 V with
+low passives (ff_hot_low), and the passives against the devices both ways,
+slow devices at 125 C and 1.71 V with low passives (ss_passive_fast) and
+fast devices at -40 C and 1.89 V with high passives (ff_passive_slow). The
+corners are in benches/crossings.toml. Each run was ``signoff sim -j 1
+benches/crossings.toml BENCH --corner CROSSING`` (``--samples 3`` for
+phases) on 22 December 2026, on the blocks of commit 29b7e0a: the flat
+unit current, the all-MIM ring with a first placement's wire loads, and
+the filtered V-to-I. ring_bands ran earlier the same day; model,
+ring_start and the others ran from 17:41 to 18:12 UTC. The model run at ss_cold and the
+phases run at ss_cold were made again with the two bench fixes below, on
+the same blocks. The next table gives what the runs printed. None of them
+gates CI, except the pump_net_charge case at ss_cold, which is the row
+pump_net_charge_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - pump_match
+     - 2.15 %, Icp 4.33 to 19.9 uA
+     - 0.90 %, Icp 4.88 to 22.4 uA
+     - 0.87 %, Icp 5.68 to 26.1 uA
+     - 1.17 %, Icp 4.00 to 18.3 uA
+   * - pfd_reset
+     - 269 ps
+     - 210 ps
+     - 276 ps
+     - 162 ps
+   * - tap_settle
+     - 0.047 to 0.127 us, 0.25 to 0.53 mV; taps 0.510, 0.855, 1.201 V
+     - 0.037 to 0.082 us, 0.002 to 0.025 mV; taps 0.515, 0.852, 1.187 V
+     - 0.042 to 0.074 us, 0.044 to 0.060 mV; taps 0.490, 0.854, 1.216 V
+     - 0.047 to 0.134 us, 0.007 to 0.019 mV; taps 0.605, 0.941, 1.273 V
+   * - pump_wake
+     - 17.99 ns, **0.245 fC** (missed)
+     - 18 ns, 0.072 fC
+     - 17.99 ns, 0.090 fC
+     - 18 ns, 0.021 fC
+   * - divider
+     - no miscount, 969 MHz clock
+     - no miscount, 1570 MHz clock
+     - no miscount, 1304 MHz clock
+     - no miscount, 1265 MHz clock
+   * - ring_bands
+     - 273 to 880.7 MHz, span 1.515 to 1.556, step at most 1.135, taps 280 and 828.6 MHz, band 7 at N = 16, gain 360.5 MHz/V
+     - 488 to 1428 MHz, span 1.532 to 1.617, step at most 1.117, taps 505.9 and 1334 MHz, band 3 at N = 16, gain 407.4 MHz/V
+     - 460.5 to 1184 MHz, **span 1.423 to 1.432** (missed), step at most 1.111, taps 469.2 and 1142 MHz, band 5 at N = 16, gain 360.3 MHz/V
+     - 320 to 1150 MHz, span 1.59 to 1.723, step at most 1.150, taps 349.9 and 1105 MHz, band 6 at N = 16, gain 457.8 MHz/V
+   * - ring_start
+     - starts in 74.1 ns, settles in 0.245 us, 476 MHz (band 3, 0.9 V)
+     - starts in 37.4 ns, settles in 0.151 us, 817 MHz
+     - starts in 44.0 ns, settles in 0.191 us, 739 MHz
+     - starts in 47.9 ns, settles in 0.135 us, 577 MHz
+   * - model (every band and N = 12 to 16 trim inside the table)
+     - bandwidth 1.486 to 1.770 MHz, 1.459 to 1.826 MHz one count off, phase margin at least 53.73 deg, jitter 6.58 ps (band 7 only), cold start 16.76 us
+     - bandwidth 1.534 to 1.914 MHz, 1.489 to 1.977 MHz one count off, phase margin at least 54.63 deg, jitter 9.54 ps, cold start 16.76 us
+     - bandwidth 1.391 to 2.001 MHz, phase margin at least 54.31 deg, jitter 7.59 ps, cold start 16.76 us
+     - bandwidth 1.395 to 1.842 MHz, phase margin at least 52.74 deg, jitter 9.90 ps, cold start 16.76 us
+   * - phases (3 samples)
+     - 3.85, 4.12 and **7.11 ps** (missed in seed 1), band 7
+     - 1.74 to 2.52 ps, bands 3 and 4
+     - 1.91 to 2.76 ps, band 5
+     - 1.55 to 2.20 ps, band 6
+
+Every row is met at every crossing except three. The pump's net charge at
+ss_cold is the row pump_net_charge_cold, described in its failure notes.
+At ss_passive_fast six of the eight bands span 1.423 to 1.432 from the low
+to the high tap, under the band_span row's 1.45; the bands still overlap
+by at least 66.5 % and step by at most 1.111, so every frequency from 469.2
+to 1142 MHz lies inside the taps of some band. The cause was not run
+apart. At ss_cold the first phases sample reads 7.11 ps against the 6 ps
+of the phase_spacing row, in band 7 at 1.125 V. The ring alone at ss and
+-40 C (``signoff sim -j 1 benches/ring_schematic.toml ring_phases --corner
+ss --at temp=-40``, 10 samples, from 18:05 UTC) read at most 3.05 ps, so the
+phase buffers' own mismatch is the likelier share; the two benches draw
+different devices, so this was not run apart either. The phase buffers are
+not part of the drawn ring. The three misses stand in signoff/pending.
+
+The jitter estimates at ff_hot_low and ff_passive_slow, 9.54 and 9.90 ps,
+are over the 9 ps stretch goal and inside the jitter row's 12 ps. The
+oscillator gain is judged at tt only, because the gain trim takes up the
+other corners, so the gains above are printed and not judged. ss_cold now
+reaches 828.6 MHz at the high tap in band 7, where the unit current that
+followed temperature gave 783.9 MHz and cal_error at N = 16 (section 4.2);
+the ring_bands top run and the divider's ring-top run now find their
+operating point at ss_passive_fast.
+
+Two runs failed on the bench and not on the circuit, and each has its
+failure note. The model bench at ss_cold stopped on a tuning lag that had
+not settled in its window at 0.45 V (failure note "model: tuning lag not
+settled at ss, -40 C, 0.45 V"); a run that has not settled is now made
+again with a window twice as late. The phases bench's second sample at
+ss_cold stopped because the start run's saved tail held only five edges of
+the 477 MHz ring (failure note "phases: start run's saved tail too short at
+ss, -40 C"); the tail is now 16 ns. The model bench cost 14.6 to 18.9 CPU
+minutes a crossing and the phases bench 0.73 to 3.64 CPU minutes a sample,
+with eight other single-thread simulations on the 8-core machine.
+
+4.2 Blocks of 21 December 2026
+------------------------------
+
 Each block's shortest bench was run once outside CI at four crossings that
 the specification's ranges allow: slow devices at -40 C and 1.71 V with high
 resistors and capacitors (ss_cold), fast devices at 125 C and 1.71 V with
@@ -412,7 +521,7 @@ ss_cold and ss_passive_fast is described in its failure note. On the ring
 of 03:36, before the held bank plates, the divider counted without a miss at
 every crossing and the phases bench read at most 4.50 ps over all four.
 
-4.2 Blocks of the first loop
+4.3 Blocks of the first loop
 ----------------------------
 
 On the blocks of the first loop, each block's shortest bench was run once at

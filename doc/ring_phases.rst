@@ -128,12 +128,14 @@ The next command runs the 10 samples at one corner, one at a time.
 4 Results on the schematic ring
 ===============================
 
-The bench of commit 3724024 was run once at each corner on the schematic
-ring, phase buffers, bias and V-to-I of commit 0962620, with ``signoff sim
--j 1 benches/ring_schematic.toml ring_phases --corner CORNER``, one sample
-at a time, between 02:11 and 02:36 UTC on 22 December 2026. The machine was
-running other simulations at the same time, so the CPU times are high by an
-unknown share. The next table gives each sample's figure.
+The bench was run once at each corner on the schematic ring, phase buffers,
+bias and V-to-I of commit 29b7e0a (the all-MIM bank and the flat unit
+current), with ``signoff sim -j 1 benches/ring_schematic.toml ring_phases
+--corner CORNER``, one sample at a time, on 22 December 2026: tt and ss from
+16:56 UTC, beside other simulations, and ff from 17:41 UTC on a machine
+that ran eight other single-thread simulations. The CPU times at tt and ss
+are therefore high by an unknown share. The next table gives each sample's
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -144,45 +146,45 @@ unknown share. The next table gives each sample's figure.
      - ss (ps)
      - ff (ps)
    * - 1
-     - 2.13
-     - 1.92
-     - 2.26
+     - 2.402
+     - 2.629
+     - 2.624
    * - 2
-     - 1.00
-     - 1.19
-     - 0.92
+     - 1.603
+     - 1.795
+     - 1.455
    * - 3
-     - 1.20
-     - 1.51
-     - 1.15
+     - 2.476
+     - 3.173
+     - 2.495
    * - 4
-     - 1.18
-     - 1.23
-     - 1.15
+     - 1.636
+     - 1.768
+     - 1.876
    * - 5
-     - 1.21
-     - 1.42
-     - 1.08
+     - 1.181
+     - 1.144
+     - 1.492
    * - 6
-     - 1.37
-     - 1.17
-     - 1.53
+     - 2.502
+     - 2.486
+     - 2.732
    * - 7
-     - 0.97
-     - 1.24
-     - 0.70
+     - 1.676
+     - 1.993
+     - 1.662
    * - 8
-     - 0.88
-     - 0.82
-     - 0.86
+     - 1.307
+     - 1.175
+     - 1.609
    * - 9
-     - 0.98
-     - 1.11
-     - 0.84
+     - 3.102
+     - 3.537
+     - 3.385
    * - 10
-     - 1.40
-     - 1.72
-     - 1.82
+     - 2.783
+     - 3.114
+     - 2.774
 
 The next table gives the other figures of the same runs.
 
@@ -197,44 +199,43 @@ The next table gives the other figures of the same runs.
    * - band
      - 5
      - 7
-     - 3
+     - 3 (2 in seeds 2, 8 and 10)
    * - bench current (uA)
-     - 275.2 to 277.0
-     - 225.1 to 226.7
-     - 314.8 to 316.3
+     - 279.0 to 281.5
+     - 214.9 to 216.5
+     - 310.3 to 337.5
    * - frequency (MHz)
-     - 797.7 to 802.2
-     - 797.0 to 800.0
-     - 801.0 to 803.9
-   * - spacing (ps)
-     - 155.8 to 156.7
-     - 156.2 to 156.8
-     - 155.5 to 156.1
+     - 798.2 to 804.8
+     - 797.7 to 800.9
+     - 798.1 to 804.8
    * - nominal spacing error (ps)
-     - 0.06
-     - 0.07
-     - 0.05
-   * - nominal circuit's frequency (MHz)
-     - 798.9
-     - 796.8
-     - 801.6
+     - 0.287
+     - 0.340
+     - 0.221
    * - node edges, worst sample (ps)
-     - 5.34
-     - 6.85
-     - 4.88
+     - 6.67
+     - 7.61
+     - 6.39
    * - CPU minutes a sample
-     - 0.56 to 0.67
-     - 0.53 to 0.80
-     - 0.80 to 1.07
+     - 1.40 to 1.88
+     - 1.25 to 1.75
+     - 0.75 to 0.90
    * - CPU minutes, sample 1 with the nominal circuit
-     - 1.26
-     - 1.21
-     - 2.15
+     - 3.53
+     - 3.21
+     - 1.74
 
-Every sample meets the 6 ps row at every corner, with 2.26 ps the worst
-(ff, seed 1), and the band at each corner is the one that the loop bench
-takes there. The nodes' own rising edges read up to 5.34, 6.85 and 4.88 ps
-in the same runs. In every phase run the eight errors over the last five
-periods agreed with those over the five before within 0.017 ps. Seed
-numbers name draws of this deck only, and they are not the same devices'
-draws as in the phases bench.
+Every sample meets the 6 ps row at every corner, with 3.54 ps the worst
+(ss, seed 9). The nodes' own rising edges read up to 6.67, 7.61 and 6.39 ps
+in the same runs, over 6 ps in some samples at each corner, which is why a
+phase is defined at the crossing of p(k) with p(k+4) (section 1). At ff the
+ring's band 2 and band 3 both reach 800 MHz inside the taps, and the
+calibration rules pick band 3 for most samples and band 2 for three.
+
+On the ring, phase buffers, bias and V-to-I of commit 0962620 (the bank
+before the all-MIM change and the unit current that follows temperature),
+the bench of commit 3724024 read 0.88 to 2.13, 0.82 to 1.92 and 0.70 to
+2.26 ps at tt, ss and ff, with the same seeds, and node edges up to 5.34,
+6.85 and 4.88 ps. Between the two runs the bench changed only in its
+comments, so the wider spread is the ring's and its bias's. Which of their
+changes gives it was not run apart.

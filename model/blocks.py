@@ -60,6 +60,10 @@ TUNING_BEFORE   = (20e-9, 40e-9)
 TUNING_AFTER    = (70e-9, 100e-9)
 TUNING_MAX_STEP = 12.5e-12
 TUNING_SETTLED  = 0.03
+# A run whose lag has not settled within TUNING_AFTER is made once more with
+# the window twice as far after the step and twice as long. The slow path at
+# ss, -40 C and the lowest vctrl (lag near 18 ns) needs it.
+TUNING_LONGER   = 2
 
 PUMP_POINTS     = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.15), 3)
 # The fit stops at half the reference rate. The pump's output shows a
@@ -309,30 +313,37 @@ def bands(taps, pool):
 # Tuning path: the ring's frequency after a small vctrl step
 # -----------------------------------------------------------------------------
 
-def tuning_run(index, vctrl):
+def tuning_run(index, vctrl, longer=1):
     """Lag of the ring's frequency behind a vctrl step at VCTRL, and its 50 % and 90 % times.
 
     The step goes through the V-to-I and the ring's gate lines, whose
-    capacitance holds it back for several nanoseconds.
+    capacitance holds it back for several nanoseconds. The window after the
+    step starts and ends LONGER times as far after it as TUNING_AFTER says.
     """
-    step_at, stop = TUNING_BEFORE[1], TUNING_AFTER[1]
+    step_at = TUNING_BEFORE[1]
+    after = tuple(step_at + longer * (edge - step_at) for edge in TUNING_AFTER)
+    stop = after[1]
     source = pwl([(0, vctrl), (step_at, vctrl), (step_at + 100e-12, vctrl + TUNING_STEP_V)])
     body = oscillator(source, TUNING_BAND, "{vdd}", f"pulse(0 {{vdd}} {RING_ENABLE:.3g} 100p 100p 1 2)")
-    name = f"tuning{index}"
+    name = f"tuning{index}" + ("" if longer == 1 else "_longer")
     vectors = ["v(out0)"]
     analysis = f"tran 5p {stop:.6g} 0 {TUNING_MAX_STEP:.3g}"
     wave = run(name, body + control(analysis, vectors, name), vectors, includes=(SAMPLER_LOAD,))
 
     edges = measure.crossings(wave["time"], wave["v(out0)"], supply() / 2)
-    late = ((TUNING_AFTER[0] + TUNING_AFTER[1]) / 2, TUNING_AFTER[1])
+    late = ((after[0] + after[1]) / 2, after[1])
     try:
-        lag, before, after = tuning_lag(edges, step_at, TUNING_BEFORE, TUNING_AFTER)
+        lag, f_before, f_after = tuning_lag(edges, step_at, TUNING_BEFORE, after)
         settled = tuning_lag(edges, step_at, TUNING_BEFORE, late)[0]
-        half, most = step_times(edges, step_at, before, after)
+        half, most = step_times(edges, step_at, f_before, f_after)
     except ValueError as failure:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: {failure}") from None
-    if not before < after:
+    if not f_before < f_after:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the ring slows as vctrl rises")
+    if abs(settled / lag - 1) > TUNING_SETTLED and longer == 1:
+        print(f"# tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the window and "
+              f"{settled * 1e9:.2f} ns over its second half; run again with a window {TUNING_LONGER} times as late")
+        return tuning_run(index, vctrl, TUNING_LONGER)
     if abs(settled / lag - 1) > TUNING_SETTLED:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the "
                                     f"window and {settled * 1e9:.2f} ns over its second half, so the ring "

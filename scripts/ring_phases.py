@@ -39,7 +39,9 @@ TUNING          = {"bias": ROOT / "spice" / "bias.sp",
 START_BAND      = 4
 START_CEILING   = 1.2e9
 START_STOP      = 40e-9
-START_SAVED     = 12e-9
+# The saved tail of the start run holds the six edges that its check reads
+# down to 375 MHz; band 4 at the mid tap runs at 477 MHz at ss, -40 C.
+START_SAVED     = 16e-9
 
 # The bounds below only size each run's step and length, and a run that
 # they do not fit fails. BAND_RATIO is the band_step row's limit.

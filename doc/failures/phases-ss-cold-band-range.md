@@ -18,3 +18,9 @@ with worst samples of 6.86 ps at ff_hot_low and 7.61 ps at ss_passive_fast,
 both over the 6 ps row, and 5.33 ps at ff_passive_slow. On the two-input
 phase buffers the same three crossings read at most 3.59, 4.11 and 3.69 ps
 ("alfa-lanes design review", section 4.1).
+
+Fixed by the flat unit current and the all-MIM ring (design review DR28):
+on commit 29b7e0a band 7 reaches 828.6 MHz at the high tap (1.201 V) at
+ss_cold, and the phases bench there gives a figure in every sample, 3.85,
+4.12 and 7.11 ps, the last over the 6 ps row ("alfa-lanes design review",
+section 4.1).

@@ -20,36 +20,36 @@ kit's devices.
 ## 1 Results
 
 Every figure below was printed by the CI run of `signoff run signoff/pll.toml`
-on commit 8f0c339 in a clean clone on 2026-12-21, started at 19:00 (the same
-benches as `signoff sim signoff/pll.toml BENCH --corner CORNER`). The CI run
-of commit 0962620, whose decks are the same, printed the same figures. A
-figure marked schematic comes from transistors with estimated wire loads, a
-figure marked model from the sampled loop model whose parameters the model
-bench measures on transistors at the same corner, and a figure marked logic
-from the RTL in Icarus. No figure comes from an extracted layout yet. Where a
-row holds several values at a corner (every band, N or sample), the table
-gives the worst, or the range for a row with two limits. A figure in bold
-misses its limit. The model figures of jitter are estimates.
+on commit 6bf0548 in a clean clone on 2026-12-22, started at 18:21 UTC on an
+otherwise idle 8-core machine (the same benches as `signoff sim
+signoff/pll.toml BENCH --corner CORNER`). A figure marked schematic comes from
+transistors with estimated wire loads, a figure marked model from the sampled
+loop model whose parameters the model bench measures on transistors at the
+same corner, and a figure marked logic from the RTL in Icarus. No figure
+comes from an extracted layout yet. Where a row holds several values at a
+corner (every band, N or sample), the table gives the worst, or the range for
+a row with two limits. A figure in bold misses its limit. The model figures of
+jitter are estimates.
 
 The next table gives the rows of the specification.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 363.8 | 280.6 | 477.7 | schematic | ring_bands |
-| range_high | at least 800 MHz | 1189 | 950.6 | 1533 | schematic | ring_bands |
-| band_overlap | at least 10 % | 67.49 | 64.93 | 69.44 | schematic | ring_bands |
-| loop_bandwidth | 1 to 3 MHz | 1.429 to 1.731 | 1.405 to 1.806 | 1.427 to 1.717 | model | model |
-| phase_margin | at least 50 deg | 57.85 | 55.15 | 58.42 | model | model |
-| jitter | at most 12 ps | 9.182 | 10.68 | 7.998 | model | model |
-| jitter_stretch (stretch) | at most 9 ps | **9.182** | **10.68** | 7.998 | model | model |
-| cold_start | at most 30 us | 15.48 | 17.4 | 16.12 | model | model |
-| model_agreement | at most 20 % | 5.707 | 8.497 | 4.267 | model and schematic | agreement |
+| range_low | at most 600 MHz | 384.8 | 302.7 | 500.3 | schematic | ring_bands |
+| range_high | at least 800 MHz | 1196 | 1017 | 1455 | schematic | ring_bands |
+| band_overlap | at least 10 % | 67.89 | 63.43 | 70.9 | schematic | ring_bands |
+| loop_bandwidth | 1 to 3 MHz | 1.609 to 1.902 | 1.354 to 1.796 | 1.291 to 1.916 | model | model |
+| phase_margin | at least 50 deg | 54.3 | 52.1 | 54.77 | model | model |
+| jitter | at most 12 ps | 8.772 | 9.696 | 7.098 | model | model |
+| jitter_stretch (stretch) | at most 9 ps | 8.772 | **9.696** | 7.098 | model | model |
+| cold_start | at most 30 us | 16.76 | 16.76 | 16.12 | model | model |
+| model_agreement | at most 20 % | 4.245 | 8.283 | 4.934 | model and schematic | agreement |
 | lock_typical | at least 1 | 1 | - | - | schematic | loop |
 | lock | at least 1 | 1 | 1 | 1 | schematic | loop |
-| reference_spur | at most -32 dBc | -87.75 | -82.82 | -83.92 | schematic | loop |
-| power | at most 14 mW | 10.61 | - | - | schematic | loop |
-| power_stretch (stretch) | at most 10 mW | **10.61** | - | - | schematic | loop |
-| phase_spacing | at most 6 ps | 3.898 | 4.324 | 3.577 | schematic | phases |
+| reference_spur | at most -32 dBc | -86.66 | -83.34 | -96.65 | schematic | loop |
+| power | at most 14 mW | 11.54 | - | - | schematic | loop |
+| power_stretch (stretch) | at most 10 mW | **11.54** | - | - | schematic | loop |
+| phase_spacing | at most 6 ps | 3.427 | 3.754 | 3.145 | schematic | phases |
 | logic_bench | at most 0 | 0 | - | - | logic | logic |
 | logic_reset | at most 0 | 0 | - | - | logic | logic |
 | flow_slack | at least 0 ns | no figure | - | - | flow | flow |
@@ -59,60 +59,87 @@ The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| band_span | at least 1.45 | 1.527 | 1.497 | 1.574 | schematic | ring_bands |
-| band_step | at most 1.15 | 1.13 | 1.134 | 1.129 | schematic | ring_bands |
-| band_low_at_tap | at most 588 MHz | 396.9 | 286.9 | 551 | schematic | ring_bands |
-| band_high_at_tap | at least 816 MHz | 1111 | 910.1 | 1407 | schematic | ring_bands |
+| band_span | at least 1.45 | 1.519 | 1.511 | 1.538 | schematic | ring_bands |
+| band_step | at most 1.15 | 1.129 | 1.148 | 1.113 | schematic | ring_bands |
+| band_low_at_tap | at most 588 MHz | 405.5 | 310.7 | 540.6 | schematic | ring_bands |
+| band_high_at_tap | at least 816 MHz | 1141 | 960.3 | 1409 | schematic | ring_bands |
+| band_high_at_tap_cold (-40 C) | at least 816 MHz | - | 828.9 | - | schematic | ring_top |
 | ring_start | at least 1 | 1 | 1 | 1 | schematic | ring_start |
-| ring_settle | at most 1 us | 0.08778 | 0.1228 | 0.0619 | schematic | ring_start |
+| ring_settle | at most 1 us | 0.1639 | 0.2298 | 0.1139 | schematic | ring_start |
 | divider_count | at most 0 | 0 | 0 | 0 | schematic | divider |
-| pump_match | at most 5 % | 0.6855 | 0.8192 | 1.169 | schematic | pump_match |
+| pump_match | at most 5 % | 0.8287 | 0.8199 | 1.127 | schematic | pump_match |
 | pfd_reset | 150 to 300 ps | 210 | 276 | 162 | schematic | pfd_reset |
-| tap_settle | at most 0.5 us | 0.07644 | 0.09421 | 0.06672 | schematic | tap_settle |
-| tap_hold | at most 10 mV | 0.004596 | 0.08221 | 0.004314 | schematic | tap_settle |
-| oscillator_gain | 300 to 400 MHz/V | 399.2 | - | - | schematic | ring_bands |
-| ring_antiphase | at most 2 % | 0.04345 | 0.05376 | 0.04931 | schematic | ring_bands |
+| tap_settle | at most 0.5 us | 0.09644 | 0.1173 | 0.08292 | schematic | tap_settle |
+| tap_hold | at most 10 mV | 0.009877 | 0.1626 | 0.02491 | schematic | tap_settle |
+| oscillator_gain | 300 to 400 MHz/V | 386.6 | - | - | schematic | ring_bands |
+| ring_antiphase | at most 2 % | 0.06092 | 0.07371 | 0.06013 | schematic | ring_bands |
 | pump_wake | at most 60 ns | 18 | 17.99 | 18 | schematic | pump_wake |
-| pump_net_charge | at most 0.1 fC | 0.02638 | 0.0454 | 0.02262 | schematic | pump_wake |
-| pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.1439** | - | schematic | pump_wake |
+| pump_net_charge | at most 0.1 fC | 0.03137 | 0.04731 | 0.04635 | schematic | pump_wake |
+| pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.2453** | - | schematic | pump_wake |
+| loop_bandwidth_typical | 1 to 3 MHz | 1.609 to 1.902 | - | - | model | model |
+| loop_bandwidth_trim_low | at least 1 MHz | 1.492 | 1.354 | 1.291 | model | model |
+| loop_bandwidth_trim_high | at most 3 MHz | 1.924 | 1.796 | 1.927 | model | model |
+| phase_margin_trim | at least 50 deg | 54.3 | 51.76 | 54.76 | model | model |
 | loop_settling | at least 1 | 1 | 1 | 1 | schematic, XSPICE oscillator and divider | loop |
 | loop_count | at most 0 | 0 | 0 | 0 | schematic | loop |
 | loop_correction | at least 1 | 1 | 1 | 1 | schematic | loop |
-| loop_vctrl | 0.45 to 1.35 V | 0.9548 | 0.9067 | 0.8593 | schematic | loop |
+| loop_vctrl | 0.45 to 1.35 V | 0.9852 | 0.8159 | 0.8262 | schematic | loop |
 
-The rows that are missed stand in signoff/pending with their causes. Each
-phase buffer now switches at the crossing of its ring node with the opposite
-one, which cancels the slip of the ring's two transitions against each other
-that had put the phase spacing over 6 ps at tt and ss (failure note "Phase
-spacing over 6 ps in some mismatch samples"). Those buffers draw about 1 mW
-more, which puts the loop over the 10 mW stretch goal, and the jitter
-estimate at tt over its 9 ps stretch goal. The oscillator gain at tt, 399.2
-MHz/V, is inside its row by under 1 MHz/V. The pump's net charge a cycle
-misses at ss and -40 C. The flow rows wait for the logic's flow. The runs at
-the crossings outside the CI corners are given in doc/design_review.rst
-section 4.
+The rows that are missed stand in signoff/pending with their causes: the
+pump's net charge a cycle at ss and -40 C, and the jitter and power stretch
+goals, which gate nothing. The flow rows wait for the logic's flow. The
+unit current is flat in temperature, so the high trim tap holds at ss and
+-40 C, where band 7 now reaches 828.9 MHz (the row band_high_at_tap_cold,
+run by the ring_top bench). The trimmed loop is also judged with the trim's
+count difference one count either side (rows loop_bandwidth_trim_low,
+loop_bandwidth_trim_high and phase_margin_trim), and the jitter estimate
+covers every band that reaches 800 MHz inside the taps. The runs at the
+four crossings outside the CI corners are given in "alfa-lanes design
+review", section 4.1: every row is met there except the pump charge at
+ss_cold, the band span at ss_passive_fast (1.423) and one phases sample at
+ss_cold (7.11 ps), each in signoff/pending.
 
-At tt the bench chose band 5 and pump code 3 for N = 16, and the loop settled
-in its settling run with a static phase offset of -0.3 ps. The transistor
-cycles counted N oscillator edges in every fdiv period at every corner and
-corrected the 50 ps step with the right sign. The whole loop on transistors
-(`make loop`, commit 3660c45) locked at tt, ss and ff from a 500 ps phase
+The CI run took 40.3 minutes, 30.8 of them for the rows and 9.3 for the
+three faults, and 255 CPU minutes in all (user and system time of .ci/run).
+The next table gives the simulator CPU minutes that each bench printed, summed
+over its corners and samples. The deck benches pump_match, pfd_reset and
+tap_settle print none and take under two minutes each.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| agreement | 3 | 65.5 |
+| model | 3 | 49.8 |
+| loop | 3 | 38.4 |
+| phases | 30 | 37.5 |
+| ring_start | 3 | 11.8 |
+| ring_bands | 3 | 11.1 |
+| pump_wake | 4 | 9.0 |
+| divider | 3 | 6.7 |
+| ring_top | 1 | 0.4 |
+| logic | 1 | 0.3 |
+| faults (loop filter, PFD reset, lock detector) | 3 | 15.8 |
+
+That is over the 150 CPU minutes that signoff/pll.toml is held to so that
+the drawn ring fits, and signoff/pending keeps it open with the analysis and
+three recorded attempts ("CI cost", attempts 1 to 3).
+
+At tt the loop bench chose band 5 and pump code 3 for N = 16, and the loop settled in its
+settling run with a static phase offset of -1.2 ps and vctrl at 0.985 V. The
+transistor cycles counted N oscillator edges in every fdiv period at every
+corner and corrected the 50 ps step with the right sign. The whole loop on
+transistors (`make loop`, commit 3660c45, on the blocks before the flat unit
+current and the all-MIM ring) locked at tt, ss and ff from a 500 ps phase
 error and met every row of the loop bench, the 50 ps step's correction among
-them, in 148, 141 and 162 CPU minutes (doc/loop_runs.rst section 5.1). The CI
-run of commit 8f0c339 took 94 minutes on 8 cores, 68 of them for the rows and
-25 for the faults, and its benches printed about 528 CPU minutes. That is far
-over the 60 minutes and the 200 CPU minutes that CI is held to, and
-signoff/pending keeps it open with the analysis and three recorded attempts
-(doc/attempts).
+them, in 148, 141 and 162 CPU minutes ("alfa-lanes closed-loop runs",
+section 5.1). It has not been run again on the present blocks.
 
 The loop bench runs the specification's two runs at each corner (N = 16):
 a settling run with an XSPICE oscillator and divider fitted at the corner and
 the PFD, pump, filter, tune_force and bias on transistors, then ten reference
 cycles on every block's transistors, started in lock, with a 50 ps reference
-step at edge 5. doc/loop_runs.rst describes both runs, their cost and the
+step at edge 5. "alfa-lanes closed-loop runs" describes both runs, their cost and the
 static phase offset. The plot below shows both runs at tt (the loop bench
-at tt in the CI run of commit 0962620, whose circuit is that of aef21f1,
-drawn by scripts/plot_lock.py).
+at tt in the CI run of commit 6bf0548, drawn by scripts/plot_lock.py).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -123,8 +150,8 @@ count one off leaves calibration in a neighbouring band, so the model bench
 estimates the jitter at N = 16 in every band that locks at 800 MHz between
 the low and high trim taps, each with its own pump code, and prints each
 band's figure. The row holds the worst band. The plot below gives the phase
-noise by source at tt (the model bench at tt in the CI run of commit 0962620,
-band 5, drawn by scripts/plot_phase_noise.py).
+noise by source at tt (the model bench at tt in the CI run of commit 6bf0548,
+band 7, the worst band there, drawn by scripts/plot_phase_noise.py).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -134,7 +161,7 @@ Two commands set up a fresh machine on first use and then run. `make loop`
 runs the whole loop on transistors at one corner (`make loop CORNER=ss N=16`),
 from preset codes and vctrl with a 500 ps phase error, for 2.4 us, then a 50
 ps reference step and five more reference cycles; it takes two to three CPU
-hours (doc/loop_runs.rst section 5). `make test` runs the project's pytest
+hours ("alfa-lanes closed-loop runs", section 5). `make test` runs the project's pytest
 cases. Each installs the Python packages of requirements.txt into the
 `python3` on the path when it first runs.
 
@@ -169,7 +196,7 @@ The ring is the block to be drawn, and its own row, ring_spacing in
 signoff/ring.limits.toml, reads the ring alone. Until the ring's
 configuration is written, `signoff sim -j 1 benches/ring_schematic.toml
 ring_phases --corner tt` runs that row's ten samples on the schematic ring.
-doc/ring_phases.rst defines the ring's phases at the crossings of opposite
+"alfa-lanes ring phases" defines the ring's phases at the crossings of opposite
 nodes and gives the bench and its figures.
 
 ## 4 Layout of the repository

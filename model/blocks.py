@@ -340,11 +340,12 @@ def tuning_run(index, vctrl, longer=1):
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: {failure}") from None
     if not f_before < f_after:
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the ring slows as vctrl rises")
-    if abs(settled / lag - 1) > TUNING_SETTLED and longer == 1:
-        print(f"# tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the window and "
-              f"{settled * 1e9:.2f} ns over its second half; run again with a window {TUNING_LONGER} times as late")
-        return tuning_run(index, vctrl, TUNING_LONGER)
     if abs(settled / lag - 1) > TUNING_SETTLED:
+        if longer == 1:
+            print(f"# tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the window and "
+                  f"{settled * 1e9:.2f} ns over its second half; run again with a window {TUNING_LONGER} times "
+                  "as late")
+            return tuning_run(index, vctrl, TUNING_LONGER)
         raise spice.SimulationError(f"tuning step at {vctrl:.3f} V: the lag reads {lag * 1e9:.2f} ns over the "
                                     f"window and {settled * 1e9:.2f} ns over its second half, so the ring "
                                     "has not settled")

@@ -390,8 +390,8 @@ pump_net_charge_cold.
 
 Every row is met at every crossing except three. The pump's net charge at
 ss_cold is the row pump_net_charge_cold, described in its failure notes.
-At ss_passive_fast six of the eight bands span 1.423 to 1.432 from the low
-to the high tap, under the band_span row's 1.45; the bands still overlap
+At ss_passive_fast six of the eight bands span 1.423 to 1.432 across the
+0.45 to 1.35 V window, under the band_span row's 1.45; the bands still overlap
 by at least 66.5 % and step by at most 1.111, so every frequency from 469.2
 to 1142 MHz lies inside the taps of some band. The cause was not run
 apart. At ss_cold the first phases sample reads 7.11 ps against the 6 ps

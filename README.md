@@ -73,7 +73,7 @@ The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| band_span | at least 1.45 | 1.476 | 1.461 | 1.499 | extracted ring | ring_bands |
+| band_span (1.35 V over 0.45 V) | at least 1.45 | 1.476 | 1.461 | 1.499 | extracted ring | ring_bands |
 | band_step | at most 1.15 | 1.134 | 1.141 | 1.127 | extracted ring | ring_bands |
 | band_low_at_tap | at most 588 MHz | 422 | 325.4 | 563.3 | extracted ring | ring_bands |
 | band_high_at_tap | at least 816 MHz | 1167 | 969.9 | 1467 | extracted ring | ring_bands |

@@ -16,9 +16,10 @@ for folder in ("scripts", "tb", "."):
 
 import synth_check
 
-HARNESS    = ROOT / "tb" / "pll_ctrl_harness.sv"
-RESET_TEST = ROOT / "tb" / "pll_ctrl_reset.sv"
-CASES      = "pll_ctrl_cases"
+HARNESS     = ROOT / "tb" / "pll_ctrl_harness.sv"
+RESET_TEST  = ROOT / "tb" / "pll_ctrl_reset.sv"
+RESET_CASES = {"inputs_unknown": 0, "board_idle": 1}
+CASES       = "pll_ctrl_cases"
 
 
 class BenchError(RuntimeError):
@@ -52,23 +53,29 @@ def read_reset_log(text):
     return int(unknown[0])
 
 
-def reset_test(workdir):
-    image = workdir / "reset.vvp"
+def reset_case(workdir, case, board_idle):
+    image = workdir / f"reset_{case}.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "pll_ctrl_reset",
+                            f"-Ppll_ctrl_reset.BOARD_IDLE={board_idle}",
                             *map(str, synth_check.sources()), str(RESET_TEST)],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (workdir / "reset_build.log").write_text(build.stdout)
+    (workdir / f"reset_{case}_build.log").write_text(build.stdout)
     if build.returncode != 0:
         raise BenchError(f"reset test does not compile: {build.stdout.strip().splitlines()[-1:]}")
     run = subprocess.run(["vvp", "-n", str(image)], cwd=workdir,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (workdir / "reset.log").write_text(run.stdout)
+    (workdir / f"reset_{case}.log").write_text(run.stdout)
     if run.returncode != 0:
-        raise BenchError(f"reset test exited with {run.returncode}")
+        raise BenchError(f"reset test {case} exited with {run.returncode}")
     for line in run.stdout.splitlines():
         if line.startswith("unknown output:"):
-            print(f"# {line}")
+            print(f"# {case}: {line}")
     return read_reset_log(run.stdout)
+
+
+def reset_test(workdir):
+    """Unknown outputs of both reset cases together."""
+    return sum(reset_case(workdir, case, board_idle) for case, board_idle in RESET_CASES.items())
 
 
 # -----------------------------------------------------------------------------

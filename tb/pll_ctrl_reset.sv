@@ -4,13 +4,15 @@
 
 `timescale 1ns/1ps
 
-module pll_ctrl_reset;
+module pll_ctrl_reset #(parameter bit BOARD_IDLE = 1'b0);
 
   logic       clk_ref;
-  logic       rst_n;
-  logic       spi_csb;
-  logic       spi_sclk;
-  logic       spi_mosi;
+  // Set where declared, so that in the board-idle case the serial port sits
+  // at its idle levels from the start with no edge, as the board holds it.
+  logic       rst_n    = 1'b1;
+  logic       spi_csb  = BOARD_IDLE ? 1'b1 : 1'bx;
+  logic       spi_sclk = BOARD_IDLE ? 1'b0 : 1'bx;
+  logic       spi_mosi = BOARD_IDLE ? 1'b0 : 1'bx;
   logic       spi_miso;
   logic       fdiv;
   logic       en_bias;
@@ -85,12 +87,34 @@ module pll_ctrl_reset;
     #100;
   endtask
 
+  task automatic report();
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown_count);
+    $finish;
+  endtask
+
   initial begin
     seen          = '0;
     unknown_count = 0;
     checks        = 0;
     clock_on      = 1'b0;
     fdiv_on       = 1'b0;
+
+    if (BOARD_IDLE) begin
+      // serial port at the board's idle levels from the start, one long reset
+      fdiv     = 1'b0;
+      clk_ref  = 1'b0;
+      clock_on = 1'b1;
+      #1000 rst_n = 1'b0;
+      #1 check();
+      run_cycles(9500);
+      #3 rst_n = 1'b1;
+      run_cycles(200);
+      fdiv_on = 1'b1;
+      frame(16'h8001);
+      run_cycles(100);
+      report();
+    end
 
     // every input unknown, reset asserted, no clock
     {clk_ref, spi_csb, spi_sclk, spi_mosi, fdiv} = 'x;
@@ -120,9 +144,7 @@ module pll_ctrl_reset;
     #3 rst_n = 1'b1;
     run_cycles(100);
 
-    $display("checks = %0d", checks);
-    $display("unknown_outputs = %0d", unknown_count);
-    $finish;
+    report();
   end
 
 endmodule

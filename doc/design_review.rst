@@ -779,3 +779,26 @@ tap distances (at most 8.99 um from n diffusion to a p tap and 11.03 um
 from p diffusion to an n tap), in the dummies, which have every terminal
 on one rail, or in the ports, which are labelled on metal in the top
 cell.
+
+7 Later findings
+================
+
+Each entry below is a fault found after the reviews above, with its fix and
+the check that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR41
+     - low
+     - With spi_csb high from power-up, reply missed the reset in Icarus, so
+       spi_miso stayed unknown.
+     - Every SPI flop resets on rst_n alone, a flop on spi_csb restarts the
+       bit count, and spi_csb gates spi_miso low.
+     - logic_reset, board-idle case.

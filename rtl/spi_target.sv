@@ -14,19 +14,25 @@ module spi_target (
   output logic        frame_complete
 );
 
-  logic        frame_idle;
+  logic        frame_parity;
+  logic        sclk_parity;
   logic        first_bit;
   logic [4:0]  bits;
   logic [11:0] reply;
 
-  assign frame_idle = spi_csb | ~rst_n;
+  // frame ends
+  always_ff @(posedge spi_csb or negedge rst_n)
+    if (!rst_n) frame_parity <= 1'b0;
+    else        frame_parity <= ~frame_parity;
 
   // first edge of a frame
-  // Set while csb is high, so that the bit count restarts without clearing it at
-  // csb's rising edge, where the clk_ref side still has to read it.
-  always_ff @(posedge spi_sclk or posedge frame_idle)
-    if (frame_idle) first_bit <= 1'b1;
-    else            first_bit <= 1'b0;
+  // The bit count restarts when frame_parity has flipped since the last edge. It is
+  // not cleared at csb's rising edge, because the clk_ref side still has to read it.
+  always_ff @(posedge spi_sclk or negedge rst_n)
+    if (!rst_n)        sclk_parity <= 1'b0;
+    else if (!spi_csb) sclk_parity <= frame_parity;
+
+  assign first_bit = sclk_parity != frame_parity;
 
   // shift in on rising edges
   // The bit count stops at 17, so a long frame never reads as complete.
@@ -47,11 +53,11 @@ module spi_target (
   // read_data crosses from clk_ref here. It is loaded after the fourth address bit,
   // at least 350 ns into the frame, and the clk_ref side has held it still since
   // it saw csb fall.
-  always_ff @(negedge spi_sclk or posedge frame_idle)
-    if (frame_idle)        reply <= '0;
+  always_ff @(negedge spi_sclk or negedge rst_n)
+    if (!rst_n)            reply <= '0;
     else if (bits == 5'd4) reply <= read_data;
     else                   reply <= {reply[10:0], 1'b0};
 
-  assign spi_miso = reply[11];
+  assign spi_miso = reply[11] & ~spi_csb;
 
 endmodule

@@ -8,7 +8,7 @@ fdiv is counted by a Gray counter in its own clock domain. The count is sampled 
 
 ## 2 Ports
 
-The ports are listed in the next table. Every output comes from a flop or from a multiplexer between flops.
+The ports are listed in the next table. Every output comes from a flop or from a multiplexer between flops, except spi_miso, which is its flop gated low by spi_csb.
 
 | Port | Dir | Function |
 |---|---|---|
@@ -71,8 +71,8 @@ The crossings are listed in the next table.
 | read data | clk_ref | spi_sclk | Held still while a frame is open, loaded on the fourth falling sclk edge |
 | rst_n | pad | clk_ref, fdiv | Asynchronous assert, two-flop release in each domain |
 
-The SPI flops take rst_n directly, and the bit count restarts on the first rising sclk edge after spi_csb falls.
+The SPI flops take rst_n directly and no other asynchronous control. A flop on the rising edge of spi_csb flips once a frame, and the bit count restarts on the first rising sclk edge that sees it flipped.
 
 ## 6 Verification
 
-The `logic` bench (`python3 scripts/logic.py`, or `signoff sim signoff/pll.toml logic --corner tt`) synthesises the design to sky130hd with Yosys and fails on a latch or a Yosys error, runs the reset test in Icarus, and runs the cocotb cases with the RTL closed around the loop model (model.plant) at the tt, ss and ff parameter tables. Each case checks the codes and flags against the calibration rules applied to the bench's own count of the fdiv edges in every window that the RTL measured. It prints cases, failures, unknown_outputs, cells, latches and cpu_min.
+The `logic` bench (`python3 scripts/logic.py`, or `signoff sim signoff/pll.toml logic --corner tt`) synthesises the design to sky130hd with Yosys and fails on a latch or a Yosys error, runs the reset test in Icarus (once with every input unknown, once with the serial port at its idle levels from power-up), and runs the cocotb cases with the RTL closed around the loop model (model.plant) at the tt, ss and ff parameter tables. Each case checks the codes and flags against the calibration rules applied to the bench's own count of the fdiv edges in every window that the RTL measured. It prints cases, failures, unknown_outputs, cells, latches and cpu_min.

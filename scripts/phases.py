@@ -36,6 +36,11 @@ PHASE_CYCLES    = 16
 # The first sample of each corner also measures the circuit without mismatch.
 NOMINAL_SEED    = "1"
 
+# With --draw D the bench runs sample S of signoff's draw D (seed
+# D * DRAW_SEEDS + S), as signoff sim --seed D numbers them.
+DRAW_SEEDS      = 10000
+SEED_OPTION     = re.compile(r"^(\.option\s+seed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
+
 HELD            = r"p\d|out\d|xring\..+|xbuf\d\..+|xsam\d\..+|xdum\d\..+"
 SWING           = 1e-3
 OUTPUTS         = [f"v(out{k})" for k in range(phases.PHASES)]
@@ -252,6 +257,18 @@ def nominal_header():
     return nominal
 
 
+def drawn_header(draw):
+    """The sample's header with its seed moved to DRAW, written beside it."""
+    header, _, run_dir = spice.corner()
+    text = header.read_text()
+    seeds = SEED_OPTION.findall(text)
+    if len(seeds) != 1 or int(seeds[0][1]) >= DRAW_SEEDS:
+        raise spice.SimulationError(f"{header}: no single seed of the first draw to move to draw {draw}")
+    drawn = run_dir / f"draw{draw}_header.spice"
+    drawn.write_text(SEED_OPTION.sub(lambda match: f"{match.group(1)}{draw * DRAW_SEEDS + int(match.group(2))}", text))
+    return drawn
+
+
 @contextmanager
 def models(header):
     """Runs inside the block read HEADER in place of the one signoff wrote."""
@@ -273,17 +290,24 @@ def report(label, errors, frequency, band, vctrl):
           f"spacing errors out0-out1 to out7-out0 (ps) {pairs}", file=sys.stderr)
 
 
-def main():
+def main(arguments):
     spice.corner()
     seed = os.environ.get("SIGNOFF_SEED")
-    errors, frequency, band, vctrl = spacing_of("sample" if seed else "nominal")
+    draw = int(arguments[arguments.index("--draw") + 1]) if "--draw" in arguments else None
+    if draw is not None:
+        if not seed:
+            raise spice.SimulationError("--draw needs a sample: SIGNOFF_SEED is not set")
+        with models(drawn_header(draw)):
+            errors, frequency, band, vctrl = spacing_of("sample")
+    else:
+        errors, frequency, band, vctrl = spacing_of("sample" if seed else "nominal")
     spice.figure("spacing_error_ps", abs(phases.worst_spacing_error(errors)[1]) * 1e12)
 
     # The circuit without mismatch: the run without a seed is that circuit,
     # and the first sample of each corner measures it beside its own.
     if not seed:
         nominal = errors
-    elif seed == NOMINAL_SEED:
+    elif seed == NOMINAL_SEED and draw is None:
         with models(nominal_header()):
             nominal = spacing_of("nominal")[0]
     else:
@@ -298,7 +322,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, calibration.CalibrationError, calibration.TrimError, ValueError) as failure:
         print(f"phases: {failure}", file=sys.stderr)
         sys.exit(1)

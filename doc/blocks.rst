@@ -170,23 +170,15 @@ The ring is drawn as eight node slices in two rows of four about a channel
 of node wires. A column holds one stage, its true node in the upper row and
 its complement in the lower row turned through 180 degrees, so the pair
 latches meet across the channel. The stages stand in the order 1, 4, 2, 3,
-so that no node reaches past the next column but one. Each node drops into
-the channel on three metal 3 columns: its own drain column and the gates of
-the next stage and of its latch partner.
-
-The eight node tracks run the whole channel on metal 4 at a 1 um pitch, in
-phase order, so that neighbours are 45 degrees apart. The channel is
-transposed: at seven crossovers, one every half column where no drop
-lands, every track steps down one slot and the bottom track jumps to the
-top slot on metal 3. Each node therefore runs the same length beside
-the node a phase ahead, beside the node a phase behind and at each edge of
-the channel, and each carries one jump (node 7's is drawn at the far end,
-landing on nothing). The track ends are staggered as at a crossover.
-
-Within a slice the n row (footer, switch, hold, latch switch and footer)
-faces the channel, the gate lines vbn, wait and vbp run between it and the
-p row (header, switch, latch switch and header), and the bank, its switches
-and the two footer resistors lie beyond the vdd rail. The capacitors are
+so that no node reaches past the next column but one, and every node's
+track is drawn as long as the longest (two columns, on metal 4 at a 1 um
+pitch, ordered by phase so that neighbours are 45 degrees apart). Each
+node drops into the channel on three metal 3 columns: its own drain column
+and the gates of the next stage and of its latch partner. Within a slice
+the n row (footer, switch, hold, latch switch and footer) faces the
+channel, the gate lines vbn, wait and vbp run between it and the p row
+(header, switch, latch switch and header), and the bank, its switches and
+the two footer resistors lie beyond the vdd rail. The capacitors are
 mirrored so that their top plates face the pfet ties, and metal 4 joins
 the top plates to the node. A dummy footer and header with every terminal
 on its rail end each row, a p tap ring guards the block, and the enable,
@@ -205,9 +197,9 @@ its wiring required. The next table lists them.
      - nf
      - Cell (um)
    * - stage header
-     - 259.0/0.7
+     - 244.3/0.7
      - 16
-     - 16.5 x 17.2
+     - 16.5 x 16.3
    * - stage pfet switch
      - 24/0.15
      - 2
@@ -217,17 +209,17 @@ its wiring required. The next table lists them.
      - 2
      - 1.5 x 8.9
    * - stage footer
-     - 66.56/0.6
+     - 62.8/0.6
      - 8
-     - 7.7 x 9.2
+     - 7.7 x 8.8
    * - latch header
-     - 57.57/0.7
+     - 54.32/0.7
      - 3
-     - 3.6 x 20.2
+     - 3.6 x 19.1
    * - latch footer
-     - 16.71/0.6
+     - 15.77/0.6
      - 3
-     - 3.2 x 6.5
+     - 3.2 x 6.2
    * - hold or dummy hold
      - 10/0.15
      - 2
@@ -237,25 +229,26 @@ its wiring required. The next table lists them.
      - \-
      - one column, mirrored
    * - footer resistors
-     - 5.73/1.45 (stage), 4 x 5.73/1.45 (latch, one body)
+     - 5.73/1.54 (stage), 4 x 5.73/1.54 (latch, one body)
      - \-
-     - 6.1 x 6.0, 6.1 x 10.4
+     - 6.1 x 6.1, 6.1 x 10.7
 
 The first drawing loaded each node with about 50 fF of wiring outside the
 capacitor plates, four times the 15 fF that the schematic had carried, and
 the highest band at the high tap fell from 829 to 610 MHz at ss, -40 C.
-The present drawing carries 59.9 to 60.8 fF on each node, of which
+The present drawing carries 49.1 to 51.5 fF on each node, of which
 11.0 fF is coupling to its own bank's plates (shorted by the pfet ties
-while a capacitor is open), 19.6 to 20.3 fF coupling to other nodes, 14.4
-to 14.9 fF of it to the two 45-degree neighbours in the channel, and 29.1
-to 29.8 fF to the supplies, the substrate and the stage's own internal
-nodes (extraction of commit 1111894, 2026-12-23). To restore the top band,
-the stage and latch headers and footers are 1.41 times their first widths
-and the footer resistors 0.71 of their first length, which keeps each
-footer's drop. The heavy and lower capacitors grew (C2 from 4.98 to 5.5,
-CL0 from 3.01 to 3.3 and CL1 from 4.46 to 4.65 um), so that the lowest band
-at the low tap stays below 588 MHz at ff while the top band keeps its
-speed. vbp carries 404 fF of wiring, 229 fF of it to vdd, and vbn 152 fF.
+while a capacitor is open), 9.2 to 13.0 fF coupling to other nodes, mostly
+the two 45-degree neighbours in the channel, and 25.9 to 31.3 fF to the
+supplies, the substrate and the stage's own internal nodes, 7 fF of it the
+drain strips of the two switches beside their source strips (extraction of
+commit fac2d49, 2026-12-22). To restore the top band, the stage and latch
+headers and footers are 4/3 of their first widths and the footer resistors
+3/4 of their first length, which keeps each footer's drop. The heavy and
+lower capacitors grew (C2 from 4.98 to 5.5, CL0 from 3.01 to 3.3 and CL1
+from 4.46 to 4.65 um), so that the lowest band at the low tap stays below
+588 MHz at ff while the top band keeps its speed. vbp carries 388 fF of
+wiring, 220 fF of it to vdd, and vbn 147 fF.
 
 Each slice ties its headers' sources on three metal 2 lines to three
 0.8 um metal 3 straps and the vdd rail, three metal 4 stripes run along

@@ -737,19 +737,18 @@ the phase buffer's input estimate), unless an entry says otherwise.
        5-6, and 0.16 fF for 7-0. This pattern gives most of the 1.68 ps
        nominal spacing error at tt; with equal couplings it fell to 1.31 ps,
        and with equal node totals as well to 0.54 ps.
-     - The channel is transposed at seven crossovers, so every node runs
-       equal lengths beside both neighbours and at each edge (section 4 of
-       "alfa-lanes blocks and ports"). The couplings to the two neighbours
-       now read 7.19 to 7.52 fF, and the nominal error 0.51, 0.50 and
-       0.40 ps at tt, ss and ff.
+     - None taken. Spreading the tracks from a 1 um to a 1.6 um pitch moved
+       the nominal error at tt from 2.69 to 2.54 ps only, on the present
+       drawing. Grounded shields between tracks, or an order with equal
+       neighbours, remain to be drawn.
      - The ring_spacing row on the extracted ring (ten samples at tt, ss
-       and ff), and the phase_spacing rows, which print the nominal error.
+       and ff), and the phase_spacing row, which print the nominal error.
    * - DR37
      - medium
      - Node totals differ by 2.07 fF (45.18 fF on p7 to 47.25 fF on p6),
        from drops of 8.8 to 15.8 um and the two edge tracks' single
        neighbour, about 0.39 ps of spacing per fF.
-     - As DR36: the node totals now read 59.9 to 60.8 fF.
+     - None taken; as DR36.
      - As DR36.
    * - DR38
      - low
@@ -803,9 +802,3 @@ the check that covers it now.
      - Every SPI flop resets on rst_n alone, a flop on spi_csb restarts the
        bit count, and spi_csb gates spi_miso low.
      - logic_reset, board-idle case.
-   * - DR42
-     - high
-     - A second draw of ten mismatch samples read 6.18 and 7.24 ps at tt and
-       ss on out3 to out4, beside 2.69 ps without mismatch.
-     - The transposed channel of DR36.
-     - phase_spacing_second_draw at tt and ss.

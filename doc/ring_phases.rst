@@ -132,9 +132,10 @@ runs the 10 samples at one corner, one at a time.
 ===========================
 
 The bench ran at every corner and sample on the extracted ring of commit
-1111894, with ``signoff sim -j 3 signoff/ring.toml ring_phases --corner
-tt,ss,ff`` on 23 December 2026 from 23:33 UTC, beside other simulations.
-The next table gives each sample's figure.
+185bcc6 (the drawing of commit fac2d49, unchanged shape for shape) in the
+clean-clone CI run of 23 December 2026, from 01:15 UTC on an otherwise idle
+8-core machine (``signoff run signoff/ring.toml``, 7.0 minutes for the 30
+runs). The next table gives each sample's figure.
 
 .. list-table::
    :header-rows: 1
@@ -145,49 +146,47 @@ The next table gives each sample's figure.
      - ss (ps)
      - ff (ps)
    * - 1
-     - 1.147
-     - 1.117
-     - 0.8502
+     - 3.566
+     - 3.889
+     - 3.096
    * - 2
-     - 1.198
-     - 1.325
-     - 1.099
+     - 3.325
+     - 3.436
+     - 3.502
    * - 3
-     - 1.382
-     - 1.569
-     - 1.239
+     - 3.259
+     - 3.601
+     - 2.576
    * - 4
-     - 2.746
-     - 3.008
-     - 2.452
+     - 2.617
+     - 2.554
+     - 2.219
    * - 5
-     - 1.275
-     - 1.228
-     - 1.217
+     - 3.858
+     - 3.409
+     - 3.511
    * - 6
-     - 2.142
-     - 2.182
-     - 2.131
+     - 3.407
+     - 3.396
+     - 2.83
    * - 7
-     - 2.602
-     - 2.851
-     - 2.474
+     - 2.338
+     - 2.435
+     - 2.002
    * - 8
-     - 1.528
-     - 1.175
-     - 1.903
+     - 2.567
+     - 2.756
+     - 2.319
    * - 9
-     - 1.641
-     - 1.435
-     - 1.976
+     - 4.02
+     - 3.88
+     - 3.825
    * - 10
-     - 2.405
-     - 2.468
-     - 2.498
+     - 2.848
+     - 3.011
+     - 2.137
 
-The next table gives the other figures of the same runs. Their CPU times
-are left out, because the machine was shared; the README gives those of
-the CI run.
+The next table gives the other figures of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -199,33 +198,39 @@ the CI run.
      - ff
    * - band
      - 5
-     - 6
+     - 6 (7 in seed 1)
      - 2
    * - bench current (uA)
-     - 256.9 to 259.5
-     - 230.5 to 232.5
-     - 325.1 to 328.2
+     - 260.0 to 262.8
+     - 206.3 to 233.8
+     - 330.4 to 334.9
    * - frequency (MHz)
-     - 798.1 to 803.6
-     - 797.0 to 800.8
-     - 802.7 to 805.4
+     - 795.8 to 802.4
+     - 797.2 to 799.6
+     - 798.7 to 805.0
    * - nominal spacing error (ps)
-     - 0.511
-     - 0.495
-     - 0.402
+     - 2.688
+     - 2.683
+     - 2.170
    * - node edges, worst sample (ps)
-     - 5.501
-     - 7.281
-     - 5.915
+     - 8.897
+     - 11.66
+     - 8.626
+   * - CPU minutes a sample
+     - 1.16 to 1.62
+     - 0.99 to 1.19
+     - 1.62 to 1.86
+   * - CPU minutes, sample 1 with the nominal circuit
+     - 2.77
+     - 2.15
+     - 3.45
 
-Every sample meets the 6 ps row at every corner, with 3.008 ps the worst
-(ss, seed 4). The nominal error is about twice the schematic ring's
-(section 5). The channel of node tracks is transposed, so every node runs
-equal lengths beside both neighbours and at each edge ("alfa-lanes design
-review", DR36 and DR37). The phases bench on the same commit,
-with the phase buffers, read at most 3.406, 4.078 and 3.152 ps at tt, ss
-and ff in the first draw of ten samples, and 4.144 and 4.735 ps at tt and
-ss in the second.
+Every sample meets the 6 ps row at every corner, with 4.02 ps the worst
+(tt, seed 9). The nominal error is about ten times the schematic ring's
+(section 5): the channel tracks couple unequally and the node totals
+differ ("alfa-lanes design review", DR36 and DR37), and neither is mended
+in the drawing yet. The same run's phases bench, with the phase buffers,
+read at most 5.159, 5.638 and 4.667 ps at tt, ss and ff in ten samples.
 
 5 Results on the schematic ring
 ===============================

@@ -40,8 +40,8 @@ LVS against spice/ring.sp and to its own row, ring_spacing, on the
 extracted ring alone: 4.02, 3.889 and 3.825 ps in the worst of ten samples
 at tt, ss and ff against 6 ps (2.688, 2.683 and 2.17 ps without mismatch),
 and it signed the ring off (SIGNOFF PASS). The picture below shows the
-drawn ring (build/layout/ring.gds of commit 1111894, drawn by
-layout/plot.py).
+drawn ring (build/layout/ring.gds of commit fac2d49, which the later commits
+leave unchanged shape for shape, drawn by layout/plot.py).
 
 ![Drawn ring](doc/plots/ring_layout.png)
 

@@ -7,14 +7,14 @@
 # wires them. Widths are per finger.
 
 set devices {
-    inv_header   sky130_fd_pr__pfet_01v8_lvt    {w 16.19 l 0.7  nf 16}
+    inv_header   sky130_fd_pr__pfet_01v8_lvt    {w 15.27 l 0.7  nf 16}
     inv_switchp  sky130_fd_pr__pfet_01v8        {w 12    l 0.15 nf 2}
     inv_switchn  sky130_fd_pr__nfet_01v8_lvt    {w 8     l 0.15 nf 2}
-    inv_footer   sky130_fd_pr__nfet_01v8        {w 8.32  l 0.6  nf 8}
-    latch_header sky130_fd_pr__pfet_01v8_lvt    {w 19.19 l 0.7  nf 3}
+    inv_footer   sky130_fd_pr__nfet_01v8        {w 7.85  l 0.6  nf 8}
+    latch_header sky130_fd_pr__pfet_01v8_lvt    {w 18.105 l 0.7 nf 3}
     latch_switchp sky130_fd_pr__pfet_01v8       {w 1.4   l 0.15 nf 1}
     latch_switchn sky130_fd_pr__nfet_01v8       {w 0.7   l 0.15 nf 1}
-    latch_footer sky130_fd_pr__nfet_01v8        {w 5.57  l 0.6  nf 3}
+    latch_footer sky130_fd_pr__nfet_01v8        {w 5.255 l 0.6  nf 3}
     hold         sky130_fd_pr__nfet_01v8        {w 5     l 0.15 nf 2}
     bank_n0      sky130_fd_pr__nfet_01v8        {w 1.69  l 0.15 nf 1}
     bank_n1      sky130_fd_pr__nfet_01v8        {w 1.855 l 0.15 nf 2}
@@ -27,8 +27,8 @@ set devices {
     bank_c2      sky130_fd_pr__cap_mim_m3_1     {w 5.5  l 5.5}
     bank_c3      sky130_fd_pr__cap_mim_m3_1     {w 3.3  l 3.3}
     bank_c4      sky130_fd_pr__cap_mim_m3_1     {w 4.65 l 4.65}
-    foot_res     sky130_fd_pr__res_high_po_5p73 {l 1.45}
-    latch_res    sky130_fd_pr__res_high_po_5p73 {l 5.8}
+    foot_res     sky130_fd_pr__res_high_po_5p73 {l 1.54}
+    latch_res    sky130_fd_pr__res_high_po_5p73 {l 6.16}
     ctl_n4       sky130_fd_pr__nfet_01v8        {w 4     l 0.15 nf 1}
     ctl_p8       sky130_fd_pr__pfet_01v8        {w 8     l 0.15 nf 1}
     ctl_n2       sky130_fd_pr__nfet_01v8        {w 2     l 0.15 nf 1}

@@ -292,7 +292,7 @@ def make_slice(name, held):
         draw.vline("met1", x, 0.5, bar.top, 0.26)
 
     # p row: header, stage switch, latch switch, latch header
-    header = draw.place("inv_header", HEADER_X, 22.2)
+    header = draw.place("inv_header", HEADER_X, 21.74)
     switchp = draw.place("inv_switchp", SWITCH_X, 20.1)
     latchp = draw.place("latch_switchp", LATCH_SWITCH_X, 15.0)
     latch_header = draw.place("latch_header", LATCH_X, 13.6 + layout.cell("latch_header").dbbox().height() / 2)
@@ -582,39 +582,15 @@ def make_control():
 # Each column holds one stage, its true node in the upper row and its
 # complement in the lower row turned through 180 degrees. The stages stand
 # in the order 1, 4, 2, 3, so that no node wire reaches past the next
-# column but one.
+# column but one, and every node's channel track is drawn as long as the
+# longest.
 UPPER = [5, 4, 2, 7]
 LOWER = [1, 0, 6, 3]
 HELD = (0, 7)
-SLOT_PITCH = 1.0
-CHANNEL = 3.5 * SLOT_PITCH + 0.6
+CHANNEL = 4.1
+TRACK_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
+TRACK_Y = {node: -3.5 + 1.0 * slot for slot, node in enumerate(TRACK_ORDER)}
 COLUMNS_X = 4 * WIDTH
-
-# The channel is transposed. At each of seven crossovers, centred between a
-# column's drops, every track steps down one slot and the bottom one jumps
-# to the top, so each node runs the same length beside the node one phase
-# ahead, beside the one a phase behind and at each edge. Segment s holds
-# node s + j in slot j; the track ends are staggered as at a crossover.
-SLOT_Y = [SLOT_PITCH * (slot - 3.5) for slot in range(8)]
-CROSSING_PITCH = WIDTH / 2
-JOG, CLEAR = 0.6, 0.65
-
-
-def crossing_x(index):
-    """x of the jump of crossover INDEX; -1 and 7 stand for the channel's ends."""
-    return snap((index + 1) * CROSSING_PITCH - CLEAR - 3 * JOG)
-
-
-def slot_of(node, x):
-    return (node - sum(x > (index + 1) * CROSSING_PITCH for index in range(7))) % 8
-
-
-def arrival(slot):
-    return CLEAR + JOG * slot if slot < 7 else 2 * CLEAR + 6 * JOG
-
-
-def departure(slot):
-    return 0.0 if slot == 0 else CLEAR + JOG * (slot - 1)
 
 
 def slice_drops(column, node, upper):
@@ -622,6 +598,16 @@ def slice_drops(column, node, upper):
     x0 = column * WIDTH
     for x, target in ((IN_STAGE_X, (node + 3) % 8), (NODE_X, node), (IN_LATCH_X, (node + 4) % 8)):
         yield ((x0 + x) if upper else (x0 + WIDTH - x)), target
+
+
+def drops():
+    """x of every metal 3 drop into the channel, by the node it lands on."""
+    found = {node: [] for node in range(8)}
+    for column in range(4):
+        for node, upper in ((UPPER[column], True), (LOWER[column], False)):
+            for x, target in slice_drops(column, node, upper):
+                found[target].append(x)
+    return found
 
 
 RISER_ORDER = ["vdd", "vss", "vbp", "vbn", "wait", "hi0", "hi1", "s2", "lo0", "lo1"]
@@ -685,25 +671,13 @@ def make_ring():
         draw.box("nwell", -DUMMY - 0.3, sign * (CHANNEL + 13.02), COLUMNS_X + DUMMY + 0.3, sign * (CHANNEL + 36.0))
 
     # node channel on metal 4
-    for segment in range(8):
-        for slot, y in enumerate(SLOT_Y):
-            start = crossing_x(segment - 1) + arrival(slot)
-            end = crossing_x(segment) + departure(slot)
-            draw.hline("met4", start - 0.15, end + 0.15, y, 0.3)
-            if segment == 0:
-                draw.label("met4", f"p{slot}", start, y)
-    # Node 7 would jump at the channel's far end, so its jump is drawn there
-    # too, landing on nothing, and every node carries one.
-    for index in range(8):
-        jump = crossing_x(index)
-        land = jump + arrival(7)
-        draw.via3(jump, SLOT_Y[0])
-        draw.vline("met3", jump, SLOT_Y[0], SLOT_Y[7], 0.3)
-        draw.hline("met3", jump - 0.15, land + 0.15, SLOT_Y[7], 0.3)
-        if index < 7:
-            draw.via3(land, SLOT_Y[7])
-            for slot in range(7):
-                draw.vline("met4", jump + arrival(slot), SLOT_Y[slot] - 0.15, SLOT_Y[slot + 1] + 0.15, 0.3)
+    landing = drops()
+    length = max(max(xs) - min(xs) for xs in landing.values())
+    for node, y in TRACK_Y.items():
+        left = min(landing[node])
+        left = min(left, COLUMNS_X - 0.5 - length)
+        draw.hline("met4", left - 0.2, left + length + 0.2, y, 0.3)
+        draw.label("met4", f"p{node}", left, y)
 
     for column in range(4):
         x0 = column * WIDTH
@@ -717,9 +691,9 @@ def make_ring():
                                               db.DTrans(db.DTrans.R180, db.DVector(x0 + WIDTH, -CHANNEL))))
                 edge = -CHANNEL
             for x, target in slice_drops(column, node, upper):
-                y = SLOT_Y[slot_of(target, x)]
-                draw.vline("met3", x, y - 0.2 if upper else edge, edge if upper else y + 0.2, 0.3)
-                draw.via3(x, y)
+                draw.vline("met3", x, TRACK_Y[target] - 0.2 if upper else edge,
+                           edge if upper else TRACK_Y[target] + 0.2, 0.3)
+                draw.via3(x, TRACK_Y[target])
 
     # rows' lines to the risers on the left
     lines = {"vbn": VBN_Y, "wait": WAIT_Y, "vbp": VBP_Y, "vdd": VDD_RAIL_Y}

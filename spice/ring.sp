@@ -6,23 +6,23 @@
 * the switches share their drain strip between two fingers, so each ring
 * node sees half of one switch's drain junction.
 .subckt ring_inverter top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=259.0 l=0.7   nf=16 ad=37.56  as=42.26  pd=4.64   ps=37.68  $ 10.8x the v2i's vbp diode, 1.41 times its first size for the drawn ring's wiring
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=244.3 l=0.7   nf=16 ad=35.43  as=39.85  pd=4.64   ps=35.76  $ 10.2x the v2i's vbp diode, 4/3 of its first size for the drawn ring's wiring
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16  $ wide so the header, not the switch, sets the edge at ss
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=66.56 l=0.6   nf=8  ad=9.651  as=12.06  pd=2.32   ps=19.54  $ as wide as the header is over its first size, for the top band at ss on the drawn ring
-XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.45
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=62.8  l=0.6   nf=8  ad=9.106  as=11.38  pd=2.32   ps=18.6   $ as wide as the header is over its first size, for the top band at ss on the drawn ring
+XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.54
 .ends
 
 * The latch is starved from the same gates so that its strength tracks the stage's.
 .subckt ring_latch top_rail bottom_rail nwell sub vbp vbn in out
-XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=57.57 l=0.7   nf=3  ad=11.13  as=11.13  pd=20.4   ps=20.4
+XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=54.32 l=0.7   nf=3  ad=10.5   as=10.5   pd=19.27  ps=19.27
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=1.4   l=0.15        ad=0.406  as=0.406  pd=3.38   ps=3.38
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8     w=0.7   l=0.15        ad=0.203  as=0.203  pd=1.98   ps=1.98
-XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=16.71 l=0.6   nf=3  ad=3.23   as=3.23   pd=6.73   ps=6.73
-XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=1.45
-XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=1.45
-XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=1.45
-XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.45
+XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=15.77 l=0.6   nf=3  ad=3.048  as=3.048  pd=6.415  ps=6.415
+XRF1   foot   f1     sub  sky130_fd_pr__res_high_po_5p73  l=1.54
+XRF2   f1     f2     sub  sky130_fd_pr__res_high_po_5p73  l=1.54
+XRF3   f2     f3     sub  sky130_fd_pr__res_high_po_5p73  l=1.54
+XRF4   f3     bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.54
 .ends
 
 * Every band capacitor is MIM. MIM runs about 20 % heavier against the

@@ -802,3 +802,9 @@ the check that covers it now.
      - Every SPI flop resets on rst_n alone, a flop on spi_csb restarts the
        bit count, and spi_csb gates spi_miso low.
      - logic_reset, board-idle case.
+   * - DR42
+     - high
+     - A second draw of mismatch samples read 6.18 and 7.24 ps at tt and ss
+       on out3 to out4, beside 2.69 ps without mismatch.
+     - Open. A transposed channel met it but missed band_span at ss.
+     - phase_spacing_second_draw, pending.

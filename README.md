@@ -73,6 +73,7 @@ The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
+| phase_spacing_second_draw | at most 6 ps | **6.181** | **7.237** | - | extracted ring | phases_second_draw |
 | band_span (1.35 V over 0.45 V) | at least 1.45 | 1.476 | 1.461 | 1.499 | extracted ring | ring_bands |
 | band_step | at most 1.15 | 1.134 | 1.141 | 1.127 | extracted ring | ring_bands |
 | band_low_at_tap | at most 588 MHz | 422 | 325.4 | 563.3 | extracted ring | ring_bands |
@@ -99,9 +100,13 @@ The next table gives the project's own rows from the design review.
 | loop_correction | at least 1 | 1 | 1 | 1 | extracted ring | loop |
 | loop_vctrl | 0.45 to 1.35 V | 0.8437 | 0.7259 | 0.9713 | extracted ring | loop |
 
-The rows that are missed stand in signoff/pending with their causes: the
-pump's net charge a cycle at ss and -40 C, and the power stretch goal, which
-gates nothing. The jitter estimate now meets its 9 ps stretch goal at every
+The row phase_spacing_second_draw, the phases bench on a second fixed draw
+of ten samples, came after that run; its figures were printed by `signoff
+sim -j 6 signoff/pll.toml phases_second_draw --corner tt,ss` on commit
+56f9677, whose ring is that of the run, on 2026-12-23. The rows that are
+missed stand in signoff/pending with their causes: the second draw's
+phase spacing (sample 20008, out3 to out4), the pump's net charge a cycle
+at ss and -40 C, and the power stretch goal, which gates nothing. The jitter estimate now meets its 9 ps stretch goal at every
 corner on the drawn ring (8.358 ps at ss). The flow rows wait for the
 logic's flow. The unit current is flat in temperature, so the high trim tap
 holds at ss and -40 C, where band 7 reaches 823.4 MHz on the extracted ring

@@ -2,17 +2,15 @@
 # test_jitter_plot.py    reading the spectra behind the phase noise plot
 # -----------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parents[1]
+from script_loader import load_script
+
 CASES = Path(__file__).parent / "cases"
 
-spec = importlib.util.spec_from_file_location("plot_phase_noise", ROOT / "scripts/plot_phase_noise.py")
-plot_phase_noise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plot_phase_noise)
+plot_phase_noise = load_script("plot_phase_noise")
 
 
 def test_good_spectra_read_by_source():

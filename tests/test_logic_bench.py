@@ -2,26 +2,18 @@
 # test_logic_bench.py    logic bench results, reset log and synthesis counts
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parents[1]
+from script_loader import load_script
+
 CASES = Path(__file__).resolve().parent / "cases"
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load("logic")
-synth_check = load("synth_check")
+logic = load_script("logic")
+synth_check = load_script("synth_check")
 
 needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None or not os.environ.get("PDK_ROOT"),
                                  reason="yosys and the kit are needed to synthesise")

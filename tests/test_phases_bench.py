@@ -2,24 +2,12 @@
 # test_phases_bench.py    the phases bench's second draw of samples
 # -----------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from alfa_lanes import spice
+from script_loader import load_script
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-phases_bench = load("phases")
+phases_bench = load_script("phases")
 
 HEADER = """* tt sample 8
 .lib /kit/models/sky130.lib.spice tt

@@ -3,9 +3,10 @@
 # -----------------------------------------------------------------------------
 
 import datetime
+import fcntl
+import hashlib
+import json
 import os
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -88,38 +89,19 @@ DIVIDER_CODES   = (3, 3)
 DIVIDER_PERIODS = 3
 DIVIDER_STEP    = 25e-12
 
-# ngspice runs at once in one bench, one thread each. With idle_only, a run
-# goes beside another of the bench's runs only while the machine has an idle
-# core, read IDLE_READS times IDLE_WAIT apart, so that the bench takes no core
-# from the benches beside it in a sign-off run.
+# ngspice runs at once in one bench, one thread each.
 PARALLEL_RUNS   = 6
-IDLE_READS      = 2
-IDLE_WAIT       = 2.0
-
-
-def idle_cores():
-    """Cores with nothing to run, from the kernel's count of runnable tasks less this one."""
-    try:
-        running = int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
-    except (OSError, IndexError, ValueError):
-        raise spice.SimulationError("cannot read the count of runnable tasks in /proc/loadavg") from None
-    return len(os.sched_getaffinity(0)) - (running - 1)
 
 
 class SideBySide:
     """Block runs side by side, up to PARALLEL_RUNS, each ngspice on one thread.
 
-    The run in the calling thread goes at once, as does a submitted one
-    while no other run of the bench is going. With IDLE_ONLY, a further
-    submitted run waits for an idle core; without it, each goes at once.
+    The run in the calling thread goes at once, beside the submitted ones.
     Only the order in time changes: every deck is the same.
     """
 
-    def __init__(self, idle_only):
-        self.idle_only = idle_only
+    def __init__(self):
         self.pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
-        self.active = 0
-        self.lock = threading.Condition()
 
     def __enter__(self):
         return self
@@ -127,45 +109,13 @@ class SideBySide:
     def __exit__(self, *failure):
         self.pool.shutdown(wait=True)
 
-    def _idle_core(self):
-        for _ in range(IDLE_READS):
-            if idle_cores() < 1:
-                return False
-            time.sleep(IDLE_WAIT / IDLE_READS)
-        return True
-
-    def _enter(self, waits):
-        while True:
-            with self.lock:
-                if not (waits and self.idle_only) or self.active == 0:
-                    self.active += 1
-                    return
-            if self._idle_core():
-                with self.lock:
-                    self.active += 1
-                    return
-            with self.lock:
-                self.lock.wait(IDLE_WAIT)
-
-    def _leave(self):
-        with self.lock:
-            self.active -= 1
-            self.lock.notify_all()
-
-    def _run(self, waits, function, *args):
-        self._enter(waits)
-        try:
-            return function(*args)
-        finally:
-            self._leave()
-
     def call(self, function, *args):
-        """FUNCTION(*ARGS) in this thread at once, the run that the others wait on."""
-        return self._run(False, function, *args)
+        """FUNCTION(*ARGS) in this thread, the run that the others wait on."""
+        return function(*args)
 
     def submit(self, function, *args):
         """FUNCTION(*ARGS) beside the others, a future."""
-        return self.pool.submit(self._run, True, function, *args)
+        return self.pool.submit(function, *args)
 
 
 def supply():
@@ -542,14 +492,14 @@ Cwfdiv    fdiv 0  10f
 # Whole table
 # -----------------------------------------------------------------------------
 
-def measure_parameters(command, idle_only=True):
+def measure_parameters(command):
     """Every block run at the signoff corner, as a parameter table; COMMAND names the run.
 
     Runs that need no result of another go side by side, each ngspice on
-    one thread; with IDLE_ONLY, beyond the first only on idle cores.
+    one thread.
     """
     vdd = supply()
-    with SideBySide(idle_only) as pool:
+    with SideBySide() as pool:
         pump = pool.submit(pump_run, vdd)
         divider = pool.submit(divider_run)
         taps, tap_settle = pool.call(tap_run)
@@ -585,3 +535,54 @@ def measure_parameters(command, idle_only=True):
         "tuning":          {"vctrl": list(points), "lag_s": list(lags), "t50_s": list(halves),
                             "t90_s": list(most)},
     }
+
+
+# -----------------------------------------------------------------------------
+# Block runs shared by the benches of one corner
+# -----------------------------------------------------------------------------
+
+# The model and agreement benches run the same block decks at a corner, so
+# the first to start makes the runs and writes their table under a key of
+# everything the decks are made from; the other reads it. A deck that only
+# repeated them would give the same numbers at the cost of a second set.
+ROOT        = Path(__file__).resolve().parents[1]
+SHARED_RUNS = ROOT / "build" / "block-runs"
+SOURCES     = ("alfa_lanes/*.py", "model/*.py", "spice/*.sp", "benches/*.sp")
+RUN_PATHS   = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def inputs_key():
+    """A digest of the header, the cells (comments aside), the sources and the corner's settings."""
+    header, netlist, _ = spice.corner()
+    digest = hashlib.sha256()
+    digest.update(header.read_bytes())
+    for line in netlist.read_text().splitlines():
+        if not line.lstrip().startswith("*"):
+            digest.update(line.encode() + b"\n")
+    for pattern in SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in RUN_PATHS:
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_parameters(command):
+    """The block runs' table for this corner, made here or read from the bench that made it.
+
+    Returns the table and the run folder whose decks and logs gave it.
+    """
+    folder = SHARED_RUNS / inputs_key()
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path = folder / "table.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if table_path.is_file():
+            shared = json.loads(table_path.read_text())
+            return shared["table"], shared["run_dir"]
+        shared = {"run_dir": str(spice.corner()[2]), "table": measure_parameters(command)}
+        text = json.dumps(shared, indent=1) + "\n"
+        table_path.write_text(text)
+        shared = json.loads(text)
+        return shared["table"], shared["run_dir"]

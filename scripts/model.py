@@ -190,9 +190,15 @@ def main():
         command = " ".join(["python3", "scripts/model.py", *sys.argv[1:]])
         if options.write_params and "--write-params" not in command:
             command += " --write-params"
-        # The agreement's transistor run is the longest in the sign-off, so
-        # its block runs go side by side on any core; the model's take idle ones.
-        table = blocks.measure_parameters(command, idle_only=not options.agreement)
+        if options.write_params:
+            # a committed table comes from runs made for it
+            table = blocks.measure_parameters(command)
+        else:
+            # the model and agreement benches of a corner share one set of runs
+            table, made_in = blocks.shared_parameters(command)
+            here = Path(spice.corner()[2]).resolve() == Path(made_in).resolve()
+            print(f"# block runs: {'made here' if here else f'read from those made in {made_in}'}, "
+                  f"by {table['run']['command']} at {table['run']['date']}")
         parameters = parameters_from_table(table, "block runs")
         if options.write_params:
             path = TABLES / f"{parameters.corner}.json"

@@ -170,11 +170,15 @@ The ring is drawn as eight node slices in two rows of four about a channel
 of node wires. A column holds one stage, its true node in the upper row and
 its complement in the lower row turned through 180 degrees, so the pair
 latches meet across the channel. The stages stand in the order 1, 4, 2, 3,
-so that no node reaches past the next column but one, and every node's
-track is drawn as long as the longest (two columns, on metal 4 at a 1 um
-pitch, ordered by phase so that neighbours are 45 degrees apart). Each
-node drops into the channel on three metal 3 columns: its own drain column
-and the gates of the next stage and of its latch partner. Within a slice
+so that no node reaches past the next column but one. Each node's track
+runs on metal 4 at a 3 um pitch between two ground shields, so no node
+track faces another. Nodes 0, 2, 5 and 7 take two of their drops from the
+upper row and sit in the upper half of the channel, the others in the
+lower half, and each track is shorter than the longest (two columns) by
+what its drops carry over the shortest drops, so that every node carries
+the same wiring. Each node drops into the channel on three metal 3
+columns: its own drain column and the gates of the next stage and of its
+latch partner. Within a slice
 the n row (footer, switch, hold, latch switch and footer) faces the
 channel, the gate lines vbn, wait and vbp run between it and the p row
 (header, switch, latch switch and header), and the bank, its switches and
@@ -229,7 +233,7 @@ its wiring required. The next table lists them.
      - \-
      - one column, mirrored
    * - footer resistors
-     - 5.73/1.54 (stage), 4 x 5.73/1.54 (latch, one body)
+     - 5.73/1.32 (stage), 4 x 5.73/1.54 (latch, one body)
      - \-
      - 6.1 x 6.1, 6.1 x 10.7
 
@@ -249,6 +253,26 @@ lower capacitors grew (C2 from 4.98 to 5.5, CL0 from 3.01 to 3.3 and CL1
 from 4.46 to 4.65 um), so that the lowest band at the low tap stays below
 588 MHz at ff while the top band keeps its speed. vbp carries 388 fF of
 wiring, 220 fF of it to vdd, and vbn 147 fF.
+
+The channel was first drawn with the tracks side by side in phase order,
+each as long as the longest. The two edge tracks then had one node
+neighbour each and faced the rows' ground stripes, and the inner tracks
+overlapped by 31 to 66 um, so the 45-degree couplings ran 2.5 to 5.2 fF
+with 0.15 fF between nodes 7 and 0, and the ring alone read 2.69 ps between
+out3 and out4 without mismatch (design review, DR36 and DR37, DR42). The
+shielded channel carries 50.0 to 50.4 fF on each node: 11.05 fF to its own
+bank's plates, 4.1 to 5.0 fF to other nodes (the drops' crossings and the
+slices), and 34.3 to 34.9 fF to the shields, supplies, substrate and the
+stage's internal nodes (extraction of the present layout). A coupling to a
+node 45 degrees behind weighs about 0.3 of one to ground, because that node
+moves with its neighbour, so the shields slow the ring as about 6 fF more
+on each node would: the stage footer resistors are 1.32 um long, against
+1.54 um before, which lifts the top band at the high tap at ss, -40 C back
+to 818.4 MHz (ring_top on the present layout). Shortening them narrows band
+7's span at ss by about 0.005 for each 0.1 um, the same trade as wider
+footers give, so the two rows band_high_at_tap_cold and band_span leave
+little room between them; the failure note "phases: a second draw of
+samples over 6 ps on the drawn ring's channel" gives the runs.
 
 Each slice ties its headers' sources on three metal 2 lines to three
 0.8 um metal 3 straps and the vdd rail, three metal 4 stripes run along

@@ -737,10 +737,10 @@ the phase buffer's input estimate), unless an entry says otherwise.
        5-6, and 0.16 fF for 7-0. This pattern gives most of the 1.68 ps
        nominal spacing error at tt; with equal couplings it fell to 1.31 ps,
        and with equal node totals as well to 0.54 ps.
-     - None taken. Spreading the tracks from a 1 um to a 1.6 um pitch moved
-       the nominal error at tt from 2.69 to 2.54 ps only, on the present
-       drawing. Grounded shields between tracks, or an order with equal
-       neighbours, remain to be drawn.
+     - Fixed with DR42: each track runs between ground shields, so no
+       node track faces another. Spreading the tracks from a 1 um to a
+       1.6 um pitch had moved the nominal error at tt from 2.69 to 2.54 ps
+       only.
      - The ring_spacing row on the extracted ring (ten samples at tt, ss
        and ff), and the phase_spacing row, which print the nominal error.
    * - DR37
@@ -748,7 +748,8 @@ the phase buffer's input estimate), unless an entry says otherwise.
      - Node totals differ by 2.07 fF (45.18 fF on p7 to 47.25 fF on p6),
        from drops of 8.8 to 15.8 um and the two edge tracks' single
        neighbour, about 0.39 ps of spacing per fF.
-     - None taken; as DR36.
+     - Fixed with DR42: the tracks sit by their drops and are cut to equal
+       node totals (50.0 to 50.4 fF).
      - As DR36.
    * - DR38
      - low
@@ -806,5 +807,7 @@ the check that covers it now.
      - high
      - A second draw of mismatch samples read 6.18 and 7.24 ps at tt and ss
        on out3 to out4, beside 2.69 ps without mismatch.
-     - Open. A transposed channel met it but missed band_span at ss.
-     - phase_spacing_second_draw, pending.
+     - Ground shields between the channel's tracks, tracks cut to equal
+       node totals, stage footer resistors 1.32 um for the top band's
+       speed.
+     - phase_spacing_second_draw, ring_spacing.

@@ -27,7 +27,7 @@ set devices {
     bank_c2      sky130_fd_pr__cap_mim_m3_1     {w 5.5  l 5.5}
     bank_c3      sky130_fd_pr__cap_mim_m3_1     {w 3.3  l 3.3}
     bank_c4      sky130_fd_pr__cap_mim_m3_1     {w 4.65 l 4.65}
-    foot_res     sky130_fd_pr__res_high_po_5p73 {l 1.54}
+    foot_res     sky130_fd_pr__res_high_po_5p73 {l 1.32}
     latch_res    sky130_fd_pr__res_high_po_5p73 {l 6.16}
     ctl_n4       sky130_fd_pr__nfet_01v8        {w 4     l 0.15 nf 1}
     ctl_p8       sky130_fd_pr__pfet_01v8        {w 8     l 0.15 nf 1}

@@ -582,14 +582,28 @@ def make_control():
 # Each column holds one stage, its true node in the upper row and its
 # complement in the lower row turned through 180 degrees. The stages stand
 # in the order 1, 4, 2, 3, so that no node wire reaches past the next
-# column but one, and every node's channel track is drawn as long as the
-# longest.
+# column but one.
+#
+# The node tracks run on metal 4 with a ground shield on either side of
+# each, so no node track faces another: in phase order the two edge tracks
+# had one node neighbour and the inner ones overlapped by 31 to 66 um, which
+# left 2.7 ps between out3 and out4 without mismatch. The shields cost more
+# than the couplings they replace, because a node 45 degrees behind moves
+# with the one beside it, so the pitch is 3 um, where a 2.5 um pitch read
+# 3 MHz lower at the high tap at ss and -40 C. Nodes 0, 2, 5 and 7 take two
+# drops from the upper row and one from the lower, the others the reverse,
+# so each group sits on the side of its two drops, and every track is made
+# shorter by what its drops carry over the shortest (0.13 fF an um of drop),
+# so that each node carries 50.0 to 50.4 fF.
 UPPER = [5, 4, 2, 7]
 LOWER = [1, 0, 6, 3]
 HELD = (0, 7)
-CHANNEL = 4.1
-TRACK_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
-TRACK_Y = {node: -3.5 + 1.0 * slot for slot, node in enumerate(TRACK_ORDER)}
+TRACK_PITCH = 3.0
+TRACK_ORDER = [3, 1, 4, 6, 0, 2, 7, 5]
+TRACK_Y = {node: (slot - 3.5) * TRACK_PITCH for slot, node in enumerate(TRACK_ORDER)}
+SHORTER = {0: 7.4, 1: 3.1, 2: 4.8, 3: 0.0, 4: 3.9, 5: 0.0, 6: 7.5, 7: 3.9}
+SHIELD_Y = [(slot - 4) * TRACK_PITCH for slot in range(9)]
+CHANNEL = 4 * TRACK_PITCH + 0.25
 COLUMNS_X = 4 * WIDTH
 
 
@@ -670,14 +684,22 @@ def make_ring():
     for sign in (1, -1):
         draw.box("nwell", -DUMMY - 0.3, sign * (CHANNEL + 13.02), COLUMNS_X + DUMMY + 0.3, sign * (CHANNEL + 36.0))
 
-    # node channel on metal 4
+    # node channel on metal 4, each track at least as long as its drops' reach
     landing = drops()
     length = max(max(xs) - min(xs) for xs in landing.values())
     for node, y in TRACK_Y.items():
-        left = min(landing[node])
-        left = min(left, COLUMNS_X - 0.5 - length)
-        draw.hline("met4", left - 0.2, left + length + 0.2, y, 0.3)
+        track = length - SHORTER[node]
+        left = min(min(landing[node]), COLUMNS_X - 0.5 - track)
+        if left + track < max(landing[node]):
+            raise ValueError(f"the track of p{node} misses one of its drops")
+        draw.hline("met4", left - 0.2, left + track + 0.2, y, 0.3)
         draw.label("met4", f"p{node}", left, y)
+    # ground shields between the tracks and outside them, joined to the
+    # dummies' ground stripes on the left and the ground spine on the right
+    shield_left, shield_right = -DUMMY / 2, COLUMNS_X + DUMMY + 1.0
+    for y in SHIELD_Y:
+        draw.hline("met4", shield_left - 0.2, shield_right, y, 0.3)
+    draw.vline("met4", shield_left, -CHANNEL - 0.5, CHANNEL + 0.5, 0.4)
 
     for column in range(4):
         x0 = column * WIDTH
@@ -744,9 +766,10 @@ def make_ring():
     draw.hline("met2", right, RISER_X["vbp"], gate_y["vbp"], 0.32)
     draw.via2(RISER_X["vbp"], gate_y["vbp"])
 
-    # outputs to the risers, supplies to theirs
+    # outputs to the risers, beside the control whatever the channel's width;
+    # supplies to theirs
     for index, net in enumerate(["hi0", "hi1", "s2", "lo0", "lo1", "wait"]):
-        y = CHANNEL + 1.3 + 0.6 * index
+        y = 5.4 + 0.6 * index
         draw.via23(cx + output_x[net], y)
         draw.hline("met2", cx + output_x[net], RISER_X[net], y, 0.32)
         draw.via2(RISER_X[net], y)

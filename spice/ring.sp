@@ -10,7 +10,7 @@ XMH    top    vbp    top_rail    nwell sky130_fd_pr__pfet_01v8_lvt w=244.3 l=0.7
 XMP    out    in     top         nwell sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16  $ wide so the header, not the switch, sets the edge at ss
 XMN    out    in     bot         sub   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
 XMF    bot    vbn    foot        sub   sky130_fd_pr__nfet_01v8     w=62.8  l=0.6   nf=8  ad=9.106  as=11.38  pd=2.32   ps=18.6   $ as wide as the header is over its first size, for the top band at ss on the drawn ring
-XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.54
+XRF    foot   bottom_rail sub  sky130_fd_pr__res_high_po_5p73  l=1.32   $ 1.54 before the channel's shields; shorter degeneration lifts the top band at ss, -40 C to 816 MHz, and each 0.1 um costs about 0.005 of band 7's span at ss
 .ends
 
 * The latch is starved from the same gates so that its strength tracks the stage's.

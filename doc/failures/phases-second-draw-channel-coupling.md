@@ -1,4 +1,4 @@
-# phases: a second draw of samples over 6 ps on the drawn ring's channel (open)
+# phases: a second draw of samples over 6 ps on the drawn ring's channel
 
 The phases bench met the phase_spacing row with its one fixed draw of ten
 samples on the extracted ring of commit 185bcc6 (worst 5.159 ps at tt and
@@ -74,7 +74,52 @@ ring_bands on the same ring an hour earlier had cost 8.2 CPU minutes at tt,
 as before, and the project's tests took 14.8 s against 10.1 s earlier that
 evening, so the machine itself had slowed.
 
-The ring went back to the channel in phase order, and the row stands in
-signoff/pending. A channel whose couplings depend only on the phase
-distance remains the remedy; it must come with less wiring per node or
-more span in the top band.
+The ring went back to the channel in phase order.
+
+## Attempt 2: a shielded channel (fix)
+
+Each track now runs between two ground shields on metal 4, so no node
+track faces another and the edge tracks see what the inner ones see. All
+figures below are `signoff sim` runs of 2026-12-24 on extractions of work
+copies, without mismatch unless said.
+
+| Channel | Node wiring (fF) | ring_phases at tt (ps) | Top band at the high tap, ss, -40 C (MHz) | Band 7 span at ss |
+|---|---|---|---|---|
+| phase order, 1 um pitch (before) | 49.1 to 51.5 | 2.688 | 823.4 | 1.461 |
+| shields, 2.5 um pitch, tracks in phase order | 50.9 to 53.1 | 1.007 | 790.6 | 1.465 |
+| the same, tracks placed and cut to equal totals | 50.6 to 50.9 | - | - | - |
+| with headers, footers and footer resistors scaled 1.05 | 50.6 to 50.9 | 0.384 | 831.6 | 1.445 |
+| with the stage footer resistor at 1.40 um instead | 50.6 to 50.9 | - | 809.1 | 1.457 |
+| with the stage footer resistor at 1.30 um instead | 50.6 to 50.9 | - | 817.3 | 1.452 |
+| shields at 3 um pitch, footer resistor 1.35 um | 50.0 to 50.4 | 0.384 | 816.0 | 1.455 |
+
+In phase order the tracks' drops made the difference: a node with two
+drops from the upper row and its track near the bottom carried 0.13 fF
+more for each um of drop, so nodes 0, 2, 5 and 7 now sit in the upper half,
+the others in the lower, and each track is shortened by what its drops
+carry over the shortest. The shields slowed the ring by 4 % although each
+node carried only 1.8 fF more: a node 45 degrees behind moves with its
+neighbour, so the coupling to it weighed about 0.3 of the same capacitance
+to ground, and the 7 to 9 fF of such coupling on each node became
+capacitance to ground.
+
+The speed had to come back without narrowing the top band's span at ss.
+Runs of ring_bands at ss on the schematic ring separated the devices:
+stage headers 1.05 times wider moved neither the top band nor its span
+(the footer sets the current at ss), latch devices the same, while the
+stage footers and their resistors raised the top band 3.5 % and narrowed
+band 7's span from 1.383 to 1.343. On the extraction, wider footers and
+shorter footer resistors trade the same way, about 0.005 of band 7's span
+at ss for each 10 MHz at the high tap, cold; the added capacitance of the
+shields had cost only 0.004 of span for 33 MHz. The drawn ring takes the
+3 um pitch and the stage footer resistor at 1.32 um (footer and headers at
+their former widths): ring_top at ss, -40 C read 818.4 MHz against 816.
+The two rows band_high_at_tap_cold and band_span now leave little room
+between them: ring_bands at ss read band 7's span at 1.453 against 1.45.
+
+The phases bench on the second draw
+(`signoff sim -j 5 signoff/pll.toml phases_second_draw --corner tt,ss`)
+then read 1.431 to 5.044 ps at tt and 1.933 to 5.159 ps at ss; sample 20008
+read 5.044 and 4.693 ps. The ring alone read 0.384, 0.599 and 0.458 ps
+without mismatch at tt, ss and ff (ring_phases on the 3 um pitch with the
+1.35 um resistor).

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -269,7 +270,8 @@ def measure_rings(points, carrier_hz, vdd, cpu):
     Each band's free and kicked runs restart from the state in which its
     settling runs left the ring, so they are identical up to the first
     kick. The first settling run of every band goes in one deck, as do
-    the frozen rings.
+    the frozen rings. The bands' free runs go side by side, one ngspice
+    thread each, and so do their kicked runs.
     """
     period = 1 / carrier_hz
     max_step = period / isf.STEPS_PER_CYCLE
@@ -278,12 +280,15 @@ def measure_rings(points, carrier_hz, vdd, cpu):
         settlings = isf.settle_rings([(point.band, point.vctrl) for point in points], period, vdd)
 
     # unkicked runs
+    stops = [isf.run_length(settling.period) for settling in settlings]
+    with cpu.count("free"), ThreadPoolExecutor(max_workers=len(points)) as pool:
+        frees = [pool.submit(isf.oscillator_deck, point.band, point.vctrl, stop, max_step,
+                             f"jitter_free_b{point.band}", settling.state)
+                 for point, settling, stop in zip(points, settlings, stops)]
+        frees = [job.result() for job in frees]
     runs = {}
-    for point, settling in zip(points, settlings):
+    for point, settling, stop, free in zip(points, settlings, stops, frees):
         band = point.band
-        stop = isf.run_length(settling.period)
-        with cpu.count(("free", band)):
-            free = isf.oscillator_deck(band, point.vctrl, stop, max_step, f"jitter_free_b{band}", settling.state)
         level = float(np.mean(free["v(vddr)"])) / 2
         rising = measure.crossings(free["time"], free["v(p0)"], level, minimum=3)
         steady, change = isf.settled(rising, windows=None)
@@ -306,15 +311,21 @@ def measure_rings(points, carrier_hz, vdd, cpu):
                                      for band, run in runs.items()], vdd)
 
     # kicked runs
-    rings = {}
+    kicks = []
     for point, held in zip(points, frozen):
-        band, run = point.band, runs[point.band]
+        run = runs[point.band]
         swing = float(np.ptp(run["volts"][:, 0]))
         charge = isf.KICK_SHARE * float(np.mean(held.capacitance)) * swing
-        times = isf.kick_times(run["rising"], grid, isf.LEAD * period)
-        with cpu.count(("kicked", band)):
-            kicked = isf.oscillator_deck(band, point.vctrl, run["stop"], max_step, f"jitter_kicked_b{band}",
-                                         run["settling"].state, times, charge)
+        kicks.append((swing, charge, isf.kick_times(run["rising"], grid, isf.LEAD * period)))
+    with cpu.count("kicked"), ThreadPoolExecutor(max_workers=len(points)) as pool:
+        jobs = [pool.submit(isf.oscillator_deck, point.band, point.vctrl, runs[point.band]["stop"], max_step,
+                            f"jitter_kicked_b{point.band}", runs[point.band]["settling"].state, times, charge)
+                for point, (swing, charge, times) in zip(points, kicks)]
+        kicked_runs = [job.result() for job in jobs]
+
+    rings = {}
+    for point, held, (swing, charge, times), kicked in zip(points, frozen, kicks, kicked_runs):
+        band, run = point.band, runs[point.band]
         delays = isf.kick_delays(isf.crossing_trains(run["free"], run["level"]),
                                  isf.crossing_trains(kicked, run["level"]), times, 1 / run["running"])
         kicked_rising = measure.crossings(kicked["time"], kicked["v(p0)"], run["level"], minimum=3)
@@ -588,15 +599,14 @@ def join(bands):
 
 
 def cost_note(cpu, bands):
-    """CPU of the jitter runs, shared and by band."""
-    own = {band: cpu.seconds.get(("free", band), 0.0) + cpu.seconds.get(("kicked", band), 0.0) for band in bands}
-    shared = cpu.total - sum(own.values())
-    each = ", ".join(f"band {band} {seconds / 60:.2f}" for band, seconds in own.items())
+    """CPU of the jitter runs, by stage."""
+    own = cpu.seconds.get("free", 0.0) + cpu.seconds.get("kicked", 0.0)
     stages = ", ".join(f"{name} {cpu.seconds.get(name, 0.0) / 60:.2f}"
                        for name in ("settling", "frozen", "gates", "pump"))
     return (f"The jitter runs took {cpu.total / 60:.2f} CPU min, {cpu.total / 60 / len(bands):.2f} a band. "
-            f"The free and kicked runs of each band took {each}, and the decks that serve every band "
-            f"{shared / 60:.2f} ({stages}).")
+            f"The bands' free runs, side by side, took {cpu.seconds.get('free', 0.0) / 60:.2f} and their "
+            f"kicked runs {cpu.seconds.get('kicked', 0.0) / 60:.2f}, and the decks that serve every band "
+            f"{(cpu.total - own) / 60:.2f} ({stages}).")
 
 
 def supply_volts():

@@ -132,10 +132,10 @@ runs the 10 samples at one corner, one at a time.
 ===========================
 
 The bench ran at every corner and sample on the extracted ring of commit
-185bcc6 (the drawing of commit fac2d49, unchanged shape for shape) in the
-clean-clone CI run of 23 December 2026, from 01:15 UTC on an otherwise idle
-8-core machine (``signoff run signoff/ring.toml``, 7.0 minutes for the 30
-runs). The next table gives each sample's figure.
+0487cb2 (the channel's tracks between ground shields) in the clean-clone
+CI run of 24 December 2026, from 06:20 UTC (``signoff run
+signoff/ring.toml``, 11.4 minutes for the 30 runs). The next table gives
+each sample's figure.
 
 .. list-table::
    :header-rows: 1
@@ -146,45 +146,45 @@ runs). The next table gives each sample's figure.
      - ss (ps)
      - ff (ps)
    * - 1
-     - 3.566
-     - 3.889
-     - 3.096
+     - 1.786
+     - 1.616
+     - 1.984
    * - 2
-     - 3.325
-     - 3.436
-     - 3.502
+     - 1.643
+     - 2.001
+     - 1.435
    * - 3
-     - 3.259
-     - 3.601
-     - 2.576
+     - 1.665
+     - 1.427
+     - 1.907
    * - 4
-     - 2.617
-     - 2.554
-     - 2.219
+     - 1.119
+     - 1.044
+     - 1.401
    * - 5
-     - 3.858
-     - 3.409
-     - 3.511
+     - 2.613
+     - 2.577
+     - 2.92
    * - 6
-     - 3.407
-     - 3.396
-     - 2.83
+     - 1.898
+     - 2.005
+     - 2.024
    * - 7
-     - 2.338
-     - 2.435
-     - 2.002
+     - 1.316
+     - 1.174
+     - 1.372
    * - 8
-     - 2.567
-     - 2.756
-     - 2.319
+     - 2.851
+     - 3.312
+     - 2.891
    * - 9
-     - 4.02
-     - 3.88
-     - 3.825
+     - 1.877
+     - 1.849
+     - 1.874
    * - 10
-     - 2.848
-     - 3.011
-     - 2.137
+     - 1.615
+     - 1.875
+     - 1.687
 
 The next table gives the other figures of the same runs.
 
@@ -198,39 +198,43 @@ The next table gives the other figures of the same runs.
      - ff
    * - band
      - 5
-     - 6 (7 in seed 1)
+     - 7
      - 2
    * - bench current (uA)
-     - 260.0 to 262.8
-     - 206.3 to 233.8
-     - 330.4 to 334.9
+     - 260.6 to 264.4
+     - 208.6 to 210.2
+     - 327.9 to 331.9
    * - frequency (MHz)
-     - 795.8 to 802.4
-     - 797.2 to 799.6
-     - 798.7 to 805.0
+     - 794.3 to 803.4
+     - 796.3 to 799.8
+     - 798.7 to 804.6
    * - nominal spacing error (ps)
-     - 2.688
-     - 2.683
-     - 2.170
-   * - node edges, worst sample (ps)
-     - 8.897
-     - 11.66
-     - 8.626
+     - 0.4627
+     - 0.6054
+     - 0.3819
+   * - node edges, in the worst sample (ps)
+     - 7.171
+     - 8.937
+     - 6.545
    * - CPU minutes a sample
-     - 1.16 to 1.62
-     - 0.99 to 1.19
-     - 1.62 to 1.86
+     - 2.03 to 2.54
+     - 1.58 to 2.18
+     - 2.65 to 3.62
    * - CPU minutes, sample 1 with the nominal circuit
-     - 2.77
-     - 2.15
-     - 3.45
+     - 4.16
+     - 3.80
+     - 6.23
 
-Every sample meets the 6 ps row at every corner, with 4.02 ps the worst
-(tt, seed 9). The nominal error is about ten times the schematic ring's
-(section 5): the channel tracks couple unequally and the node totals
-differ ("alfa-lanes design review", DR36 and DR37), and neither is mended
-in the drawing yet. The same run's phases bench, with the phase buffers,
-read at most 5.159, 5.638 and 4.667 ps at tt, ss and ff in ten samples.
+Every sample meets the 6 ps row at every corner, with 3.312 ps the worst
+(ss, seed 8). On the channel in phase order (the clean-clone CI run of
+commit 185bcc6, 23 December 2026) the worst had been 4.02, 3.889 and
+3.825 ps at tt, ss and ff, and the nominal error 2.688, 2.683 and 2.170 ps,
+about ten times the schematic ring's (section 5), because the tracks
+coupled unequally and the node totals differed ("alfa-lanes design
+review", DR36, DR37 and DR42). The shields take the node tracks' couplings
+away and the tracks are cut to equal node totals. The CPU minutes of this
+run are about 1.6 times those of the run of 185bcc6 for the same count of
+runs; the cause was not run apart.
 
 5 Results on the schematic ring
 ===============================

@@ -589,8 +589,9 @@ def make_control():
 # had one node neighbour and the inner ones overlapped by 31 to 66 um, which
 # left 2.7 ps between out3 and out4 without mismatch. The shields cost more
 # than the couplings they replace, because a node 45 degrees behind moves
-# with the one beside it, so the pitch is 3 um, where a 2.5 um pitch read
-# 3 MHz lower at the high tap at ss and -40 C. Nodes 0, 2, 5 and 7 take two
+# with the one beside it, so the pitch is 3 um: a 2.5 um pitch with 1.30 um
+# footer resistors read 817.3 MHz at the high tap at ss and -40 C, and 3 um
+# with 1.35 um resistors 816.0 MHz. Nodes 0, 2, 5 and 7 take two
 # drops from the upper row and one from the lower, the others the reverse,
 # so each group sits on the side of its two drops, and every track is made
 # shorter by what its drops carry over the shortest (0.13 fF an um of drop),

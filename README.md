@@ -20,7 +20,7 @@ kit's devices.
 ## 1 Results
 
 Every figure below was printed by the CI run of `bash .ci/run` on commit
-185bcc6 in a clean clone on 2026-12-23, started at 01:15 UTC on an otherwise
+0487cb2 in a clean clone on 2026-12-24, started at 06:20 UTC on an otherwise
 idle 8-core machine (`signoff run` on signoff/ring.toml and
 signoff/pll.toml; the same benches as `signoff sim signoff/pll.toml BENCH
 --corner CORNER`). The ring is drawn, and every bench whose circuit holds it
@@ -37,11 +37,12 @@ limit. The model figures of jitter are estimates.
 
 The same run held the drawn ring to the kit's DRC in KLayout and Magic, to
 LVS against spice/ring.sp and to its own row, ring_spacing, on the
-extracted ring alone: 4.02, 3.889 and 3.825 ps in the worst of ten samples
-at tt, ss and ff against 6 ps (2.688, 2.683 and 2.17 ps without mismatch),
-and it signed the ring off (SIGNOFF PASS). The picture below shows the
-drawn ring (build/layout/ring.gds of commit fac2d49, which the later commits
-leave unchanged shape for shape, drawn by layout/plot.py).
+extracted ring alone: 2.851, 3.312 and 2.92 ps in the worst of ten samples
+at tt, ss and ff against 6 ps (0.4627, 0.6054 and 0.3819 ps without
+mismatch), and it signed the ring off (SIGNOFF PASS). The picture below
+shows the drawn ring (build/layout/ring.gds of commit 0487cb2, drawn by
+layout/plot.py); its node tracks run between ground shields in the channel
+between the two rows.
 
 ![Drawn ring](doc/plots/ring_layout.png)
 
@@ -49,21 +50,21 @@ The next table gives the rows of the specification.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 401.6 | 317.5 | 523.5 | extracted ring | ring_bands |
-| range_high | at least 800 MHz | 1213 | 1013 | 1508 | extracted ring | ring_bands |
-| band_overlap | at least 10 % | 64.5 | 62.03 | 66.93 | extracted ring | ring_bands |
-| loop_bandwidth | 1 to 3 MHz | 1.577 to 1.919 | 1.429 to 1.942 | 1.524 to 1.924 | model | model |
-| phase_margin | at least 50 deg | 53.98 | 50.45 | 55.08 | model | model |
-| jitter | at most 12 ps | 8.103 | 8.358 | 5.975 | model | model |
-| jitter_stretch (stretch) | at most 9 ps | 8.103 | 8.358 | 5.975 | model | model |
-| cold_start | at most 30 us | 16.12 | 16.76 | 16.76 | model | model |
-| model_agreement | at most 20 % | 4.601 | 7.795 | 1.55 | model and extracted ring | agreement |
+| range_low | at most 600 MHz | 406.3 | 320.8 | 529.8 | extracted ring | ring_bands |
+| range_high | at least 800 MHz | 1195 | 993.8 | 1487 | extracted ring | ring_bands |
+| band_overlap | at least 10 % | 65.32 | 62.87 | 67.81 | extracted ring | ring_bands |
+| loop_bandwidth | 1 to 3 MHz | 1.565 to 1.895 | 1.493 to 1.902 | 1.519 to 1.912 | model | model |
+| phase_margin | at least 50 deg | 54.04 | 50.96 | 55.01 | model | model |
+| jitter | at most 12 ps | 8.143 | 8.4 | 6.028 | model | model |
+| jitter_stretch (stretch) | at most 9 ps | 8.143 | 8.4 | 6.028 | model | model |
+| cold_start | at most 30 us | 16.76 | 16.76 | 16.76 | model | model |
+| model_agreement | at most 20 % | 4.278 | 9.247 | 2.015 | model and extracted ring | agreement |
 | lock_typical | at least 1 | 1 | - | - | extracted ring | loop |
 | lock | at least 1 | 1 | 1 | 1 | extracted ring | loop |
-| reference_spur | at most -32 dBc | -80.44 | -81.59 | -83.34 | extracted ring | loop |
-| power | at most 14 mW | 12.13 | - | - | extracted ring | loop |
-| power_stretch (stretch) | at most 10 mW | **12.13** | - | - | extracted ring | loop |
-| phase_spacing | at most 6 ps | 5.159 | 5.638 | 4.667 | extracted ring | phases |
+| reference_spur | at most -32 dBc | -82.73 | -82.67 | -91.52 | extracted ring | loop |
+| power | at most 14 mW | 12.23 | - | - | extracted ring | loop |
+| power_stretch (stretch) | at most 10 mW | **12.23** | - | - | extracted ring | loop |
+| phase_spacing | at most 6 ps | 4.727 | 5.035 | 4.233 | extracted ring | phases |
 | logic_bench | at most 0 | 0 | - | - | logic | logic |
 | logic_reset | at most 0 | 0 | - | - | logic | logic |
 | flow_slack | at least 0 ns | no figure | - | - | flow | flow |
@@ -73,43 +74,43 @@ The next table gives the project's own rows from the design review.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| phase_spacing_second_draw | at most 6 ps | **6.181** | **7.237** | - | extracted ring | phases_second_draw |
-| band_span (1.35 V over 0.45 V) | at least 1.45 | 1.476 | 1.461 | 1.499 | extracted ring | ring_bands |
-| band_step | at most 1.15 | 1.134 | 1.141 | 1.127 | extracted ring | ring_bands |
-| band_low_at_tap | at most 588 MHz | 422 | 325.4 | 563.3 | extracted ring | ring_bands |
-| band_high_at_tap | at least 816 MHz | 1167 | 969.9 | 1467 | extracted ring | ring_bands |
-| band_high_at_tap_cold (-40 C) | at least 816 MHz | - | 823.4 | - | extracted ring | ring_top |
+| phase_spacing_second_draw | at most 6 ps | 5.044 | 5.159 | - | extracted ring | phases_second_draw |
+| band_span (1.35 V over 0.45 V) | at least 1.45 | 1.473 | 1.453 | 1.496 | extracted ring | ring_bands |
+| band_step | at most 1.15 | 1.129 | 1.136 | 1.123 | extracted ring | ring_bands |
+| band_low_at_tap | at most 588 MHz | 426.8 | 328.9 | 570 | extracted ring | ring_bands |
+| band_high_at_tap | at least 816 MHz | 1149 | 952.5 | 1447 | extracted ring | ring_bands |
+| band_high_at_tap_cold (-40 C) | at least 816 MHz | - | 818.4 | - | extracted ring | ring_top |
 | ring_start | at least 1 | 1 | 1 | 1 | extracted ring | ring_start |
-| ring_settle | at most 1 us | 0.1643 | 0.2307 | 0.1145 | extracted ring | ring_start |
+| ring_settle | at most 1 us | 0.1643 | 0.2308 | 0.1144 | extracted ring | ring_start |
 | divider_count | at most 0 | 0 | 0 | 0 | extracted ring | divider |
 | pump_match | at most 5 % | 0.8287 | 0.8199 | 1.127 | schematic | pump_match |
 | pfd_reset | 150 to 300 ps | 210 | 276 | 162 | schematic | pfd_reset |
 | tap_settle | at most 0.5 us | 0.09644 | 0.1173 | 0.08292 | schematic | tap_settle |
 | tap_hold | at most 10 mV | 0.009877 | 0.1626 | 0.02491 | schematic | tap_settle |
-| oscillator_gain | 300 to 400 MHz/V | 374.7 | - | - | extracted ring | ring_bands |
-| ring_antiphase | at most 2 % | 0.2188 | 0.2287 | 0.2326 | extracted ring | ring_bands |
+| oscillator_gain | 300 to 400 MHz/V | 368.5 | - | - | extracted ring | ring_bands |
+| ring_antiphase | at most 2 % | 0.06793 | 0.07429 | 0.06409 | extracted ring | ring_bands |
 | pump_wake | at most 60 ns | 18 | 17.99 | 18 | schematic | pump_wake |
 | pump_net_charge | at most 0.1 fC | 0.03137 | 0.04731 | 0.04635 | schematic | pump_wake |
 | pump_net_charge_cold (-40 C) | at most 0.1 fC | - | **0.2453** | - | schematic | pump_wake |
-| loop_bandwidth_typical | 1 to 3 MHz | 1.577 to 1.919 | - | - | model | model |
-| loop_bandwidth_trim_low | at least 1 MHz | 1.522 | 1.417 | 1.51 | model | model |
-| loop_bandwidth_trim_high | at most 3 MHz | 1.919 | 1.942 | 1.926 | model | model |
-| phase_margin_trim | at least 50 deg | 53.98 | 50.45 | 55.08 | model | model |
+| loop_bandwidth_typical | 1 to 3 MHz | 1.565 to 1.895 | - | - | model | model |
+| loop_bandwidth_trim_low | at least 1 MHz | 1.511 | 1.493 | 1.519 | model | model |
+| loop_bandwidth_trim_high | at most 3 MHz | 1.957 | 1.938 | 1.918 | model | model |
+| phase_margin_trim | at least 50 deg | 53.62 | 50.49 | 55.01 | model | model |
 | loop_settling | at least 1 | 1 | 1 | 1 | extracted ring, XSPICE oscillator and divider | loop |
 | loop_count | at most 0 | 0 | 0 | 0 | extracted ring | loop |
 | loop_correction | at least 1 | 1 | 1 | 1 | extracted ring | loop |
-| loop_vctrl | 0.45 to 1.35 V | 0.8437 | 0.7259 | 0.9713 | extracted ring | loop |
+| loop_vctrl | 0.45 to 1.35 V | 0.8504 | 0.7574 | 0.9566 | extracted ring | loop |
 
-The row phase_spacing_second_draw, the phases bench on a second fixed draw
-of ten samples, came after that run; its figures were printed by `signoff
-sim -j 6 signoff/pll.toml phases_second_draw --corner tt,ss` on commit
-56f9677, whose ring is that of the run, on 2026-12-23. The rows that are
-missed stand in signoff/pending with their causes: the second draw's
-phase spacing (sample 20008, out3 to out4), the pump's net charge a cycle
+The row phase_spacing_second_draw runs the phases bench on a second fixed
+draw of ten samples at tt and ss. On the earlier channel, with the node
+tracks side by side in phase order, it read 6.181 and 7.237 ps; the tracks
+now run between ground shields (failure note "phases: a second draw of
+samples over 6 ps on the drawn ring's channel"). The rows that are missed
+stand in signoff/pending with their causes: the pump's net charge a cycle
 at ss and -40 C, and the power stretch goal, which gates nothing. The jitter estimate now meets its 9 ps stretch goal at every
-corner on the drawn ring (8.358 ps at ss). The flow rows wait for the
+corner on the drawn ring (8.4 ps at ss). The flow rows wait for the
 logic's flow. The unit current is flat in temperature, so the high trim tap
-holds at ss and -40 C, where band 7 reaches 823.4 MHz on the extracted ring
+holds at ss and -40 C, where band 7 reaches 818.4 MHz on the extracted ring
 (the row band_high_at_tap_cold, run by the ring_top bench). The trimmed
 loop is also judged with the trim's count difference one count either side
 (rows loop_bandwidth_trim_low, loop_bandwidth_trim_high and
@@ -121,28 +122,34 @@ the drawn ring. Every row was met there except the pump charge at ss_cold,
 the band span at ss_passive_fast (1.423) and one phases sample at ss_cold
 (7.11 ps), each in signoff/pending.
 
-The CI run took 74.9 minutes: 7.0 for the ring's rows, 53.9 for the rows of
-signoff/pll.toml and 13.6 for its three faults, the rest for set-up, tests,
-the drawing and the layout checks. It took 472 CPU minutes in all (user and
-system time of .ci/run). The next table gives the simulator CPU minutes that
-each bench printed, summed over its corners and samples. The deck benches
-pump_match, pfd_reset and tap_settle print none and take under two minutes
-each.
+The CI run took 113.7 minutes: 11.4 for the ring's rows, 81.4 for the
+rows of signoff/pll.toml and 20.6 for its three faults, the rest for
+set-up, tests, the drawing and the layout checks. It took 700 CPU minutes
+in all (user and system time of .ci/run). The machine ran slower than in
+the CI run of commit 185bcc6 (74.9 minutes, 472 CPU minutes): pump_wake,
+which holds no part of the ring, printed 10.5 CPU minutes against 7.0, and
+the project's tests took 12.1 s against 10.1 s. The model and agreement
+benches of a corner now share one set of block runs (model/blocks.py), so
+the agreement's 86.7 CPU minutes are its transistor runs alone. The next
+table gives the simulator CPU minutes that each bench printed, summed over
+its corners and samples. The deck benches pump_match, pfd_reset and
+tap_settle print none and take under two minutes each.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| agreement | 3 | 123.5 |
-| model | 3 | 88.3 |
-| phases | 30 | 67.3 |
-| loop | 3 | 55.6 |
-| ring_phases (signoff/ring.toml) | 30 | 46.4 |
-| ring_bands | 3 | 24.9 |
-| ring_start | 3 | 18.4 |
-| divider | 3 | 7.0 |
-| pump_wake | 4 | 7.0 |
-| ring_top | 1 | 0.7 |
-| logic | 1 | 0.3 |
-| faults (loop filter, PFD reset, lock detector) | 3 | 23.7 |
+| model | 3 | 152.5 |
+| phases | 30 | 101.3 |
+| agreement | 3 | 86.7 |
+| loop | 3 | 80.8 |
+| ring_phases (signoff/ring.toml) | 30 | 79.2 |
+| phases_second_draw | 20 | 49.4 |
+| ring_bands | 3 | 39.5 |
+| ring_start | 3 | 35.1 |
+| divider | 3 | 10.9 |
+| pump_wake | 4 | 10.5 |
+| ring_top | 1 | 1.6 |
+| logic | 1 | 0.4 |
+| faults (loop filter, PFD reset, lock detector) | 3 | 38.9 |
 
 The extraction gives each finger of the ring its own device (513 devices
 in all), and the benches that hold the ring cost 1.45 (loop) to 2.24
@@ -150,11 +157,11 @@ in all), and the benches that hold the ring cost 1.45 (loop) to 2.24
 commit 6bf0548, the divider bench alone about the same. That is far
 over the 150 CPU minutes that signoff/pll.toml is held to, and a 2-core
 machine would need about four hours for the whole run; signoff/pending
-keeps it open with the analysis and three recorded attempts ("CI cost",
-attempts 1 to 3).
+keeps it open with the analysis and four recorded attempts ("CI cost",
+attempts 1 to 4).
 
 At tt the loop bench chose band 5 and pump code 3 for N = 16, and the loop settled in its
-settling run with a static phase offset of -0.375 ps and vctrl at 0.8437 V. The
+settling run with a static phase offset of -0.2162 ps and vctrl at 0.8504 V. The
 transistor cycles counted N oscillator edges in every fdiv period at every
 corner and corrected the 50 ps step with the right sign. The whole loop on
 transistors (`make loop`, commit 3660c45, on the blocks before the flat unit

@@ -578,11 +578,8 @@ def shared_parameters(command):
     table_path = folder / "table.json"
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if table_path.is_file():
-            shared = json.loads(table_path.read_text())
-            return shared["table"], shared["run_dir"]
-        shared = {"run_dir": str(spice.corner()[2]), "table": measure_parameters(command)}
-        text = json.dumps(shared, indent=1) + "\n"
-        table_path.write_text(text)
-        shared = json.loads(text)
-        return shared["table"], shared["run_dir"]
+        if not table_path.is_file():
+            made = {"run_dir": str(spice.corner()[2]), "table": measure_parameters(command)}
+            table_path.write_text(json.dumps(made, indent=1) + "\n")
+        shared = json.loads(table_path.read_text())
+    return shared["table"], shared["run_dir"]

@@ -600,13 +600,13 @@ def join(bands):
 
 def cost_note(cpu, bands):
     """CPU of the jitter runs, by stage."""
-    own = cpu.seconds.get("free", 0.0) + cpu.seconds.get("kicked", 0.0)
+    free, kicked = cpu.seconds.get("free", 0.0), cpu.seconds.get("kicked", 0.0)
     stages = ", ".join(f"{name} {cpu.seconds.get(name, 0.0) / 60:.2f}"
                        for name in ("settling", "frozen", "gates", "pump"))
     return (f"The jitter runs took {cpu.total / 60:.2f} CPU min, {cpu.total / 60 / len(bands):.2f} a band. "
-            f"The bands' free runs, side by side, took {cpu.seconds.get('free', 0.0) / 60:.2f} and their "
-            f"kicked runs {cpu.seconds.get('kicked', 0.0) / 60:.2f}, and the decks that serve every band "
-            f"{(cpu.total - own) / 60:.2f} ({stages}).")
+            f"The bands' free runs, side by side, took {free / 60:.2f} and their kicked runs "
+            f"{kicked / 60:.2f}, and the decks that serve every band {(cpu.total - free - kicked) / 60:.2f} "
+            f"({stages}).")
 
 
 def supply_volts():
